@@ -1,0 +1,273 @@
+#!/usr/bin/env python3
+"""Leaf cell schematics"""
+
+# Each cell is a device table: one row a device, its nets by pin, its sizes and
+# the reason for them. This script types the tables out as xschem schematics
+# (cells/CELL.sch), with a net label on every pin and the reason beside the
+# device. Edit the tables here, never the .sch files.
+
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+
+# symbol pins, offsets from the symbol origin
+PINS = {
+    "nfet": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
+    "pfet": {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)},
+    "res2": {"P": (0, -30), "M": (0, 30)},
+    "res3": {"P": (0, -30), "M": (0, 30), "B": (-20, 0)},
+    "cap": {"c0": (0, -30), "c1": (0, 30)},
+}
+
+SYMBOLS = {
+    "nfet_01v8": ("sky130_fd_pr/nfet_01v8.sym", "nfet"),
+    "nfet_01v8_lvt": ("sky130_fd_pr/nfet_01v8_lvt.sym", "nfet"),
+    "pfet_01v8": ("sky130_fd_pr/pfet_01v8.sym", "pfet"),
+    "pfet_01v8_lvt": ("sky130_fd_pr/pfet_01v8_lvt.sym", "pfet"),
+    "res_generic_po": ("sky130_fd_pr/res_generic_po.sym", "res2"),
+    "res_high_po": ("sky130_fd_pr/res_high_po.sym", "res3"),
+    "cap_mim_m3_1": ("sky130_fd_pr/cap_mim_m3_1.sym", "cap"),
+}
+
+
+def mos(name, model, d, g, s, b, w, l, nf, why):
+    return (name, model, {"D": d, "G": g, "S": s, "B": b},
+            f"W={w} L={l} nf={nf} mult=1", why)
+
+
+def res(name, model, p, m, w, l, why, body=None):
+    pins = {"P": p, "M": m}
+    if body:
+        pins["B"] = body
+    return (name, model, pins, f"W={w} L={l} mult=1", why)
+
+
+def cap(name, top, bottom, w, l, why):
+    return (name, "cap_mim_m3_1", {"c0": top, "c1": bottom},
+            f"W={w} L={l} MF=1", why)
+
+
+# termination
+RX_TERM = {
+    "ports": [("RXP", "iopin"), ("RXN", "iopin"), ("VSS", "iopin")],
+    "devices": [
+        res("R1", "res_generic_po", "RXP", "CT", 4, 4.1,
+            "50 ohm at 48 ohm/sq, 4 um wide for current and matching"),
+        res("R2", "res_generic_po", "CT", "RXN", 4, 4.1,
+            "twin of R1"),
+        cap("C1", "CT", "VSS", 30, 30,
+            "about 2 pF, holds the tap below 50 ohm past 100 MHz"),
+    ],
+}
+
+# bias distribution
+RX_BIAS = {
+    "ports": [("IBIAS", "iopin"), ("EN", "ipin"), ("VBN", "opin"),
+              ("VBP", "opin"), ("VCN", "opin"), ("VCP", "opin"),
+              ("VDD", "iopin"), ("VSS", "iopin")],
+    "devices": [
+        mos("MI1", "pfet_01v8", "ENB", "EN", "VDD", "VDD", 1, 0.15, 1,
+            "enable inverter"),
+        mos("MI2", "nfet_01v8", "ENB", "EN", "VSS", "VSS", 0.5, 0.15, 1,
+            "enable inverter"),
+        mos("MS1", "pfet_01v8", "NIN", "ENB", "IBIAS", "VDD", 2, 0.15, 1,
+            "opens the reference branch when EN is low, p to pass 1.4 V"),
+        mos("MR2", "nfet_01v8", "NIN", "NIN", "NX", "VSS", 10, 1, 2,
+            "reference cascode, unit of 20 uA"),
+        mos("MR1", "nfet_01v8", "NX", "NX", "VSS", "VSS", 10, 1, 2,
+            "reference unit, 2 uA/um for low Vdsat"),
+        mos("MS2", "nfet_01v8", "NX", "EN", "NF", "VSS", 1, 0.15, 1,
+            "isolates the filtered node when EN is low"),
+        res("RF", "res_high_po", "NF", "VBN", 0.69, 90, 
+            "about 40 kohm, filter corner near 2.5 MHz", body="VSS"),
+        cap("CF", "VBN", "VSS", 25, 25,
+            "about 1.3 pF of filter, tau near 60 ns with the tail gates"),
+        mos("MA1", "nfet_01v8", "NA", "VBN", "VSS", "VSS", 20, 1, 4,
+            "two units, 40 uA into the VBP diode"),
+        mos("MA2", "nfet_01v8", "VBP", "NIN", "NA", "VSS", 20, 1, 4,
+            "cascode of MA1"),
+        mos("MPD", "pfet_01v8_lvt", "VBP", "VBP", "VDD", "VDD", 24, 0.5, 2,
+            "two p units of 12/0.5, lvt for headroom at ss_cold"),
+        mos("MC1", "nfet_01v8", "NC", "VBN", "VSS", "VSS", 10, 1, 2,
+            "one unit, 20 uA into the VCP diode"),
+        mos("MC2", "nfet_01v8", "VCP", "NIN", "NC", "VSS", 10, 1, 2,
+            "cascode of MC1"),
+        mos("MPC", "pfet_01v8_lvt", "VCP", "VCP", "VDD", "VDD", 2, 1, 1,
+            "weak diode, VCP about 0.8 V below VDD"),
+        mos("MPN", "pfet_01v8_lvt", "VCN", "VBP", "VDD", "VDD", 12, 0.5, 1,
+            "one p unit, 20 uA into the VCN diode"),
+        mos("MNC", "nfet_01v8", "VCN", "VCN", "VSS", "VSS", 2, 1, 1,
+            "weak diode, VCN about 0.8 V above VSS"),
+        mos("MS3", "nfet_01v8", "NIN", "ENB", "VSS", "VSS", 1, 0.15, 1,
+            "turns the output cascodes off when EN is low"),
+        mos("MS4", "pfet_01v8", "VBP", "EN", "VDD", "VDD", 2, 0.15, 1,
+            "turns the p sources off when EN is low"),
+        mos("MS5", "pfet_01v8", "VCP", "EN", "VDD", "VDD", 1, 0.15, 1,
+            "parks VCP at VDD when EN is low"),
+        mos("MS6", "nfet_01v8", "VCN", "ENB", "VSS", "VSS", 1, 0.15, 1,
+            "parks VCN at VSS when EN is low"),
+        mos("MW1", "nfet_01v8_lvt", "NX", "WAKE", "VBN", "VSS", 2, 0.15, 1,
+            "bypass of MS2 and RF, lvt for 0.75 V at ss_cold, small for injection"),
+        mos("MW2", "pfet_01v8_lvt", "TIMER", "VBP", "VDD", "VDD", 1, 0.5, 1,
+            "timer source, 1/12 of a p unit sets the pulse with CW"),
+        cap("CW", "TIMER", "VSS", 20, 20,
+            "timer cap, 0.8 pF holds WAKE 140 ns or more past settling"),
+        mos("MW3", "nfet_01v8", "TIMER", "ENB", "VSS", "VSS", 0.42, 0.15, 1,
+            "clears the timer while EN is low, minimum size"),
+        mos("MW4", "pfet_01v8", "NW", "ENB", "VDD", "VDD", 1, 0.15, 1,
+            "wake NOR, series p pair drives only the gate of MW1"),
+        mos("MW5", "pfet_01v8", "WAKE", "TIMER", "NW", "VDD", 1, 0.5, 1,
+            "wake NOR, long to limit crowbar on the slow timer ramp"),
+        mos("MW6", "nfet_01v8", "WAKE", "ENB", "VSS", "VSS", 0.42, 0.15, 1,
+            "wake NOR, minimum size, drops WAKE as soon as ENB rises"),
+        mos("MW7", "nfet_01v8", "WAKE", "TIMER", "VSS", "VSS", 0.42, 0.5, 1,
+            "wake NOR, long to limit crowbar on the slow timer ramp"),
+    ],
+}
+
+# complementary folded preamplifier
+RX_PREAMP = {
+    "ports": [("INP", "ipin"), ("INN", "ipin"), ("PP", "opin"),
+              ("PN", "opin"), ("VBN", "ipin"), ("VBP", "ipin"),
+              ("VCN", "ipin"), ("VCP", "ipin"), ("VDD", "iopin"),
+              ("VSS", "iopin")],
+    "devices": [
+        mos("MN1", "nfet_01v8_lvt", "FP1", "INP", "NT", "VSS", 32, 0.35, 8,
+            "n pair, 150 uA each near 100 mV overdrive"),
+        mos("MN2", "nfet_01v8_lvt", "FP2", "INN", "NT", "VSS", 32, 0.35, 8,
+            "twin of MN1"),
+        mos("MP1", "pfet_01v8_lvt", "FN1", "INP", "PT", "PT", 256, 0.35, 64,
+            "p pair, well on its source, wide for gm and offset where it works alone"),
+        mos("MP2", "pfet_01v8_lvt", "FN2", "INN", "PT", "PT", 256, 0.35, 64,
+            "twin of MP1"),
+        mos("MTN", "nfet_01v8", "NT", "VBN", "VSS", "VSS", 150, 1, 15,
+            "n tail, 15 bias units, 300 uA at low Vdsat"),
+        mos("MTP", "pfet_01v8_lvt", "PT", "VBP", "VDD", "VDD", 180, 0.5, 15,
+            "p tail, 15 p units, 300 uA"),
+        mos("MPS1", "pfet_01v8_lvt", "FP1", "VBP", "VDD", "VDD", 240, 0.5, 20,
+            "folding source, 400 uA covers the whole n tail"),
+        mos("MPS2", "pfet_01v8_lvt", "FP2", "VBP", "VDD", "VDD", 240, 0.5, 20,
+            "twin of MPS1"),
+        mos("MPC1", "pfet_01v8_lvt", "PN", "VCP", "FP1", "VDD", 40, 0.35, 8,
+            "top cascode"),
+        mos("MPC2", "pfet_01v8_lvt", "PP", "VCP", "FP2", "VDD", 40, 0.35, 8,
+            "twin of MPC1"),
+        mos("MNC1", "nfet_01v8_lvt", "PN", "VCN", "FN1", "VSS", 20, 0.15, 4,
+            "bottom cascode"),
+        mos("MNC2", "nfet_01v8_lvt", "PP", "VCN", "FN2", "VSS", 20, 0.15, 4,
+            "twin of MNC1"),
+        mos("MNS1", "nfet_01v8", "FN1", "CMS", "VSS", "VSS", 60, 0.5, 12,
+            "folding sink on the sensed CM, wide for an output CM near 0.8 V that evens rx_stage2's edges"),
+        mos("MNS2", "nfet_01v8", "FN2", "CMS", "VSS", "VSS", 60, 0.5, 12,
+            "twin of MNS1"),
+        res("RL1", "res_high_po", "PP", "CMS", 1, 10,
+            "3 kohm load and CM sense, gain near 5 for one pair",
+            body="VSS"),
+        res("RL2", "res_high_po", "PN", "CMS", 1, 10, "twin of RL1",
+            body="VSS"),
+    ],
+}
+
+# self-biased second stage
+RX_STAGE2 = {
+    "ports": [("INP", "ipin"), ("INN", "ipin"), ("OUT", "opin"),
+              ("EN", "ipin"), ("VDD", "iopin"), ("VSS", "iopin")],
+    "devices": [
+        mos("MNA", "nfet_01v8_lvt", "VB", "INP", "NT", "VSS", 4, 0.15, 1,
+            "bias half, n side"),
+        mos("MPA", "pfet_01v8_lvt", "VB", "INP", "PT", "VDD", 12, 0.35, 2,
+            "bias half, p side"),
+        mos("MNB", "nfet_01v8_lvt", "OUT", "INN", "NT", "VSS", 4, 0.15, 1,
+            "output half, n side"),
+        mos("MPB", "pfet_01v8_lvt", "OUT", "INN", "PT", "VDD", 12, 0.35, 2,
+            "output half, p side"),
+        mos("MNT", "nfet_01v8_lvt", "NT", "VB", "NE", "VSS", 8, 0.15, 2,
+            "n tail on the self-bias node"),
+        mos("MPT", "pfet_01v8_lvt", "PT", "VB", "VDD", "VDD", 24, 0.35, 4,
+            "p tail on the self-bias node"),
+        mos("MNE", "nfet_01v8", "NE", "EN", "VSS", "VSS", 8, 0.15, 2,
+            "enable, wide to keep its drop under 20 mV"),
+    ],
+}
+
+# output buffer
+RX_OUTBUF = {
+    "ports": [("IN", "ipin"), ("EN", "ipin"), ("OUT", "opin"),
+              ("VDDL", "iopin"), ("VDD", "iopin"), ("VSS", "iopin")],
+    "devices": [
+        mos("MNA", "nfet_01v8", "X", "IN", "NS", "VSS", 1.26, 0.15, 1,
+            "gate, series pair sized for an OUT rise as fast as its fall"),
+        mos("MNB", "nfet_01v8", "NS", "EN", "VSS", "VSS", 1.26, 0.15, 1,
+            "gate, EN low forces OUT low"),
+        mos("MPA", "pfet_01v8", "X", "IN", "VDDL", "VDDL", 1.68, 0.15, 1,
+            "gate, 1.68 um for a quick rise of the gate at ss_cold"),
+        mos("MPB", "pfet_01v8", "X", "EN", "VDDL", "VDDL", 1.68, 0.15, 1,
+            "gate"),
+        mos("MNO", "nfet_01v8", "OUT", "X", "VSS", "VSS", 1.3, 0.15, 1,
+            "driver, fanout near 4 into 22 fF"),
+        mos("MPO", "pfet_01v8", "OUT", "X", "VDD", "VDD", 2.6, 0.15, 1,
+            "driver on VDD, full swing into the flip-flop"),
+    ],
+}
+
+# filtered rail of the second stage and the gate
+RX_RAIL = {
+    "ports": [("VDD", "iopin"), ("VDDL", "opin"), ("VSS", "iopin")],
+    "devices": [
+        res("RF", "res_generic_po", "VDD", "VDDL", 2, 4.1,
+            "100 ohm, 2.5 mV drop at the stage and gate current of ss_cold"),
+        mos("MC", "nfet_01v8", "VSS", "VDDL", "VSS", "VSS", 6250, 4, 625,
+            "250 pF of gate, tau 25 ns against the 20 ns ripple period"),
+    ],
+}
+
+CELLS = {
+    "rx_term": RX_TERM,
+    "rx_bias": RX_BIAS,
+    "rx_preamp": RX_PREAMP,
+    "rx_stage2": RX_STAGE2,
+    "rx_outbuf": RX_OUTBUF,
+    "rx_rail": RX_RAIL,
+}
+
+
+def place(index):
+    column, row = index % 4, index // 4
+    return 200 + 420 * column, 150 + 220 * row
+
+
+def write_cell(name, cell):
+    lines = [
+        "v {xschem version=3.4.5 file_version=1.2}",
+        "G {}", "K {}", "V {}", "S {}", "E {}",
+        f"T {{{name} (generated by cells/make_schematics.py)}} 40 -60 0 0 0.4 0.4 {{}}",
+    ]
+    label = 0
+
+    # ports, in subcircuit order
+    for index, (port, kind) in enumerate(cell["ports"]):
+        lines.append(f"C {{devices/{kind}.sym}} 40 {20 + 30 * index} 0 0 "
+                     f"{{name=p{index} lab={port}}}")
+
+    # devices with a label on every pin
+    for index, (dev, model, pins, params, why) in enumerate(cell["devices"]):
+        symbol, kind = SYMBOLS[model]
+        x, y = place(index)
+        lines.append(f"C {{{symbol}}} {x} {y} 0 0 "
+                     f"{{name={dev} {params} model={model} spiceprefix=X}}")
+        for pin, net in pins.items():
+            dx, dy = PINS[kind][pin]
+            flip = 1 if dx >= 0 else 0
+            label += 1
+            lines.append(f"C {{devices/lab_pin.sym}} {x + dx} {y + dy} 0 "
+                         f"{flip} {{name=l{label} lab={net}}}")
+        lines.append(f"T {{{why}}} {x - 40} {y + 50} 0 0 0.2 0.2 {{}}")
+
+    (HERE / f"{name}.sch").write_text("\n".join(lines) + "\n")
+    print(f"wrote cells/{name}.sch", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    for cell_name in sys.argv[1:] or CELLS:
+        write_cell(cell_name, CELLS[cell_name])

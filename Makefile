@@ -1,0 +1,40 @@
+# fusil-lane build and test
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := rx_term rx_bias rx_preamp rx_stage2 rx_outbuf rx_rail
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+LINK_RUN := tt_rate_mbps_600.0_vcm_0.85_vid_mv_200.0
+
+.PHONY: all netlists schematics test unit signoff link clean
+
+all: netlists
+
+# regenerate schematics from their device tables
+schematics:
+	python3 cells/make_schematics.py
+
+# netlist every leaf cell with the kit's xschemrc
+netlists: $(NETLISTS)
+
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/cells $<
+	@test -s $@
+
+unit:
+	python3 -m pytest -q tests
+
+signoff: netlists
+	signoff run signoff/lvds_rx.toml
+
+test: netlists unit signoff
+
+# main job: link bench at typical with its plot
+link: netlists
+	signoff sim signoff/lvds_rx.toml link --corner tt --at vcm=0.85 --at rate_mbps=600 --at vid_mv=200 --out build/link
+	python3 tools/plot_link.py build/link/spec/link/$(LINK_RUN) doc/link_tt.png --title "link, tt, vcm 0.85 V, schematic"
+
+clean:
+	rm -rf build

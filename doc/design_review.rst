@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan of the receiver was reviewed before any circuit existed, by working
+concrete cases through it at the worst corner. The table keeps each finding
+with its failing case, its severity, the fix that the design carries, and the
+test or run that covers it today. A run named here is one of the benches under
+``benches/`` or a design deck under ``benches/design/``, on the schematic
+netlists. Nothing in this table comes from an extracted layout, because the
+core is not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - Jitter pools rising and falling edges against one clock, so pulse-width
+       distortion counts inside the 150 ps and had no budget.
+     - blocker
+     - Budget of 30 ps for pulse-width distortion inside the 150 ps.
+     - ``link`` prints ``pwd_ps`` and ``jitter_pp_ps`` at every run. The unit
+       tests of ``tools/rxmeasure.py`` give a known 60 ps rise and fall
+       offset in both orders. The first design showed 82 to 84 ps at ss_cold.
+       The sign-off run of the present design gives 7 to 64 ps, inside the
+       specification's 150 ps but over the 30 ps budget at 8 of the 12
+       points (worst 64 ps at ff_cold and 0.85 V). The jitter row is met
+       everywhere (51 to 121 ps), so the excess is carried by the other
+       shares of the jitter budget.
+   * - R2
+     - The self-biased second stage has about 0.4 V of headroom at ss_cold,
+       so its delay follows the supply ripple.
+     - blocker
+     - lvt devices in rx_stage2, a hard drive from the preamplifier, and
+       the filtered local rail rx_rail (about 100 Ω and 250 pF) feeding
+       rx_stage2 and the NAND gate of rx_outbuf.
+     - ``benches/design/stage2_supply.sp`` at ss_cold: rx_stage2 0.28 to
+       0.65 ps/mV and rx_outbuf 0.26 to 0.31 ps/mV at DC, over budget
+       except rx_stage2 at 1.45 V.
+       ``benches/design/rail_ripple.sp``: the rail passes 21 of 99.5 mV
+       of ripple. ``link`` at ss_cold went from 189 to 392 ps of jitter
+       without the rail to 102 to 113 ps in the present design. Every
+       attempt is in the note on supply ripple jitter at ss_cold.
+   * - R3
+     - With no overlap of the two pairs at ss_cold, the handover has a weak
+       band that a coarse common-mode grid steps over.
+     - major
+     - Tail Vdsat kept low, p-pair well on its source, handover computed at
+       the 1.57 V trough, ``cmsweep`` in 50 mV steps.
+     - ``benches/design/preamp_gain_cm.sp`` (ss_cold, 1.57 V, 10 mV steps):
+       both tails conduct from 0.58 to 1.15 V and the gain is 4.96 to 13.4.
+       The least gain is 4.13 at ss_hot, so the budget of 4 holds at all
+       four corners. ``cmsweep`` spread 57 to 68 ps over the four corners.
+       The current switch is not built. cmsweep at 1.57 V has not been
+       run.
+   * - R4
+     - A bench figure could pass a failing part: NaN, an empty point, a stuck
+       output, a signed pulse-width difference.
+     - major
+     - Every input crossing maps to exactly one output edge or no delay
+       figure is printed. Bad or missing data void the run. pwd is absolute.
+     - Unit tests in ``tests/test_rxmeasure.py``. The planted p-tail fault
+       gives 95 bit errors in ``link`` at tt and 0.25 V. The same fault has
+       not been run through ``cmsweep``, and the startup bench is not built.
+   * - R5
+     - A fixed source amplitude gives 181 to 221 mV at the pins over the
+       termination corners.
+     - major
+     - The amplitude is set from an operating point of the same run, and
+       ``vid_pin_mv`` fails beyond 2%.
+     - ``link`` and ``cmsweep`` print ``vid_pin_mv`` at every run and point.
+   * - R6
+     - A clock phase found after the transient cannot clock the flip-flop.
+     - major
+     - A 32-bit preamble measures the mean delay and places the clock before
+       the measured period.
+     - ``link`` at every corner and common mode, with no bit error.
+   * - R7
+     - The CPU table did not add up, and CI overran 30 minutes.
+     - major
+     - 16-bit cmsweep patterns with 10 ns settling, measured CPU times.
+     - CPU times of each bench at tt and ss_cold are in the README: link
+       46 to 47 s, cmsweep 103 to 105 s and offset 3.1 to 3.4 s a sample,
+       each inside the plan's table after the offset sweep was narrowed in
+       four steps. The whole of ``make test`` took 8.5 minutes on 8 cores in
+       the CI run of this release.
+   * - R8
+     - The bias wake misses its budget at slow corners.
+     - minor
+     - Wake budget of 500 ns, EN low isolates the filtered node, and a wake
+       pulse that bypasses the filter after EN rises.
+     - ``benches/design/bias_wake.sp``: 1 % settling within 148 ns at every
+       corner. The startup bench is not built.
+
+Second review
+-------------
+
+A later reading of the plan found three more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 26 40
+
+   * - #
+     - Case
+     - Status
+     - Covering test or run
+   * - H1
+     - At ss_cold the p-pair edge follows VDD, so the ripple moves the
+       handover and can turn a gain change into jitter between 0.60 and
+       0.85 V.
+     - Fixed.
+     - The row ``jitter_handover`` of the project's configuration runs
+       ``link`` with ripple at ss_cold at 0.60 to 0.80 V in 50 mV steps and
+       at 0.95, 1.05 and 1.15 V, held to 150 ps. The present design gives
+       100 to 125 ps there. An earlier design reached 156 ps at 0.60 V, of
+       which 109 ps remained with no ripple, so intersymbol interference and
+       pulse-width distortion were the larger part.
+   * - H2
+     - Enabling the receiver after a power-up with EN low starts the filtered
+       bias node from 0 V, which the startup bench did not cover.
+     - Fixed in rx_bias by the wake pulse; the startup case itself is not
+       built yet and is listed.
+     - ``benches/design/bias_wake.sp``: 1688 ns before the fix and 138 ns
+       after it at ss_cold.
+   * - H3
+     - The fine cmsweep steps stopped at 0.95 V, below the p-pair edge at tt
+       and ff_cold.
+     - Fixed.
+     - ``cmsweep`` steps by 50 mV from 0.55 V up to 1.45 V (21 points).
+       The p-tail current falls to half at 0.99 V (ss_cold, 1.57 V), 1.28 V
+       (ss_hot) and 1.41 V (tt), and stays above half at ff_cold, by
+       ``benches/design/tail_handover_*.sp``.

@@ -1,0 +1,135 @@
+# fusil-lane
+
+fusil-lane is an LVDS receiver hard macro for the SkyWater SKY130 process at 1.8 V. It receives 600 Mb/s data of 200 mV differential amplitude from a 10 cm lossy line and delivers CMOS data to the D pin of a `sky130_fd_sc_hd__dfxtp_1` flip-flop. The input common mode can be anywhere from 0.25 to 1.45 V. A complementary folded preamplifier keeps at least one input pair conducting across that range, so that the delay stays nearly flat where a single-pair receiver slows down near the rails.
+
+This release is the first cut: every analog block exists on transistors in the schematic, and none is laid out yet.
+
+```
+ RXP, RXN ──> rx_term ──> rx_preamp ══ PP, PN ══> rx_stage2 ── S2 ──> rx_outbuf ── OUT ──> flip-flop D
+              2 × 50 Ω     n-pair and p-pair        self-biased          NAND with EN,
+              decoupled    folded cascode, CMFB     differential to      inverter
+              centre tap                            single-ended
+ IBIAS ─────> rx_bias ── VBN, VBP, VCN, VCP ──> rx_preamp
+              cascoded mirror, RC-filtered gate, wake pulse
+ VDD ───────> rx_rail ── VDDL ──> rx_stage2, NAND gate of rx_outbuf
+              100 Ω and 250 pF filter
+ EN ────────> rx_bias, rx_stage2, rx_outbuf
+```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| RXP, RXN | input | Line inputs, terminated on chip by 100 Ω with a decoupled centre tap |
+| IBIAS | input | Reference current, 20 µA flowing into the pin |
+| EN | input | Enable, CMOS level. When EN is low, every bias current is off and OUT is held low |
+| OUT | output | CMOS data for one `sky130_fd_sc_hd__dfxtp_1` D pin and its wire |
+| VDD, VSS | supply | 1.62 to 1.98 V, one supply for the whole macro |
+
+The subcircuit is `.subckt lvds_rx RXP RXN IBIAS EN OUT VDD VSS` in `spice/lvds_rx.spice`.
+
+## Results
+
+Every figure below comes from the schematic netlists, because no layout is extracted yet, and from the whole sign-off run of this release (`signoff run signoff/lvds_rx.toml`, the last step of `make test`) over the specification's four corners: tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C), ss_hot (1.62 V, 105 °C) and ff_cold (1.98 V, −40 °C). `link` and `offset` run at input common modes of 0.25, 0.85 and 1.45 V, and `link` always carries the 100 mV supply ripple.
+
+| Row | Limit | Worst value | Where | Run and netlist | Status |
+| --- | --- | --- | --- | --- | --- |
+| receive_typical, PRBS7 at 600 Mb/s and 200 mV, tt | 0 bits | 0 bits | every common mode | sign-off run, schematic | met |
+| receive, the same at every corner | 0 bits | 0 bits | every corner and common mode | sign-off run, schematic | met |
+| delay | ≤ 1200 ps | 715 ps | ss_hot, 1.45 V | sign-off run, schematic | met |
+| delay_cm_variation, 21 common modes from 0.25 to 1.45 V | ≤ 300 ps | 68 ps | ss_cold | sign-off run, schematic | met |
+| pulse_width_distortion | ≤ 150 ps | 64 ps | ff_cold, 0.85 V | sign-off run, schematic | met |
+| jitter, with ripple | ≤ 150 ps | 121 ps | ss_hot, 1.45 V | sign-off run, schematic | met |
+| jitter_handover, ss_cold from 0.60 to 1.15 V (the project's own row) | ≤ 150 ps | 125 ps | ss_cold, 0.70 V | sign-off run, schematic | met |
+| offset_sigma, 30 mismatch samples | ≤ 7 mV | 5.36 mV | ss_hot, 0.25 V | sign-off run, schematic | met |
+| power at tt | ≤ 5.5 mW | 2.26 mW | 0.25 V | sign-off run, schematic | met |
+| receive_800, 800 Mb/s and 100 mV (stretch) | 0 bits | 0 bits | every corner and common mode | sign-off run, schematic | met |
+| jitter_stretch (stretch) | ≤ 80 ps | 121 ps | ss_hot, 1.45 V | sign-off run, schematic | missed at 10 of 12 points |
+| startup | ≤ 1000 ns |  |  | not run | bench not built |
+| stability | ≥ 45° |  |  | not run | bench not built |
+| model_delay | ≤ 60 ps |  |  | not run | model not built |
+
+The delay ranges from 391 ps (ff_cold) to 715 ps (ss_hot), the jitter from 51 ps (ff_cold) to 121 ps, and the power at tt from 1.90 mW (1.45 V) to 2.26 mW (0.25 V). The `link` plot below is from `make link`.
+
+## Running the receiver
+
+You need ngspice, xschem, the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with pytest and numpy (and matplotlib for the plot), and the `signoff` tool described below.
+
+The main job runs the `link` bench at tt with a common mode of 0.85 V and plots OUT against the differential input at the pins into `doc/link_tt.png`:
+
+```
+make link
+```
+
+The run folder is `build/link/spec/link/`. It holds the deck, the ngspice log and the figures that `tools/rxmeasure.py` printed. The run takes about one CPU minute.
+
+![link bench at tt](doc/link_tt.png)
+
+To run the unit tests and then the whole sign-off:
+
+```
+make test
+```
+
+This netlists the leaf cells into `build/cells/`, runs `python3 -m pytest -q tests` and then `signoff run signoff/lvds_rx.toml`. The whole of `make test` took 8.5 minutes of wall time (59 CPU minutes) on 8 cores in the CI run of this release.
+
+## Sign-off
+
+`signoff` is a tool that the project needs and does not contain. It runs every bench of `signoff/lvds_rx.toml` at every corner of the specification, compares the figures with the specification's locked limits, applies the planted fault and prints a verdict on its last line. Only SIGNOFF PASS on that last line means that the receiver is signed off.
+
+The present verdict is SIGNOFF OPEN. Every item that fails stands in `signoff/pending`, with its reason, and CI prints that list. The open items are:
+
+| Item | Reason |
+|---|---|
+| startup, stability, model_delay | their benches and the SystemVerilog model are not built yet |
+| drawn_core | rx_preamp and rx_stage2 are not laid out, so there are no extracted rows |
+| model, fault_model | the model of the receiver and the fault that must move one of its figures |
+| fault_layout | the layout fault, which comes with the layout |
+| startup_enable_after_powerup | the startup bench must also enable the receiver after a power-up with EN low |
+| crossings | the corner crossings outside CI (`make crossings`) are not built or run |
+
+## Blocks
+
+Each leaf cell is an xschem schematic under `cells/`, written by `cells/make_schematics.py` from its device table. The reason for each size stands beside the device in the schematic. `make schematics` rewrites the schematics, and `make netlists` turns them into SPICE.
+
+| Cell | Function |
+|---|---|
+| rx_term | Two `res_generic_po` of 50 Ω to a centre tap, decoupled to VSS by a MIM capacitor |
+| rx_bias | Cascoded NMOS mirror of IBIAS with an RC-filtered gate node that EN low isolates, a wake pulse that bypasses the filter after EN rises, and the gate voltages VBN, VBP, VCN and VCP |
+| rx_preamp | nfet_01v8_lvt pair and pfet_01v8_lvt pair (256 µm by 0.35 µm, well on its source) folded into one cascoded load of 3.2 kΩ poly resistors, whose midpoint drives the fold sinks as common-mode feedback |
+| rx_stage2 | Self-biased complementary differential stage of lvt devices, single-ended output S2 |
+| rx_outbuf | NAND gate with EN on VDDL and an inverter on VDD that drives the flip-flop |
+| rx_rail | Poly resistor of about 100 Ω and an NMOS gate capacitor of about 250 pF that filter VDD into VDDL |
+
+## Benches
+
+| Bench | What it does | Figures |
+|---|---|---|
+| `benches/link.sp` | PRBS7 from two 50 Ω sources with 150 ps edges over the 10 cm line, 100 mV 50 MHz ripple on VDD through 1 Ω, flip-flop load. A 32-bit preamble places the flip-flop clock, then one full period of 127 bits is measured | bit_errors, tpd_ps, pwd_ps, jitter_pp_ps, power_mw, vid_pin_mv |
+| `benches/cmsweep.sp` | The same source, line and load with a clean supply and a 16-bit pattern at 21 common modes: 0.25, 0.45 and 0.55 to 1.45 V in 50 mV steps | tpd_spread_ps, errors at each point |
+| `benches/offset.sp` | DC sweep of the differential input, 0.5 mV steps over ±100 mV and then 10 µV steps over ±1 mV around the crossing | vos_mv |
+
+The line model `benches/line10cm.sp` (200 pF/m, 500 nH/m, 10 cm, skin loss reaching −3 dB at 1 GHz) is written by `benches/make_line10cm.py`, and `tests/test_line.py` checks its impedance, delay and loss against these values. The PRBS7 stimulus files are written by `benches/make_patterns.py`. `tools/rxmeasure.py` runs after each `link` and `cmsweep` run and turns the waveforms into figures. When an input edge has no matching output edge it prints no delay or jitter figure, and when the data are missing or garbled it fails.
+
+The CPU time of one run of each bench, on one thread of this machine (an 8-core x86-64 host), against the plan's table:
+
+| Bench | tt | ss_cold | Plan at tt |
+|---|---|---|---|
+| link | 46 s | 47 s | ≤ 180 s |
+| cmsweep | 103 s | 105 s | ≤ 300 s |
+| offset, one mismatch sample | 3.1 s | 3.4 s | ≤ 5 s |
+
+A whole `signoff run` is 32 link runs (the stretch rows and the handover row included), 4 cmsweep runs, 360 offset samples and three `link` runs with the planted fault.
+
+## Design notes
+
+The folder `doc/` holds the design documents:
+
+- Design review: each finding of the review of the plan, its fix and the run that covers it.
+- Design runs: the preamplifier gain against common mode, the p-pair handover, the second stage's delay against supply and the filtered rail.
+- rx_bias wake: the wake pulse of rx_bias and its design run.
+- A short note for each design failure, with its cause and fix, under `doc/failures/`.
+
+## Not built yet
+
+The core (rx_preamp and rx_stage2) is not laid out, so there is no extracted result. The startup and stability benches, the SystemVerilog model with its bench, the model and layout faults and the crossings outside CI (`make crossings`) come later. Each of them stands in `signoff/pending`.

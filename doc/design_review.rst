@@ -86,8 +86,8 @@ core is not drawn yet.
      - CPU times of each bench at tt and ss_cold are in the README: link
        46 to 47 s, cmsweep 103 to 105 s and offset 3.1 to 3.4 s a sample,
        each inside the plan's table after the offset sweep was narrowed in
-       four steps. The whole of ``make test`` took about 9 minutes on 8 cores in
-       the CI run of this release.
+       four steps. The whole of ``make test`` took 9 to 10 minutes on 8 cores in
+       the CI runs of this release.
    * - R8
      - The bias wake misses its budget at slow corners.
      - minor

@@ -71,7 +71,7 @@ To run the unit tests and then the whole sign-off:
 make test
 ```
 
-This netlists the leaf cells into `build/cells/`, runs `python3 -m pytest -q tests` and then `signoff run signoff/lvds_rx.toml`. The whole of `make test` took about 9 minutes of wall time on 8 cores in the CI run of this release (8 minutes of it in the spec rows of `signoff run`).
+This netlists the leaf cells into `build/cells/`, runs `python3 -m pytest -q tests` and then `signoff run signoff/lvds_rx.toml`. The whole of `make test` took 9 to 10 minutes of wall time on 8 cores in the CI runs of this release on a clean clone (8 to 9 minutes of it in the spec rows of `signoff run`).
 
 ## Sign-off
 

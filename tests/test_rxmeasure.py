@@ -718,7 +718,6 @@ def test_cli_cmsweep_empty_par(tmp_path):
 # Plot
 
 def test_plot_link_writes_image(tmp_path):
-    pytest.importorskip("matplotlib")
     LinkCase().write(tmp_path)
     image = tmp_path / "link.png"
     command = [sys.executable, str(TOOLS / "plot_link.py"), str(tmp_path), str(image),

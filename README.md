@@ -53,7 +53,7 @@ The delay ranges from 391 ps (ff_cold) to 715 ps (ss_hot), the jitter from 51 ps
 
 ## Running the receiver
 
-You need ngspice, xschem, the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with pytest and numpy (and matplotlib for the plot), and the `signoff` tool described below.
+You need ngspice, xschem, the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with pytest, numpy and matplotlib (the plot and its test), and the `signoff` tool described below.
 
 The main job runs the `link` bench at tt with a common mode of 0.85 V and plots OUT against the differential input at the pins into `doc/link_tt.png`:
 

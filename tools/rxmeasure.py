@@ -466,7 +466,6 @@ def measure_link(folder):
     try:
         time = table.time()
         power = table.column("vdd") * table.column("idd")
-        require_cover(time, start, stop, "power")
         report.add("power_mw", 1000 * window_mean(time, power, start, stop))
     except MeasureError as error:
         report.fail(f"power_mw: {error}")

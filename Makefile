@@ -4,9 +4,10 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := rx_term rx_bias rx_preamp rx_stage2 rx_outbuf rx_rail
 NETLISTS := $(CELLS:%=build/cells/%.spice)
+LAYOUT_CELLS := rx_stage2
 LINK_RUN := tt_rate_mbps_600.0_vcm_0.85_vid_mv_200.0
 
-.PHONY: all netlists schematics test unit signoff link clean
+.PHONY: all netlists schematics layout test unit signoff link clean
 
 all: netlists
 
@@ -22,6 +23,11 @@ build/cells/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/cells $<
 	@test -s $@
+
+# draw the core cells with the kit's Magic generators
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl </dev/null
+	@for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds || exit 1; done
 
 unit:
 	python3 -m pytest -q tests

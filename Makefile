@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := rx_term rx_bias rx_preamp rx_stage2 rx_outbuf rx_rail
 NETLISTS := $(CELLS:%=build/cells/%.spice)
-LAYOUT_CELLS := rx_stage2
+LAYOUT_CELLS := rx_stage2 rx_preamp
 LINK_RUN := tt_rate_mbps_600.0_vcm_0.85_vid_mv_200.0
 
 .PHONY: all netlists schematics layout test unit signoff link clean

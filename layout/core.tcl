@@ -1,47 +1,10 @@
 # Core layout: rx_stage2 and rx_preamp
 
-# Every device comes from the kit's generator, one row cell for each placement
-# group. The top cell stacks the rows, draws the guard rings, and wires them
-# with m2 straps inside each row and m3 trunks across the rows.
+# Each placement group is one row cell drawn by the kit's generator. The top
+# cell stacks the rows inside their guard rings and wires them with m2 straps
+# along each row and m3 trunks across the rows.
 
 set out_dir build/layout
-
-# rx_stage2 devices
-#   device  model          drain gate source bulk  W    L     fingers group
-set stage2_devices {
-    MNA     nfet_01v8_lvt  VB    INP  NT     VSS   4    0.15  2       nin
-    MNB     nfet_01v8_lvt  OUT   INN  NT     VSS   4    0.15  2       nin
-    MPA     pfet_01v8_lvt  VB    INP  PT     VDD   12   0.35  4       pin
-    MPB     pfet_01v8_lvt  OUT   INN  PT     VDD   12   0.35  4       pin
-    MNT     nfet_01v8_lvt  NT    VB   NE     VSS   8    0.15  2       ntail
-    MPT     pfet_01v8_lvt  PT    VB   VDD    VDD   24   0.35  4       ptail
-    MNE     nfet_01v8      NE    EN   VSS    VSS   8    0.15  2       enable
-}
-
-# rx_stage2 groups, with the dummy fingers at each end
-#   group   dummies
-set stage2_groups {
-    nin     1
-    pin     1
-    ntail   0
-    ptail   0
-    enable  0
-}
-
-# rx_stage2 floorplan, top to bottom: ring kind, ring net, lines of groups
-set stage2_blocks {
-    {nwell VDD {{pin} {ptail}}}
-    {psub  VSS {{nin} {ntail} {enable}}}
-}
-
-# rx_stage2 trunk columns (x in um from the cell centre)
-set stage2_trunks {
-    INP -3.15  VB -2.45  VSS -1.75  NE -1.05  NT -0.35
-    PT 0.35  EN 1.05  VDD 1.75  OUT 2.45  INN 3.15
-}
-
-set stage2_ports {INP INN OUT EN VDD VSS}
-set stage2_labels {VB}
 
 # Geometry
 set grid 0.005
@@ -72,9 +35,10 @@ proc paint_rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Read the bounding box of one layer of the edit cell, in um
-proc layer_bbox {layer} {
-    box values -1000um -1000um 1000um 1000um
+# Read the bounding box of one layer of the edit cell in um, within an area
+proc layer_bbox {layer {area {-1000 -1000 1000 1000}}} {
+    lassign $area x1 y1 x2 y2
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
     select clear
     select area $layer
     set scale [cif scale out]
@@ -86,23 +50,33 @@ proc layer_bbox {layer} {
     return $result
 }
 
-# Place a via1 on m1 at a point
-proc via1_at {x y} {
-    paint_rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    paint_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+# Rectangles of a via1 on m1
+proc via1_rects {x y} {
+    return [list \
+        [list m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]] \
+        [list via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]]]
 }
 
-# Place a via2 under an m3 trunk at a point
-proc via2_at {x y} {
-    paint_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+# Rectangles of a via2 under an m3 trunk
+proc via2_rects {x y} {
+    return [list [list via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]]]
 }
 
-# Stack vias from m1 to m3 at a point
-proc via_stack {x y} {
-    paint_rect m1 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
-    paint_rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    paint_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    via2_at $x $y
+# Rectangles of a via stack from m1 to m3
+proc stack_rects {x y} {
+    return [concat \
+        [list [list m1 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]] \
+              [list m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]] \
+              [list via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]]] \
+        [via2_rects $x $y]]
+}
+
+# Paint a list of rectangles, moved by an offset
+proc paint_rects {rects {dx 0.0} {dy 0.0}} {
+    foreach rect $rects {
+        lassign $rect layer x1 y1 x2 y2
+        paint_rect $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+    }
 }
 
 # Interleave a count per device, forwards then backwards
@@ -129,7 +103,8 @@ proc interleave {names counts} {
     return $order
 }
 
-# Order the fingers of a group so that each device has its centroid in the middle
+# Order the fingers of a group as a palindrome, so that every device has its
+# centroid in the middle
 proc finger_order {names fingers} {
     if {[llength $names] == 1} {
         return [lrepeat [lindex $fingers 0] [lindex $names 0]]
@@ -141,7 +116,7 @@ proc finger_order {names fingers} {
         lappend halves [expr {$count % 2 == 0 ? $count / 2 : -1}]
     }
 
-    # two-finger units around a drain, mirrored
+    # two-finger units around a drain, which keeps the shared source at the ends
     if {[lsearch $quarters -1] < 0} {
         set left {}
         foreach name [interleave $names $quarters] {
@@ -150,7 +125,7 @@ proc finger_order {names fingers} {
         return [concat $left [lreverse $left]]
     }
 
-    # single fingers, mirrored (two devices only)
+    # single fingers, for a pair with an odd number of units
     if {[llength $names] == 2 && [lsearch $halves -1] < 0} {
         set left [interleave $names $halves]
         return [concat $left [lreverse $left]]
@@ -194,7 +169,7 @@ proc stripe_nets {order dummies devices} {
     return $nets
 }
 
-# Draw one group as a row of fingers in its own cell, and describe its terminals
+# Draw one row of fingers in its own cell, and measure it
 proc draw_row {cell model width length order} {
     load $cell
     box values 0 0 0 0
@@ -212,12 +187,8 @@ proc draw_row {cell model width length order} {
 
     # measure the drawn row
     set polarity [string index $model 0]
-    if {$polarity eq "n"} {
-        set diffc ndiffc
-    } else {
-        set diffc pdiffc
-    }
-    set gate_layer [expr {$polarity eq "n" ? "nmos" : "pmos"}]
+    set diffc ${polarity}diffc
+    set gate_layer ${polarity}mos
     if {[string match *lvt $model]} {
         append gate_layer lvt
     }
@@ -235,22 +206,25 @@ proc draw_row {cell model width length order} {
     for {set k 0} {$k < $fingers} {incr k} {
         lappend gates [expr {[lindex $gate 0] + $length / 2.0 + $k * $step}]
     }
-    return [dict create stripes $stripes gates $gates \
+    return [dict create cell $cell order $order stripes $stripes gates $gates \
         bottom [lindex $gate 1] top [lindex $gate 3] \
         pad_top [expr {[lindex $pc 3] - 0.085}] \
         pad_bottom [expr {[lindex $pc 1] + 0.085}] \
-        left [lindex $sd 0] right [lindex $sd 2] \
         alternate [expr {$length < 0.26 && $fingers > 1}]]
 }
 
-# Plan the wiring of one row: vias, m2 straps and gate tracks, in row coordinates
+# Plan the wiring of one row in row coordinates: vias, gate stubs and straps
 proc plan_row {row members devices} {
     global strap_height inner_margin inner_pitch gate_offset gate_pitch
     set order [dict get $row order]
     set stripes [dict get $row stripes]
     set nets [dict get $row nets]
+    set left [expr {[lindex $stripes 0] - 0.2}]
+    set right [expr {[lindex $stripes end] + 0.2}]
+    set rects {}
+    set straps {}
 
-    # source and drain tracks, first drain on top and the shared source next
+    # source and drain straps, the first drain on top and the shared source next
     set drains {}
     foreach name $members {
         set drain [dict get $devices $name drain]
@@ -267,8 +241,6 @@ proc plan_row {row members devices} {
     if {$count > 1 && $span / ($count - 1) < $inner_pitch} {
         error "row [dict get $row cell] is too narrow for $count straps"
     }
-    set vias {}
-    set straps {}
     for {set i 0} {$i < $count} {incr i} {
         if {$count == 1} {
             set y [expr {($top + $bottom) / 2.0}]
@@ -276,16 +248,16 @@ proc plan_row {row members devices} {
             set y [expr {$top - $inner_margin - $i * $span / ($count - 1)}]
         }
         set net [lindex $track_nets $i]
-        lappend straps [list $net $y]
+        lappend straps [list $net $y $left $right]
         for {set j 0} {$j < [llength $stripes]} {incr j} {
             if {[lindex $nets $j] eq $net} {
-                lappend vias [list [lindex $stripes $j] $y]
+                set rects [concat $rects [via1_rects [lindex $stripes $j] $y]]
             }
         }
     }
 
-    # gate nets in table order; a dummy's gate joins its own diffusion, so that
-    # LVS drops it as a shorted device
+    # gate pads; a dummy's gate joins its own diffusion, so that LVS drops it
+    # as a shorted device
     set gate_nets {}
     foreach name $members {
         set gate [dict get $devices $name gate]
@@ -309,16 +281,22 @@ proc plan_row {row members devices} {
             set side [expr {$k % 2 ? "top" : "bottom"}]
         } else {
             set side [expr {$index % 2 ? "bottom" : "top"}]
+            lappend spares [list [lindex $gates $k] [expr {$index % 2 ? "top" : "bottom"}]]
         }
         lappend pads [list [lindex $gates $k] $side $net]
-        if {![dict get $row alternate]} {
-            lappend spares [list [lindex $gates $k] [expr {$side eq "top" ? "bottom" : "top"}]]
-        }
     }
 
-    # gate tracks on each side that has pads
-    set tracks {}
-    set stubs {}
+    # widen the unused pads of double-contacted gates to the m1 minimum area
+    foreach spare $spares {
+        lassign $spare x side
+        set y [dict get $row pad_$side]
+        set sign [expr {$side eq "top" ? 1 : -1}]
+        set near [expr {$y - $sign * 0.115}]
+        set far [expr {$y + $sign * 0.2}]
+        lappend rects [list m1 [expr {$x - 0.13}] [expr {min($near, $far)}] [expr {$x + 0.13}] [expr {max($near, $far)}]]
+    }
+
+    # gate tracks on each side that has pads, in table order
     set extent_top [expr {$top + 0.35}]
     set extent_bottom [expr {$bottom - 0.35}]
     foreach side {top bottom} {
@@ -331,22 +309,24 @@ proc plan_row {row members devices} {
         }
         foreach net $all_nets {
             foreach pad $pads {
-                if {[lindex $pad 1] eq $side && [lindex $pad 2] eq $net} {
-                    if {[lsearch $side_nets $net] < 0} {
-                        lappend side_nets $net
-                    }
+                if {[lindex $pad 1] eq $side && [lindex $pad 2] eq $net && [lsearch $side_nets $net] < 0} {
+                    lappend side_nets $net
                 }
             }
         }
         set sign [expr {$side eq "top" ? 1 : -1}]
         set pad_y [dict get $row pad_$side]
         for {set i 0} {$i < [llength $side_nets]} {incr i} {
+            set net [lindex $side_nets $i]
             set y [expr {$pad_y + $sign * ($gate_offset + $i * $gate_pitch)}]
-            lappend tracks [list [lindex $side_nets $i] $y]
+            lappend straps [list $net $y $left $right]
             foreach pad $pads {
-                if {[lindex $pad 1] eq $side && [lindex $pad 2] eq [lindex $side_nets $i]} {
-                    lappend stubs [list [lindex $pad 0] $pad_y $y $sign]
-                }
+                if {[lindex $pad 1] ne $side || [lindex $pad 2] ne $net} continue
+                set x [lindex $pad 0]
+                set near [expr {$pad_y - $sign * 0.115}]
+                set far [expr {$y + $sign * 0.16}]
+                lappend rects [list m1 [expr {$x - 0.13}] [expr {min($near, $far)}] [expr {$x + 0.13}] [expr {max($near, $far)}]]
+                lappend rects [list via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]]
             }
             set edge [expr {$y + $sign * ($strap_height / 2.0)}]
             if {$side eq "top"} {
@@ -356,14 +336,107 @@ proc plan_row {row members devices} {
             }
         }
     }
-    dict set row vias $vias
-    dict set row straps [concat $straps $tracks]
-    dict set row stubs $stubs
-    dict set row spares $spares
+    dict set row rects $rects
+    dict set row straps $straps
+    dict set row keepouts {}
     dict set row extent_top $extent_top
     dict set row extent_bottom $extent_bottom
-    dict set row extent_left [expr {[lindex $stripes 0] - 0.40}]
-    dict set row extent_right [expr {[lindex $stripes end] + 0.40}]
+    dict set row extent_left [expr {$left - 0.2}]
+    dict set row extent_right [expr {$right + 0.2}]
+    return $row
+}
+
+# Draw a poly load in its own cell, with an m2 strap on each end
+proc draw_resistor {cell width length plus minus} {
+    set sizes {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
+    if {![dict exists $sizes $width]} {
+        error "the generator draws no res_high_po of width $width"
+    }
+    set device sky130_fd_pr__res_high_po_[dict get $sizes $width]
+    load $cell
+    box values 0 0 0 0
+    set params [sky130::${device}_defaults]
+    dict set params l $length
+    dict set params guard 0
+    sky130::${device}_draw $params
+    set upper [layer_bbox m1 {-100 0 100 100}]
+    set lower [layer_bbox m1 {-100 -100 100 0}]
+    save $cell
+
+    set rects {}
+    set straps {}
+    foreach pad [list $upper $lower] net [list $plus $minus] {
+        lassign $pad x1 y1 x2 y2
+        set y [expr {($y1 + $y2) / 2.0}]
+        set rects [concat $rects [via1_rects 0.0 $y]]
+        lappend straps [list $net $y [expr {$x1 - 0.2}] [expr {$x2 + 0.2}]]
+    }
+    return [dict create cell $cell rects $rects straps $straps keepouts {} \
+        extent_left [expr {[lindex $upper 0] - 0.6}] extent_right [expr {[lindex $upper 2] + 0.6}] \
+        extent_top [expr {[lindex $upper 3] + 0.6}] extent_bottom [expr {[lindex $lower 1] - 0.6}]]
+}
+
+# Draw a MIM capacitor in its own cell; the top plate leaves on m4 to the left
+# and the bottom plate drops to m2 beside the plate, where no trunk may cross
+proc draw_capacitor {cell width length top bottom} {
+    load $cell
+    box values 0 0 0 0
+    set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set params w $width
+    dict set params l $length
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw $params
+    set plate [layer_bbox m3]
+    set dielectric [layer_bbox mimcap]
+    set contact [layer_bbox mimcapcontact]
+    save $cell
+    lassign $plate x1 y1 x2 y2
+
+    # top plate out on m4, down through m3 to m2, clear of the dielectric's m3 spacing
+    set rects {}
+    set x [expr {[lindex $dielectric 0] - 1.8}]
+    set y_top [expr {($y1 + $y2) / 2.0 + 1.0}]
+    lappend rects [list m4 [expr {$x - 0.25}] [expr {$y_top - 0.25}] [expr {[lindex $contact 0] + 0.5}] [expr {$y_top + 0.25}]]
+    lappend rects [list m3 [expr {$x - 0.25}] [expr {$y_top - 0.25}] [expr {$x + 0.25}] [expr {$y_top + 0.25}]]
+    lappend rects [list via3 [expr {$x - 0.16}] [expr {$y_top - 0.16}] [expr {$x + 0.16}] [expr {$y_top + 0.16}]]
+    set rects [concat $rects [via2_rects $x $y_top]]
+    set straps [list [list $top $y_top [expr {$x - 0.3}] [expr {$x + 0.3}]]]
+
+    # bottom plate down to m2 between the dielectric and the plate's own via3 row
+    set x_bottom [expr {[lindex $dielectric 2] + 0.6}]
+    set y_bottom [expr {($y1 + $y2) / 2.0 - 1.0}]
+    set rects [concat $rects [via2_rects $x_bottom $y_bottom]]
+    lappend straps [list $bottom $y_bottom [expr {$x_bottom - 0.3}] [expr {$x_bottom + 0.3}]]
+    set keepout [list [expr {$x - 0.6}] [expr {min($y1 - 0.5, [lindex $dielectric 1] - 1.45)}] \
+        [expr {max($x2 + 0.5, [lindex $dielectric 2] + 1.45)}] [expr {max($y2 + 0.5, [lindex $dielectric 3] + 1.45)}]]
+    lassign $keepout left bottom right top
+    return [dict create cell $cell rects $rects straps $straps keepouts [list $keepout] \
+        extent_left $left extent_right $right extent_top $top extent_bottom $bottom]
+}
+
+# Mirror a planned row about its own origin
+proc mirror_row {row} {
+    set rects {}
+    foreach rect [dict get $row rects] {
+        lassign $rect layer x1 y1 x2 y2
+        lappend rects [list $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2]
+    }
+    set straps {}
+    foreach strap [dict get $row straps] {
+        lassign $strap net y x1 x2
+        lappend straps [list $net $y [expr {-$x2}] [expr {-$x1}]]
+    }
+    set keepouts {}
+    foreach keepout [dict get $row keepouts] {
+        lassign $keepout x1 y1 x2 y2
+        lappend keepouts [list [expr {-$x2}] $y1 [expr {-$x1}] $y2]
+    }
+    set left [dict get $row extent_left]
+    dict set row extent_left [expr {-[dict get $row extent_right]}]
+    dict set row extent_right [expr {-$left}]
+    dict set row rects $rects
+    dict set row straps $straps
+    dict set row keepouts $keepouts
+    dict set row orientation h
     return $row
 }
 
@@ -396,22 +469,46 @@ proc draw_ring {kind x1 y1 x2 y2} {
     sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $params
 }
 
+# Draw a substrate or well tap strip across a block, with m1 on top
+proc draw_tap {kind x1 x2 y} {
+    if {$kind eq "nwell"} {
+        set diffusion nsd
+        set contact nsc
+    } else {
+        set diffusion psd
+        set contact psc
+    }
+    set x [expr {($x1 + $x2) / 2.0}]
+    box values [um $x] [um $y] [um $x] [um $y]
+    sky130::draw_contact [expr {$x2 - $x1 - 0.24}] 0 0.12 0.08 0.17 $diffusion $contact li horz
+    paint_rect mcon [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
+    paint_rect m1 [expr {$x1 + 0.04}] [expr {$y - 0.115}] [expr {$x2 - 0.04}] [expr {$y + 0.115}]
+}
+
 # Build one cell from its tables
-proc build_cell {cell device_table group_table blocks trunk_table ports labels} {
+proc build_cell {cell device_table passive_table group_table blocks trunk_table ports labels} {
     global out_dir strap_height trunk_width line_gap group_gap ring_margin block_gap
 
-    # read the device table
+    # read the device tables
     set devices [dict create]
     set group_members [dict create]
     foreach {name model drain gate source bulk width length fingers group} $device_table {
         dict set devices $name [dict create model $model drain $drain gate $gate \
-            source $source bulk $bulk width $width length $length fingers $fingers group $group]
+            source $source bulk $bulk width $width length $length fingers $fingers]
         dict lappend group_members $group $name
     }
-
-    # draw one row cell for each group
     set rows [dict create]
-    foreach {group dummies} $group_table {
+    foreach {name model plus minus width length group} $passive_table {
+        if {$model eq "res_high_po"} {
+            set row [draw_resistor ${cell}_$group $width $length $plus $minus]
+        } else {
+            set row [draw_capacitor ${cell}_$group $width $length $plus $minus]
+        }
+        dict set rows $group [list $row]
+    }
+
+    # draw the rows of each group, splitting a palindrome into point-symmetric rows
+    foreach {group dummies row_count} $group_table {
         set members [dict get $group_members $group]
         set first [dict get $devices [lindex $members 0]]
         set model [dict get $first model]
@@ -428,17 +525,28 @@ proc build_cell {cell device_table group_table blocks trunk_table ports labels} 
             lappend counts [dict get $device fingers]
         }
         set order [finger_order $members $counts]
-        set order [concat [lrepeat $dummies dummy] $order [lrepeat $dummies dummy]]
-        puts "layout: $cell $group: $order"
-        set row [draw_row ${cell}_$group $model [on_grid $finger_width] $length $order]
-        dict set row cell ${cell}_$group
-        dict set row order $order
-        dict set row nets [stripe_nets $order $dummies $devices]
-        set row [plan_row $row $members $devices]
-        dict set rows $group $row
+        set per_row [expr {[llength $order] / $row_count}]
+        if {$per_row * $row_count != [llength $order] || ($row_count > 1 && $per_row % 2)} {
+            error "group $group does not split into $row_count rows"
+        }
+        set group_rows {}
+        for {set r 0} {$r < $row_count} {incr r} {
+            set part [lrange $order [expr {$r * $per_row}] [expr {($r + 1) * $per_row - 1}]]
+            set part [concat [lrepeat $dummies dummy] $part [lrepeat $dummies dummy]]
+            set name ${cell}_$group
+            if {$row_count > 1} {
+                append name _$r
+            }
+            puts "layout: $name: $part"
+            set row [draw_row $name $model [on_grid $finger_width] $length $part]
+            dict set row nets [stripe_nets $part $dummies $devices]
+            lappend group_rows [plan_row $row $members $devices]
+        }
+        dict set rows $group $group_rows
     }
 
-    # place the blocks from the top down, each line centred on x = 0
+    # place the blocks from the top down, each line centred on x = 0; a group of
+    # several rows takes one line for each
     load $cell
     set placed {}
     set rings {}
@@ -448,21 +556,52 @@ proc build_cell {cell device_table group_table blocks trunk_table ports labels} 
         set block_top $y_cursor
         set block_left 0.0
         set block_right 0.0
+        set expanded {}
+        set taps {}
         foreach line $lines {
+            if {$line eq "tap"} {
+                lappend expanded tap
+            } elseif {[llength $line] == 1 && [llength [lindex $line 0]] == 1} {
+                foreach row [dict get $rows $line] {
+                    lappend expanded [list $row]
+                }
+            } else {
+                set members {}
+                foreach entry $line {
+                    lassign $entry group x orientation
+                    set row [lindex [dict get $rows $group] 0]
+                    if {$orientation eq "h"} {
+                        set row [mirror_row $row]
+                    }
+                    if {$x ne ""} {
+                        dict set row fixed_x $x
+                    }
+                    lappend members $row
+                }
+                lappend expanded $members
+            }
+        }
+        foreach line $expanded {
+            if {$line eq "tap"} {
+                lappend taps [expr {$y_cursor - 0.3}]
+                set y_cursor [expr {$y_cursor - 0.6 - $line_gap}]
+                continue
+            }
             set total [expr {$group_gap * ([llength $line] - 1)}]
             set line_top -1e9
             set line_bottom 1e9
-            foreach group $line {
-                set row [dict get $rows $group]
+            foreach row $line {
                 set total [expr {$total + [dict get $row extent_right] - [dict get $row extent_left]}]
                 set line_top [expr {max($line_top, [dict get $row extent_top])}]
                 set line_bottom [expr {min($line_bottom, [dict get $row extent_bottom])}]
             }
             set origin_y [on_grid [expr {$y_cursor - $line_top}]]
             set x_cursor [expr {-$total / 2.0}]
-            foreach group $line {
-                set row [dict get $rows $group]
+            foreach row $line {
                 set origin_x [on_grid [expr {$x_cursor - [dict get $row extent_left]}]]
+                if {[dict exists $row fixed_x]} {
+                    set origin_x [on_grid [dict get $row fixed_x]]
+                }
                 dict set row x $origin_x
                 dict set row y $origin_y
                 lappend placed $row
@@ -475,57 +614,50 @@ proc build_cell {cell device_table group_table blocks trunk_table ports labels} 
         set block_bottom [expr {$y_cursor + $line_gap}]
         lappend rings [list $ring_kind $ring_net [expr {$block_left - $ring_margin}] \
             [expr {$block_bottom - $ring_margin}] [expr {$block_right + $ring_margin}] \
-            [expr {$block_top + $ring_margin}]]
+            [expr {$block_top + $ring_margin}] $taps]
         set y_cursor [expr {$block_bottom - 2 * $ring_margin - $block_gap}]
     }
 
-    # instance the rows and draw their vias and gate stubs
+    # instance the rows with their vias, stubs and straps
     set segments {}
+    set keepouts {}
     foreach row $placed {
         set x0 [dict get $row x]
         set y0 [dict get $row y]
         box values [um $x0] [um $y0] [um $x0] [um $y0]
-        getcell [dict get $row cell] child 0 0
-        foreach via [dict get $row vias] {
-            via1_at [expr {$x0 + [lindex $via 0]}] [expr {$y0 + [lindex $via 1]}]
+        if {[dict exists $row orientation]} {
+            getcell [dict get $row cell] [dict get $row orientation] child 0 0
+        } else {
+            getcell [dict get $row cell] child 0 0
         }
-        foreach stub [dict get $row stubs] {
-            lassign $stub x pad_y track_y sign
-            set x [expr {$x0 + $x}]
-            set near [expr {$y0 + $pad_y - $sign * 0.115}]
-            set far [expr {$y0 + $track_y + $sign * 0.16}]
-            paint_rect m1 [expr {$x - 0.13}] [expr {min($near, $far)}] [expr {$x + 0.13}] [expr {max($near, $far)}]
-            set y [expr {$y0 + $track_y}]
-            paint_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-        }
-
-        # widen the unused gate pads to the m1 minimum area
-        foreach spare [dict get $row spares] {
-            lassign $spare x side
-            set x [expr {$x0 + $x}]
-            set y [expr {$y0 + [dict get $row pad_$side]}]
-            set sign [expr {$side eq "top" ? 1 : -1}]
-            set near [expr {$y - $sign * 0.115}]
-            set far [expr {$y + $sign * 0.2}]
-            paint_rect m1 [expr {$x - 0.13}] [expr {min($near, $far)}] [expr {$x + 0.13}] [expr {max($near, $far)}]
-        }
-        set left [expr {$x0 + [lindex [dict get $row stripes] 0] - 0.2}]
-        set right [expr {$x0 + [lindex [dict get $row stripes] end] + 0.2}]
+        paint_rects [dict get $row rects] $x0 $y0
         foreach strap [dict get $row straps] {
-            lassign $strap net y
-            lappend segments [list $net m2 $left $right [expr {$y0 + $y}] $strap_height]
+            lassign $strap net y x1 x2
+            lappend segments [list $net m2 [expr {$x0 + $x1}] [expr {$x0 + $x2}] [expr {$y0 + $y}] $strap_height]
+        }
+        foreach keepout [dict get $row keepouts] {
+            lassign $keepout x1 y1 x2 y2
+            lappend keepouts [list [expr {$x0 + $x1}] [expr {$y0 + $y1}] [expr {$x0 + $x2}] [expr {$y0 + $y2}]]
         }
     }
 
     # guard rings, whose top and bottom edges take the rail trunks
     foreach ring $rings {
-        lassign $ring kind net x1 y1 x2 y2
+        lassign $ring kind net x1 y1 x2 y2 taps
         draw_ring $kind $x1 $y1 $x2 $y2
         lappend segments [list $net m1 $x1 $x2 $y1 0.23]
         lappend segments [list $net m1 $x1 $x2 $y2 0.23]
+
+        # tap strips inside the ring, for the latch-up distance of wide blocks
+        foreach y $taps {
+            set left [expr {$x1 + $ring_margin - 0.3}]
+            set right [expr {$x2 - $ring_margin + 0.3}]
+            draw_tap $kind $left $right $y
+            lappend segments [list $net m1 $left $right $y 0.23]
+        }
     }
 
-    # stretch each strap to the trunks of its net
+    # stretch a strap that holds no trunk of its net to the nearest one
     set trunks [dict create]
     foreach {net x} $trunk_table {
         dict lappend trunks $net $x
@@ -536,11 +668,21 @@ proc build_cell {cell device_table group_table blocks trunk_table ports labels} 
         if {![dict exists $trunks $net]} {
             error "$cell: net $net has no trunk"
         }
-        if {$layer eq "m2"} {
-            foreach x [dict get $trunks $net] {
-                set x1 [expr {min($x1, $x - 0.3)}]
-                set x2 [expr {max($x2, $x + 0.3)}]
+        set nearest {}
+        foreach x [dict get $trunks $net] {
+            if {$x >= $x1 + 0.2 && $x <= $x2 - 0.2} {
+                set nearest {}
+                break
             }
+            set distance [expr {min(abs($x - $x1), abs($x - $x2))}]
+            if {$nearest eq "" || $distance < [lindex $nearest 1]} {
+                set nearest [list $x $distance]
+            }
+        }
+        if {$nearest ne "" && $layer eq "m2"} {
+            set x [lindex $nearest 0]
+            set x1 [expr {min($x1, $x - 0.3)}]
+            set x2 [expr {max($x2, $x + 0.3)}]
         }
         lappend stretched [list $net $layer $x1 $x2 $y $height]
     }
@@ -563,7 +705,7 @@ proc build_cell {cell device_table group_table blocks trunk_table ports labels} 
         }
     }
 
-    # m3 trunks with a via down to every strap that they cross
+    # m3 trunks with a via down to every strap of their net that they cross
     set trunk_spans {}
     foreach {net x} $trunk_table {
         set low 1e9
@@ -572,9 +714,9 @@ proc build_cell {cell device_table group_table blocks trunk_table ports labels} 
             lassign $segment segment_net layer x1 x2 y height
             if {$segment_net ne $net || $x < $x1 + 0.2 || $x > $x2 - 0.2} continue
             if {$layer eq "m2"} {
-                via2_at $x $y
+                paint_rects [via2_rects $x $y]
             } else {
-                via_stack $x $y
+                paint_rects [stack_rects $x $y]
             }
             set low [expr {min($low, $y)}]
             set high [expr {max($high, $y)}]
@@ -584,7 +726,8 @@ proc build_cell {cell device_table group_table blocks trunk_table ports labels} 
         }
         set low [expr {$low - 0.3}]
         set high [expr {$high + 0.3}]
-        paint_rect m3 [expr {$x - $trunk_width / 2.0}] $low [expr {$x + $trunk_width / 2.0}] $high
+        set x1 [expr {$x - $trunk_width / 2.0}]
+        set x2 [expr {$x + $trunk_width / 2.0}]
         foreach other $trunk_spans {
             lassign $other other_net other_x other_low other_high
             if {$other_net ne $net && abs($other_x - $x) < $trunk_width + 0.3 - 1e-6
@@ -592,6 +735,13 @@ proc build_cell {cell device_table group_table blocks trunk_table ports labels} 
                 error "$cell: trunks of $net and $other_net touch"
             }
         }
+        foreach keepout $keepouts {
+            lassign $keepout kx1 ky1 kx2 ky2
+            if {$x1 < $kx2 && $kx1 < $x2 && $low < $ky2 && $ky1 < $high} {
+                error "$cell: trunk of $net at x = $x crosses a capacitor"
+            }
+        }
+        paint_rect m3 $x1 $low $x2 $high
         lappend trunk_spans [list $net $x $low $high]
     }
 
@@ -613,6 +763,9 @@ proc build_cell {cell device_table group_table blocks trunk_table ports labels} 
     set index 0
     foreach net [concat $ports $labels] {
         set span [lsearch -inline -index 0 $trunk_spans $net]
+        if {$span eq ""} {
+            error "$cell: $net has no trunk to label"
+        }
         lassign $span net x low high
         set y [expr {($low + $high) / 2.0}]
         box values [um [expr {$x - 0.2}]] [um [expr {$y - 0.2}]] [um [expr {$x + 0.2}]] [um [expr {$y + 0.2}]]
@@ -623,10 +776,11 @@ proc build_cell {cell device_table group_table blocks trunk_table ports labels} 
         incr index
     }
 
+    # the kit's ring leaves a fixed bounding box behind, which the top cell must not keep
     property FIXED_BBOX {}
     save $cell
     gds write $cell.gds
-    puts "layout: wrote $out_dir/$cell.mag and $cell.gds"
+    puts "layout: wrote $out_dir/$cell.mag and $out_dir/$cell.gds"
 }
 
 # Start from an empty folder, so that no old cell is read back
@@ -636,9 +790,115 @@ foreach old [glob -nocomplain $out_dir/*.mag $out_dir/*.gds] {
 }
 cd $out_dir
 
+# rx_stage2
+
+# devices
+#   device  model          drain gate source bulk  W    L     fingers group
+set stage2_devices {
+    MNA     nfet_01v8_lvt  VB    INP  NT     VSS   4    0.15  2       nin
+    MNB     nfet_01v8_lvt  OUT   INN  NT     VSS   4    0.15  2       nin
+    MPA     pfet_01v8_lvt  VB    INP  PT     VDD   12   0.35  4       pin
+    MPB     pfet_01v8_lvt  OUT   INN  PT     VDD   12   0.35  4       pin
+    MNT     nfet_01v8_lvt  NT    VB   NE     VSS   8    0.15  2       ntail
+    MPT     pfet_01v8_lvt  PT    VB   VDD    VDD   24   0.35  4       ptail
+    MNE     nfet_01v8      NE    EN   VSS    VSS   8    0.15  2       enable
+}
+set stage2_passives {}
+
+# groups, with the dummy fingers at each end and the number of rows
+#   group   dummies rows
+set stage2_groups {
+    nin     1       1
+    pin     1       1
+    ntail   0       1
+    ptail   0       1
+    enable  0       1
+}
+
+# floorplan from the top down: ring kind, ring net, lines of groups
+set stage2_blocks {
+    {nwell VDD {{pin} {ptail}}}
+    {psub  VSS {{nin} {ntail} {enable}}}
+}
+
+# trunk columns, x in um from the cell centre
+set stage2_trunks {
+    INP -3.15  VB -2.45  VSS -1.75  NE -1.05  NT -0.35
+    PT 0.35  EN 1.05  VDD 1.75  OUT 2.45  INN 3.15
+}
+
+set stage2_ports {INP INN OUT EN VDD VSS}
+set stage2_labels {VB}
+
+# rx_preamp
+
+# devices
+#   device  model          drain gate source bulk  W    L     fingers group
+set preamp_devices {
+    MN1     nfet_01v8_lvt  FP1   INP  NT     VSS   32   0.35  8       npair
+    MN2     nfet_01v8_lvt  FP2   INN  NT     VSS   32   0.35  8       npair
+    MP1     pfet_01v8_lvt  FN1   INP  PT     PT    256  0.35  64      ppair
+    MP2     pfet_01v8_lvt  FN2   INN  PT     PT    256  0.35  64      ppair
+    MTN     nfet_01v8      NT    VBN  VSS    VSS   150  1     15      ntail
+    MTP     pfet_01v8_lvt  PT    VBP  VDD    VDD   180  0.5   15      ptail
+    MPS1    pfet_01v8_lvt  FP1   VBP  VDD    VDD   240  0.5   20      psource
+    MPS2    pfet_01v8_lvt  FP2   VBP  VDD    VDD   240  0.5   20      psource
+    MPC1    pfet_01v8_lvt  PN    VCP  FP1    VDD   40   0.35  8       pcas1
+    MPC2    pfet_01v8_lvt  PP    VCP  FP2    VDD   40   0.35  8       pcas2
+    MNC1    nfet_01v8_lvt  PN    VCN  FN1    VSS   20   0.15  4       ncas1
+    MNC2    nfet_01v8_lvt  PP    VCN  FN2    VSS   20   0.15  4       ncas2
+    MNS1    nfet_01v8      FN1   CMS  VSS    VSS   60   0.5   12      nsink
+    MNS2    nfet_01v8      FN2   CMS  VSS    VSS   60   0.5   12      nsink
+}
+
+# loads and feed-forward capacitors, body on VSS
+#   device  model          plus minus W     L     group
+set preamp_passives {
+    RL1     res_high_po    PP   CMS   1.41  10.2  load1
+    RL2     res_high_po    PN   CMS   1.41  10.2  load2
+    CF1     cap_mim_m3_1   PP   CMS   4     4     feed1
+    CF2     cap_mim_m3_1   PN   CMS   4     4     feed2
+}
+
+#   group   dummies rows
+set preamp_groups {
+    npair   1       1
+    ppair   1       2
+    ntail   0       1
+    ptail   0       1
+    psource 1       1
+    pcas1   0       1
+    pcas2   0       1
+    ncas1   0       1
+    ncas2   0       1
+    nsink   1       1
+}
+
+# The p pair sits in its own well on PT, apart from the well on VDD.
+set preamp_blocks {
+    {nwell VDD {{psource} tap {ptail} {pcas1 pcas2}}}
+    {nwell PT  {{ppair}}}
+    {psub  VSS {{npair} {ntail} tap {ncas1 ncas2} {nsink} tap
+                {{feed2 -10.2} {load2 -1.75} {load1 1.75} {feed1 10.2 h}}}}
+}
+
+set preamp_trunks {
+    INP -0.35  INN 0.35  FP1 -1.05  FP2 1.05  PN -1.75  PP 1.75
+    FN1 -2.45  FN2 2.45  VCP 0.0  VCN 0.0
+    NT -3.85  NT 3.85  PT -3.85  PT 3.85  VBP -4.55  VBP 4.55
+    VBN -4.55  VBN 4.55  CMS -5.25  CMS 5.25  VDD -5.95  VDD 5.95
+    VSS -5.95  VSS 5.95
+}
+
+set preamp_ports {INP INN PP PN VBN VBP VCN VCP VDD VSS}
+set preamp_labels {CMS}
+
+# Build both cells
 if {[catch {
-    build_cell rx_stage2 $stage2_devices $stage2_groups $stage2_blocks \
+    build_cell rx_stage2 $stage2_devices $stage2_passives $stage2_groups $stage2_blocks \
         $stage2_trunks $stage2_ports $stage2_labels
+    build_cell rx_preamp $preamp_devices $preamp_passives $preamp_groups $preamp_blocks \
+        $preamp_trunks $preamp_ports $preamp_labels
 } message]} {
     puts stderr "layout: $message"
     exit 1

@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUT_CELLS := rx_stage2 rx_preamp
 LINK_RUN := tt_rate_mbps_600.0_vcm_0.85_vid_mv_200.0
 
-.PHONY: all netlists schematics layout test unit signoff link clean
+.PHONY: all netlists schematics layout layout-images test unit signoff link clean
 
 all: netlists
 
@@ -29,13 +29,18 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl </dev/null
 	@for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds || exit 1; done
 
+# pictures of the drawn cells for doc/
+layout-images: layout
+	$${PYTHON_EXE:-python3} tools/plot_layout.py $(LAYOUT_CELLS)
+
 unit:
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
+	signoff run signoff/lvds_rx_core.toml
 	signoff run signoff/lvds_rx.toml
 
-test: netlists unit signoff
+test: netlists layout unit signoff
 
 # main job: link bench at typical with its plot
 link: netlists

@@ -265,25 +265,33 @@ proc plan_row {row members devices} {
             lappend gate_nets $gate
         }
     }
+    # A gate contacted at both ends takes a single gate net on both, and a pair
+    # on opposite sides (first net on top); dummies take both sides, so that the
+    # two nets of a pair see the same neighbours.
     set pads {}
     set spares {}
     set gates [dict get $row gates]
     for {set k 0} {$k < [llength $order]} {incr k} {
         set name [lindex $order $k]
+        set x [lindex $gates $k]
         if {$name eq "dummy"} {
             set net [lindex $nets $k]
-            set index 0
+            set index -1
         } else {
             set net [dict get $devices $name gate]
             set index [lsearch $gate_nets $net]
         }
         if {[dict get $row alternate]} {
-            set side [expr {$k % 2 ? "top" : "bottom"}]
+            set sides [expr {$k % 2 ? "top" : "bottom"}]
+        } elseif {$index < 0 || [llength $gate_nets] == 1} {
+            set sides {top bottom}
         } else {
-            set side [expr {$index % 2 ? "bottom" : "top"}]
-            lappend spares [list [lindex $gates $k] [expr {$index % 2 ? "top" : "bottom"}]]
+            set sides [expr {$index % 2 ? "bottom" : "top"}]
+            lappend spares [list $x [expr {$index % 2 ? "top" : "bottom"}]]
         }
-        lappend pads [list [lindex $gates $k] $side $net]
+        foreach side $sides {
+            lappend pads [list $x $side $net]
+        }
     }
 
     # widen the unused pads of double-contacted gates to the m1 minimum area
@@ -346,7 +354,8 @@ proc plan_row {row members devices} {
     return $row
 }
 
-# Draw a poly load in its own cell, with an m2 strap on each end
+# Draw a poly load in its own cell, turned to lie along x, with an m2 strap on
+# each end (plus on the right)
 proc draw_resistor {cell width length plus minus} {
     set sizes {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
     if {![dict exists $sizes $width]} {
@@ -359,21 +368,28 @@ proc draw_resistor {cell width length plus minus} {
     dict set params l $length
     dict set params guard 0
     sky130::${device}_draw $params
-    set upper [layer_bbox m1 {-100 0 100 100}]
-    set lower [layer_bbox m1 {-100 -100 100 0}]
+    box values -100um -100um 100um 100um
+    select area
+    rotate 90
+    select clear
+    lassign [layer_bbox m1] x1 y1 x2 y2
+    set middle [expr {($x1 + $x2) / 2.0}]
+    set left [layer_bbox m1 [list [expr {$x1 - 1}] [expr {$y1 - 1}] $middle [expr {$y2 + 1}]]]
+    set right [layer_bbox m1 [list $middle [expr {$y1 - 1}] [expr {$x2 + 1}] [expr {$y2 + 1}]]]
     save $cell
 
     set rects {}
     set straps {}
-    foreach pad [list $upper $lower] net [list $plus $minus] {
-        lassign $pad x1 y1 x2 y2
-        set y [expr {($y1 + $y2) / 2.0}]
-        set rects [concat $rects [via1_rects 0.0 $y]]
-        lappend straps [list $net $y [expr {$x1 - 0.2}] [expr {$x2 + 0.2}]]
+    foreach pad [list $right $left] net [list $plus $minus] {
+        lassign $pad px1 py1 px2 py2
+        set x [expr {($px1 + $px2) / 2.0}]
+        set y [expr {($py1 + $py2) / 2.0}]
+        set rects [concat $rects [via1_rects $x $y]]
+        lappend straps [list $net $y [expr {$px1 + 0.1}] [expr {$px2 - 0.1}]]
     }
     return [dict create cell $cell rects $rects straps $straps keepouts {} \
-        extent_left [expr {[lindex $upper 0] - 0.6}] extent_right [expr {[lindex $upper 2] + 0.6}] \
-        extent_top [expr {[lindex $upper 3] + 0.6}] extent_bottom [expr {[lindex $lower 1] - 0.6}]]
+        extent_left [expr {$x1 - 0.6}] extent_right [expr {$x2 + 0.6}] \
+        extent_top [expr {$y2 + 0.6}] extent_bottom [expr {$y1 - 0.6}]]
 }
 
 # Draw a MIM capacitor in its own cell; the top plate leaves on m4 to the left
@@ -879,7 +895,7 @@ set preamp_blocks {
     {nwell VDD {{psource} tap {ptail} {pcas1 pcas2}}}
     {nwell PT  {{ppair}}}
     {psub  VSS {{npair} {ntail} tap {ncas1 ncas2} {nsink} tap
-                {{feed2 -10.2} {load2 -1.75} {load1 1.75} {feed1 10.2 h}}}}
+                {{load2} {load1 {} h}} {{feed2 -10.2} {feed1 10.2 h}}}}
 }
 
 set preamp_trunks {

@@ -160,9 +160,9 @@ RX_PREAMP = {
             "bottom cascode"),
         mos("MNC2", "nfet_01v8_lvt", "PP", "VCN", "FN2", "VSS", 20, 0.15, 4,
             "twin of MNC1"),
-        mos("MNS1", "nfet_01v8", "FN1", "CMS", "VSS", "VSS", 60, 0.5, 12,
-            "folding sink on the sensed CM, wide for an output CM near 0.8 V that evens rx_stage2's edges"),
-        mos("MNS2", "nfet_01v8", "FN2", "CMS", "VSS", "VSS", 60, 0.5, 12,
+        mos("MNS1", "nfet_01v8", "FN1", "CMS", "VSS", "VSS", 44, 0.5, 8,
+            "folding sink on the sensed CM, sized for an output CM near 0.8 V that evens the edges at ss_cold"),
+        mos("MNS2", "nfet_01v8", "FN2", "CMS", "VSS", "VSS", 44, 0.5, 8,
             "twin of MNS1"),
         res("RL1", "res_high_po", "PP", "CMS", 1.41, 10.2,
             "2.55 kohm load and CM sense, least gain 5.4 at ss_cold, a width the generator draws",
@@ -200,7 +200,7 @@ RX_STAGE2 = {
 # output buffer
 RX_OUTBUF = {
     "ports": [("IN", "ipin"), ("EN", "ipin"), ("OUT", "opin"),
-              ("VDDL", "iopin"), ("VDD", "iopin"), ("VSS", "iopin")],
+              ("VDDL", "iopin"), ("VSS", "iopin")],
     "devices": [
         mos("MNA", "nfet_01v8", "X", "IN", "NS", "VSS", 1.26, 0.15, 1,
             "gate, series pair sized for an OUT rise as fast as its fall"),
@@ -212,8 +212,8 @@ RX_OUTBUF = {
             "gate"),
         mos("MNO", "nfet_01v8", "OUT", "X", "VSS", "VSS", 1.3, 0.15, 1,
             "driver, fanout near 4 into 22 fF"),
-        mos("MPO", "pfet_01v8", "OUT", "X", "VDD", "VDD", 2.6, 0.15, 1,
-            "driver on VDD, full swing into the flip-flop"),
+        mos("MPO", "pfet_01v8", "OUT", "X", "VDDL", "VDDL", 3.4, 0.15, 1,
+            "driver on the filtered rail against ripple jitter, 2.6 times MNO for even edges at ss_cold"),
     ],
 }
 

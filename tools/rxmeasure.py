@@ -593,6 +593,103 @@ def measure_cmsweep(folder):
     return report
 
 
+# Loop gain
+
+def read_loop(path):
+    table = read_data(path)
+    frequency = table.column("frequency")
+    sense = table.column("sense_re") + 1j * table.column("sense_im")
+    gate = table.column("gate_re") + 1j * table.column("gate_im")
+    if np.any(gate == 0):
+        line = int(np.flatnonzero(gate == 0)[0]) + 2
+        raise MeasureError(f"{table.path.name}: gate drive is zero on line {line}")
+    return frequency, -sense / gate
+
+
+def phase_margin(frequency, gain):
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != gain.shape:
+        raise MeasureError("loop gain: frequency and gain differ in shape")
+    if frequency.size < 2:
+        raise MeasureError(f"loop gain: {frequency.size} frequencies, too few")
+    if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(gain)):
+        raise MeasureError("loop gain: NaN or infinite values")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("loop gain: frequencies are not positive and rising")
+    magnitude = np.abs(gain)
+    if np.any(magnitude == 0):
+        raise MeasureError(f"loop gain: zero at {frequency[magnitude == 0][0]:.4g} Hz")
+
+    # Unwrap from the lowest frequency, where negative feedback sits near 0 degrees
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase -= 360 * np.round(phase[0] / 360)
+    if abs(phase[0]) > 90:
+        raise MeasureError(
+            f"loop gain: phase {phase[0]:.1f} deg at {frequency[0]:.4g} Hz, "
+            f"the loop is not negative feedback there")
+
+    # Find every unity-gain crossing
+    above = magnitude > 1
+    if not np.any(above):
+        raise MeasureError(
+            f"loop gain: never reaches 1, largest {magnitude.max():.4g} "
+            f"at {frequency[magnitude.argmax()]:.4g} Hz")
+    index = np.flatnonzero(above[1:] != above[:-1])
+    if index.size == 0:
+        raise MeasureError(
+            f"loop gain: still {magnitude[-1]:.4g} at the last frequency "
+            f"{frequency[-1]:.4g} Hz, no unity-gain crossing")
+
+    # Interpolate in log frequency and log gain, keep the least margin
+    level = np.log(magnitude)
+    fraction = -level[index] / (level[index + 1] - level[index])
+    spacing = np.log(frequency[index + 1] / frequency[index])
+    unity = frequency[index] * np.exp(fraction * spacing)
+    margins = 180 + phase[index] + fraction * (phase[index + 1] - phase[index])
+    worst = int(np.argmin(margins))
+    return float(margins[worst]), float(unity[worst])
+
+
+def least_margin(margins):
+    if not margins:
+        raise MeasureError("least margin of no loops")
+    for name, value in margins.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"margin of loop {name} is {value}")
+    name = min(margins, key=margins.get)
+    return name, margins[name]
+
+
+def measure_stability(folder, loops):
+    folder = Path(folder)
+    report = Report("stability")
+    margins = {}
+    for loop in loops:
+        name = f"stability_{loop}.dat"
+        try:
+            margin, unity = phase_margin(*read_loop(folder / name))
+        except MeasureError as error:
+            report.fail(f"{loop}: {error}")
+            continue
+        log(f"stability: {loop} margin {margin:.2f} deg at {unity / 1e9:.4f} GHz")
+        report.add(f"{loop}_margin_deg", margin)
+        report.add(f"{loop}_unity_ghz", unity / 1e9)
+        margins[loop] = margin
+
+    # Give the least margin only when every loop was measured
+    if report.failures:
+        log("stability: phase_margin_deg withheld, a loop was not measured")
+        return report
+    try:
+        loop, margin = least_margin(margins)
+        report.add("phase_margin_deg", margin)
+        log(f"stability: least margin in loop {loop}")
+    except MeasureError as error:
+        report.fail(str(error))
+    return report
+
+
 BENCHES = {"link": measure_link, "cmsweep": measure_cmsweep}
 
 

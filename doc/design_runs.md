@@ -15,6 +15,7 @@ ngspice -b benches/design/tail_handover_ss_hot.sp > /tmp/design_runs/tail_handov
 ngspice -b benches/design/tail_handover_ff_cold.sp > /tmp/design_runs/tail_handover_ff_cold.log
 ngspice -b benches/design/stage2_supply.sp > /tmp/design_runs/stage2_supply.log
 ngspice -b benches/design/rail_ripple.sp > /tmp/design_runs/rail_ripple.log
+ngspice -b -D corner=ff_cold benches/design/loop_steps.sp > /tmp/design_runs/loop_steps_ff_cold.log
 python3 benches/design/preamp_sweep.py /tmp/design_runs/preamp_gain_cm.log /tmp/design_runs/tail_handover_*.log
 ```
 
@@ -26,8 +27,9 @@ python3 benches/design/preamp_sweep.py /tmp/design_runs/preamp_gain_cm.log /tmp/
 | `tail_handover_ff_cold.sp` | ff_cold (ff, −40 °C, res and cap low) | 1.98 V | 12 s |
 | `stage2_supply.sp` | ss_cold | 1.57 and 1.67 V | 8 s |
 | `rail_ripple.sp` | ss_cold | 1.57 to 1.67 V at 50 MHz | 23 s |
+| `loop_steps.sp` | ff_cold (ff, −40 °C, res and cap low), or any corner by `-D corner=NAME` | 1.98 V | 3.5 s |
 
-Each `corner_<name>.inc` holds the kit model files of one corner, in the list that the sign-off tool writes, and `sc_hd.inc` loads the standard cells for the flip-flop load. The four preamplifier decks share the test circuit in `preamp_dc.inc`, which powers the rx_stage2 load from VDD directly; in the macro rx_stage2 sits on the filtered rail of rx_rail, which drops 2 to 3 mV at DC (see the last run). `preamp_sweep.py` reads their logs and prints the gain, tail and handover figures.
+Each `corner_<name>.inc` holds the kit model files of one corner, in the list that the sign-off tool writes, and `sc_hd.inc` loads the standard cells for the flip-flop load. `loop_steps.sp` takes the same model files from the sections of `kit_corners.lib`, whose paths go through `$PDK_ROOT`, so that deck needs `PDK_ROOT` set in the environment. The four preamplifier decks share the test circuit in `preamp_dc.inc`, which powers the rx_stage2 load from VDD directly; in the macro rx_stage2 sits on the filtered rail of rx_rail, which drops 2 to 3 mV at DC (see the last run). `preamp_sweep.py` reads their logs and prints the gain, tail and handover figures.
 
 Note that ngspice reads `benches/design/.spiceinit` from the folder of the deck. That file turns on HSPICE compatibility, as the sign-off tool does. Without it the kit models give multi-finger devices different currents (at ss_cold, 1.57 V and 0.85 V the n-tail of rx_preamp is 6 % lower), so keep the file next to the decks if you move them.
 
@@ -131,3 +133,30 @@ The DC sensitivity is a property of the self-biased stage and the rail does not 
 
 The 21 mV on VDDL include the switching current of rx_stage2 and the NAND gate. With the 0.96 ps/mV of rx_stage2 and rx_outbuf at 0.25 V, the remaining ripple is worth about 20 ps of edge movement, against the 50 ps ripple share of the jitter budget.
 
+## Loop steps
+
+The receiver has two feedback loops. The common-mode feedback of rx_preamp senses the output common mode on CMS, the midpoint of RL1 and RL2, and drives the gates of the fold sinks MNS1 and MNS2. The self-bias of rx_stage2 takes VB, the drains of MNA and MPA, to the tail gates MNT and MPT. The `stability` bench reads the phase margin of each loop from its AC loop gain. `loop_steps.sp` checks those margins in the time domain by stepping each closed loop once.
+
+The deck drives the whole `lvds_rx` macro as the `stability` bench does: the pins sit at vcm = 0.85 V through 50 Ω with vid = 0, IBIAS carries 20 µA, EN is high and OUT carries 20 fF and one flip-flop D pin. A current source steps 20 µA into each of PP and PN at 2 ns, and a second one steps 2 µA into VB at 12 ns, both with 10 ps edges. The sources reach these inner nets by their flattened names (`xdut.pp`, `xdut.xstage2.vb`), so the macro's netlist is simulated unchanged. Each loop is read at its own sense node, CMS and VB, and the response is normalised from the mean level over the 1 ns before the step to the mean level 7 to 8 ns after it. The ringing frequency is the inverse of the time between the first two peaks. The damping ratio is taken from the decay between those peaks, and a second value from the first overshoot as for a second-order step. Steps of a quarter of these sizes gave the same damping to within 0.01 at ff_cold, so the runs are small-signal.
+
+| Corner | Loop | Step at the sense node (mV) | Overshoot (%) | Ringing (GHz) | Damping from decay | Damping from overshoot | AC margin at 0.85 V (°) | AC unity gain (GHz) |
+|---|---|---|---|---|---|---|---|---|
+| ff_cold | CMFB | 4.30 | 52.8 | 1.60 | 0.158 | 0.199 | 21.7 | 1.50 |
+| ff_cold | self-bias | 1.64 | 42.3 | 1.69 | 0.147 | 0.264 | 36.3 | 1.57 |
+| tt | CMFB | 5.45 | 45.2 | 1.19 | 0.222 | 0.245 | 28.1 | 1.13 |
+| tt | self-bias | 2.72 | 33.9 | 1.26 | 0.206 | 0.325 | 44.0 | 1.13 |
+| ss_cold | CMFB | 5.67 | 38.3 | 1.01 | 0.318 | 0.292 | 35.8 | 0.99 |
+| ss_cold | self-bias | 3.59 | 20.0 | no second peak | none | 0.456 | 68.0 | 0.96 |
+| ss_hot | CMFB | 7.51 | 31.2 | 0.77 | 0.404 | 0.347 | 43.7 | 0.76 |
+| ss_hot | self-bias | 4.59 | 22.2 | 0.84 | 0.319 | 0.432 | 60.0 | 0.73 |
+
+The CMFB loop rings within 7 % of the unity-gain frequency that the `stability` bench finds at the same corner and common mode. Its damping ratio, taken as a phase margin of about 100 degrees times the damping of a two-pole loop, gives 2 to 9 degrees less than the AC margin at every corner (16 to 20° at ff_cold against 21.7°). The self-bias loop rings 8 to 15 % above its unity-gain frequency. Its two damping values differ by up to 0.14, so its response at VB is not a pure second-order one, and its decay gives a lower damping than its AC margin implies. Its overshoot orders the four corners exactly as its AC margin does, with the largest at ff_cold. At every corner the CMFB overshoots more than the self-bias, as its smaller AC margin predicts.
+
+The deck ran with
+
+```
+make netlists
+ngspice -b -D corner=ff_cold benches/design/loop_steps.sp
+```
+
+and once more with `-D corner=tt`, `ss_cold` and `ss_hot`. Each run took 3.5 to 4.3 s of CPU on one thread. The AC margins in the table are from `signoff sim signoff/lvds_rx.toml stability --corner CORNER --at vcm=0.25,0.85,1.45` on the schematic netlists, at the corner's own supply.

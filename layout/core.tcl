@@ -863,8 +863,8 @@ set preamp_devices {
     MPC2    pfet_01v8_lvt  PP    VCP  FP2    VDD   40   0.35  8       pcas2
     MNC1    nfet_01v8_lvt  PN    VCN  FN1    VSS   20   0.15  4       ncas1
     MNC2    nfet_01v8_lvt  PP    VCN  FN2    VSS   20   0.15  4       ncas2
-    MNS1    nfet_01v8      FN1   CMS  VSS    VSS   60   0.5   12      nsink
-    MNS2    nfet_01v8      FN2   CMS  VSS    VSS   60   0.5   12      nsink
+    MNS1    nfet_01v8      FN1   CMS  VSS    VSS   44   0.5   8       nsink
+    MNS2    nfet_01v8      FN2   CMS  VSS    VSS   44   0.5   8       nsink
 }
 
 # loads and feed-forward capacitors, body on VSS

@@ -224,7 +224,10 @@ proc plan_row {row members devices} {
     set rects {}
     set straps {}
 
-    # source and drain straps, the first drain on top and the shared source next
+    # Source and drain straps, the shared source in the middle. The last drain
+    # goes on top, beside the first gate net's track: a pair's drain then faces
+    # the gate that moves with it, and not its own gate, whose Miller
+    # capacitance the wiring would add to.
     set drains {}
     foreach name $members {
         set drain [dict get $devices $name drain]
@@ -233,6 +236,7 @@ proc plan_row {row members devices} {
         }
     }
     set source [dict get $devices [lindex $members 0] source]
+    set drains [lreverse $drains]
     set track_nets [linsert [lrange $drains 1 end] 0 [lindex $drains 0] $source]
     set bottom [dict get $row bottom]
     set top [dict get $row top]
@@ -570,8 +574,6 @@ proc build_cell {cell device_table passive_table group_table blocks trunk_table 
     foreach block $blocks {
         lassign $block ring_kind ring_net lines
         set block_top $y_cursor
-        set block_left 0.0
-        set block_right 0.0
         set expanded {}
         set taps {}
         foreach line $lines {
@@ -620,16 +622,14 @@ proc build_cell {cell device_table passive_table group_table blocks trunk_table 
                 }
                 dict set row x $origin_x
                 dict set row y $origin_y
+                dict set row block [llength $rings]
                 lappend placed $row
-                set block_left [expr {min($block_left, $origin_x + [dict get $row extent_left])}]
-                set block_right [expr {max($block_right, $origin_x + [dict get $row extent_right])}]
                 set x_cursor [expr {$x_cursor + [dict get $row extent_right] - [dict get $row extent_left] + $group_gap}]
             }
             set y_cursor [expr {$origin_y + $line_bottom - $line_gap}]
         }
         set block_bottom [expr {$y_cursor + $line_gap}]
-        lappend rings [list $ring_kind $ring_net [expr {$block_left - $ring_margin}] \
-            [expr {$block_bottom - $ring_margin}] [expr {$block_right + $ring_margin}] \
+        lappend rings [list $ring_kind $ring_net [expr {$block_bottom - $ring_margin}] \
             [expr {$block_top + $ring_margin}] $taps]
         set y_cursor [expr {$block_bottom - 2 * $ring_margin - $block_gap}]
     }
@@ -649,27 +649,12 @@ proc build_cell {cell device_table passive_table group_table blocks trunk_table 
         paint_rects [dict get $row rects] $x0 $y0
         foreach strap [dict get $row straps] {
             lassign $strap net y x1 x2
-            lappend segments [list $net m2 [expr {$x0 + $x1}] [expr {$x0 + $x2}] [expr {$y0 + $y}] $strap_height]
+            lappend segments [list $net m2 [expr {$x0 + $x1}] [expr {$x0 + $x2}] [expr {$y0 + $y}] \
+                $strap_height [dict get $row block]]
         }
         foreach keepout [dict get $row keepouts] {
             lassign $keepout x1 y1 x2 y2
             lappend keepouts [list [expr {$x0 + $x1}] [expr {$y0 + $y1}] [expr {$x0 + $x2}] [expr {$y0 + $y2}]]
-        }
-    }
-
-    # guard rings, whose top and bottom edges take the rail trunks
-    foreach ring $rings {
-        lassign $ring kind net x1 y1 x2 y2 taps
-        draw_ring $kind $x1 $y1 $x2 $y2
-        lappend segments [list $net m1 $x1 $x2 $y1 0.23]
-        lappend segments [list $net m1 $x1 $x2 $y2 0.23]
-
-        # tap strips inside the ring, for the latch-up distance of wide blocks
-        foreach y $taps {
-            set left [expr {$x1 + $ring_margin - 0.3}]
-            set right [expr {$x2 - $ring_margin + 0.3}]
-            draw_tap $kind $left $right $y
-            lappend segments [list $net m1 $left $right $y 0.23]
         }
     }
 
@@ -680,7 +665,7 @@ proc build_cell {cell device_table passive_table group_table blocks trunk_table 
     }
     set stretched {}
     foreach segment $segments {
-        lassign $segment net layer x1 x2 y height
+        lassign $segment net layer x1 x2 y height block
         if {![dict exists $trunks $net]} {
             error "$cell: net $net has no trunk"
         }
@@ -695,12 +680,43 @@ proc build_cell {cell device_table passive_table group_table blocks trunk_table 
                 set nearest [list $x $distance]
             }
         }
-        if {$nearest ne "" && $layer eq "m2"} {
+        if {$nearest ne ""} {
             set x [lindex $nearest 0]
             set x1 [expr {min($x1, $x - 0.3)}]
             set x2 [expr {max($x2, $x + 0.3)}]
         }
-        lappend stretched [list $net $layer $x1 $x2 $y $height]
+        lappend stretched [list $net $layer $x1 $x2 $y $height $block]
+    }
+
+    # guard rings around the rows and straps of each block; their top and
+    # bottom edges take the rail trunks
+    for {set index 0} {$index < [llength $rings]} {incr index} {
+        lassign [lindex $rings $index] kind net y1 y2 taps
+        set x1 1e9
+        set x2 -1e9
+        foreach row $placed {
+            if {[dict get $row block] != $index} continue
+            set x1 [expr {min($x1, [dict get $row x] + [dict get $row extent_left])}]
+            set x2 [expr {max($x2, [dict get $row x] + [dict get $row extent_right])}]
+        }
+        foreach segment $stretched {
+            if {[lindex $segment 6] != $index} continue
+            set x1 [expr {min($x1, [lindex $segment 2] - 0.2)}]
+            set x2 [expr {max($x2, [lindex $segment 3] + 0.2)}]
+        }
+        set x1 [expr {$x1 - $ring_margin}]
+        set x2 [expr {$x2 + $ring_margin}]
+        draw_ring $kind $x1 $y1 $x2 $y2
+        lappend stretched [list $net m1 $x1 $x2 $y1 0.23 $index]
+        lappend stretched [list $net m1 $x1 $x2 $y2 0.23 $index]
+
+        # tap strips inside the ring, for the latch-up distance of wide blocks
+        foreach y $taps {
+            set left [expr {$x1 + $ring_margin - 0.3}]
+            set right [expr {$x2 - $ring_margin + 0.3}]
+            draw_tap $kind $left $right $y
+            lappend stretched [list $net m1 $left $right $y 0.23 $index]
+        }
     }
 
     # refuse straps of two nets that touch
@@ -731,6 +747,8 @@ proc build_cell {cell device_table passive_table group_table blocks trunk_table 
             if {$segment_net ne $net || $x < $x1 + 0.2 || $x > $x2 - 0.2} continue
             if {$layer eq "m2"} {
                 paint_rects [via2_rects $x $y]
+            } elseif {$x < $x1 + 1.0 || $x > $x2 - 1.0} {
+                error "$cell: trunk of $net at x = $x lands too near the corner of a ring or tap"
             } else {
                 paint_rects [stack_rects $x $y]
             }
@@ -837,10 +855,11 @@ set stage2_blocks {
     {psub  VSS {{nin} {ntail} {enable}}}
 }
 
-# trunk columns, x in um from the cell centre
+# trunk columns, x in um from the cell centre; the rails sit between each
+# input and the drain that its gate drives
 set stage2_trunks {
-    INP -3.15  VB -2.45  VSS -1.75  NE -1.05  NT -0.35
-    PT 0.35  EN 1.05  VDD 1.75  OUT 2.45  INN 3.15
+    INP -3.15  VSS -2.45  VB -1.75  NE -1.05  NT -0.35
+    PT 0.35  EN 1.05  OUT 1.75  VDD 2.45  INN 3.15
 }
 
 set stage2_ports {INP INN OUT EN VDD VSS}
@@ -891,19 +910,20 @@ set preamp_groups {
 }
 
 # The p pair sits in its own well on PT, apart from the well on VDD.
+# The cascodes, loads and feed-forward capacitors sit on either side of the
+# p-pair well, which keeps PP and PN short.
 set preamp_blocks {
     {nwell VDD {{psource} tap {ptail} {pcas1 pcas2}}}
     {nwell PT  {{ppair}}}
-    {psub  VSS {{npair} {ntail} tap {ncas1 ncas2} {nsink} tap
-                {{load2} {load1 {} h}} {{feed2 -10.2} {feed1 10.2 h}}}}
+    {psub  VSS {{ncas1 ncas2} {{load2} {load1 {} h}} {{feed2 -12.0} {feed1 12.0 h}} tap
+                {npair} {ntail} tap {nsink}}}
 }
 
+# PP and PN, FP and FN keep 1.4 um from their neighbours
 set preamp_trunks {
-    INP -0.35  INN 0.35  FP1 -1.05  FP2 1.05  PN -1.75  PP 1.75
-    FN1 -2.45  FN2 2.45  VCP 0.0  VCN 0.0
-    NT -3.85  NT 3.85  PT -3.85  PT 3.85  VBP -4.55  VBP 4.55
-    VBN -4.55  VBN 4.55  CMS -5.25  CMS 5.25  VDD -5.95  VDD 5.95
-    VSS -5.95  VSS 5.95
+    VCP 0.0  VCN 0.0  INP -0.7  INN 0.7  FP1 -2.1  FP2 2.1  PN -3.5  PP 3.5
+    FN1 -4.9  FN2 4.9  NT -5.6  NT 5.6  PT -5.6  PT 5.6  VBP -6.3  VBP 6.3
+    VBN -6.3  VBN 6.3  CMS -7.0  CMS 7.0  VDD -7.7  VDD 7.7  VSS -7.7  VSS 7.7
 }
 
 set preamp_ports {INP INN PP PN VBN VBP VCN VCP VDD VSS}

@@ -2,7 +2,7 @@
 
 fusil-lane is an LVDS receiver hard macro for the SkyWater SKY130 process at 1.8 V. It receives 600 Mb/s data of 200 mV differential amplitude from a 10 cm lossy line and delivers CMOS data to the D pin of a `sky130_fd_sc_hd__dfxtp_1` flip-flop. The input common mode can be anywhere from 0.25 to 1.45 V. A complementary folded preamplifier keeps at least one input pair conducting across that range, so that the delay stays nearly flat where a single-pair receiver slows down near the rails.
 
-This release is the first cut: every analog block exists on transistors in the schematic, and none is laid out yet.
+This release is the first cut: every analog block exists on transistors in the schematic, and the core (rx_preamp and rx_stage2) is laid out, while the benches still simulate its schematics.
 
 ```
  RXP, RXN ──> rx_term ──> rx_preamp ══ PP, PN ══> rx_stage2 ── S2 ──> rx_outbuf ── OUT ──> flip-flop D
@@ -53,7 +53,7 @@ The delay ranges from 391 ps (ff_cold) to 715 ps (ss_hot), the jitter from 51 ps
 
 ## Running the receiver
 
-You need ngspice, xschem, the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with pytest, numpy and matplotlib (the plot and its test), and the `signoff` tool described below.
+You need ngspice, xschem, Magic (the layout), KLayout's Python module (only for the layout pictures), the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with pytest, numpy and matplotlib (the plot and its test), and the `signoff` tool described below.
 
 The main job runs the `link` bench at tt with a common mode of 0.85 V and plots OUT against the differential input at the pins into `doc/link_tt.png`:
 
@@ -71,7 +71,7 @@ To run the unit tests and then the whole sign-off:
 make test
 ```
 
-This netlists the leaf cells into `build/cells/`, runs `python3 -m pytest -q tests` and then `signoff run signoff/lvds_rx.toml`. The whole of `make test` took 9 to 10 minutes of wall time on 8 cores in the CI runs of this release on a clean clone (8 to 9 minutes of it in the spec rows of `signoff run`).
+This netlists the leaf cells into `build/cells/`, draws the core into `build/layout/`, runs `python3 -m pytest -q tests` and then `signoff run` on `signoff/lvds_rx_core.toml` (about 20 s) and `signoff/lvds_rx.toml`. The whole of `make test` took 9 to 10 minutes of wall time on 8 cores in the CI runs of this release on a clean clone (8 to 9 minutes of it in the spec rows of `signoff run`).
 
 ## Sign-off
 
@@ -82,9 +82,9 @@ The present verdict is SIGNOFF OPEN. Every item that fails stands in `signoff/pe
 | Item | Reason |
 |---|---|
 | startup, stability, model_delay | their benches and the SystemVerilog model are not built yet |
-| drawn_core | rx_preamp and rx_stage2 are not laid out, so there are no extracted rows |
+| drawn_core | rx_preamp and rx_stage2 are drawn and pass DRC and LVS, but the benches still simulate their schematics |
+| lvds_rx_core:spec | the block rows of the drawn core have no bench yet |
 | model, fault_model | the model of the receiver and the fault that must move one of its figures |
-| fault_layout | the layout fault, which comes with the layout |
 | startup_enable_after_powerup | the startup bench must also enable the receiver after a power-up with EN low |
 | crossings | the corner crossings outside CI (`make crossings`) are not built or run |
 
@@ -100,6 +100,36 @@ Each leaf cell is an xschem schematic under `cells/`, written by `cells/make_sch
 | rx_stage2 | Self-biased complementary differential stage of lvt devices, single-ended output S2 |
 | rx_outbuf | NAND gate with EN on VDDL and an inverter on VDD that drives the flip-flop |
 | rx_rail | Poly resistor of about 100 Ω and an NMOS gate capacitor of about 250 pF that filter VDD into VDDL |
+
+## Layout
+
+The two stages of the core, rx_preamp and rx_stage2, are drawn in Magic by `layout/core.tcl`. Every transistor, poly resistor and MIM capacitor comes from the kit's own device generator, and the script only places the generated rows and draws the wires between them at its own coordinates. To build both cells into `build/layout/` (CELL.mag and CELL.gds):
+
+```
+make layout
+```
+
+Each cell's part of the script begins with its device table, which gives every device's nets, W, L, finger count and placement group, followed by the groups, the floorplan and the trunk columns. A resize is an edit of that table and a rerun. The script stops with an error when a group has no common-centroid order, when a row is too narrow for its straps, or when two nets' straps or trunks would touch.
+
+The layout follows these rules:
+
+- Each placement group is one row of fingers. The input pairs (MN1/MN2, MP1/MP2), the folding sources (MPS1/MPS2) and the fold sinks (MNS1/MNS2) are common-centroid groups of two-finger units, ordered as a palindrome (ABBA ABBA). The halves of rx_stage2 (MNA/MNB, MPA/MPB) are interdigitated the same way.
+- MP1/MP2 fill two rows, the second the mirror of the first, so that the pair is point-symmetric about the centre of its array.
+- Each matched group ends in a dummy finger at both ends. A dummy's gate and diffusion are tied to the stripe next to it, which is the rail for the folding sources and sinks and the tail node for the pairs, so that LVS drops it as a shorted device.
+- The n devices sit inside a p+ ring on VSS, and the p devices inside an n-well ring on VDD. MP1/MP2 have their own n-well and ring on PT. Tap strips across the wide blocks keep every diffusion within the latch-up distance of a tap.
+- Source and drain straps run on m2 along each row and gate tracks on m2 above and below it. Vertical m3 trunks join the rows, and the matched nets (INP/INN, FP1/FP2, FN1/FN2, PP/PN) have mirrored trunks and rows.
+- Every port is labelled on m3 in the top cell, in the order of the schematic subcircuit. CMS (rx_preamp) and VB (rx_stage2) carry plain labels, so that the extracted netlist keeps those names.
+
+The configuration `signoff/lvds_rx_core.toml` (kind analog) checks both cells at tt, ss_cold and ff_cold: DRC in KLayout and Magic, LVS against the netlists of `make netlists`, and capacitance extraction. The fault `tests/faults/mn2_unit_on_fp1.patch` moves one unit of MN2 onto the drain of MN1, which LVS must catch. Its two block rows have no bench yet and stand in `signoff/pending`.
+
+| Cell | Area | Wiring capacitance | DRC | LVS |
+|---|---|---|---|---|
+| rx_stage2 | 367 µm² | 72 fF | no violation | 7 devices and 6 ports match |
+| rx_preamp | 4984 µm² | 818 fF | no violation | 18 devices and 10 ports match |
+
+The pictures below are made by `make layout-images` (`tools/plot_layout.py`, KLayout's Python module).
+
+![rx_stage2 layout](doc/layout_rx_stage2.png) ![rx_preamp layout](doc/layout_rx_preamp.png)
 
 ## Benches
 
@@ -132,4 +162,4 @@ The folder `doc/` holds the design documents:
 
 ## Not built yet
 
-The core (rx_preamp and rx_stage2) is not laid out, so there is no extracted result. The startup and stability benches, the SystemVerilog model with its bench, the model and layout faults and the crossings outside CI (`make crossings`) come later. Each of them stands in `signoff/pending`.
+The extracted core does not yet return to the benches, so there is no extracted result. The startup and stability benches, the SystemVerilog model with its bench, the model fault and the crossings outside CI (`make crossings`) come later. Each of them stands in `signoff/pending`.

@@ -19,6 +19,11 @@ set group_gap 1.50
 set ring_margin 1.00
 set block_gap 2.50
 
+# m1 covers only the middle half of each diffusion stripe (or what its straps
+# need), because the full-height m1 of neighbouring stripes couples drain to
+# source; li carries the current of the stripe ends
+set stripe_cover 50
+
 # Snap to the manufacturing grid
 proc on_grid {value} {
     global grid
@@ -169,8 +174,10 @@ proc stripe_nets {order dummies devices} {
     return $nets
 }
 
-# Draw one row of fingers in its own cell, and measure it
-proc draw_row {cell model width length order} {
+# Draw one row of fingers in its own cell, and measure it; the m1 on the
+# stripes is long enough for the given number of straps
+proc draw_row {cell model width length order strap_count} {
+    global stripe_cover inner_pitch inner_margin
     load $cell
     box values 0 0 0 0
     set fingers [llength $order]
@@ -179,6 +186,10 @@ proc draw_row {cell model width length order} {
     dict set params l $length
     dict set params nf $fingers
     dict set params guard 0
+    set needed [expr {($strap_count - 1) * $inner_pitch + 2 * $inner_margin}]
+    set cover [expr {min(100.0, max($stripe_cover, 100.0 * $needed / ($width - 0.12)))}]
+    dict set params viasrc $cover
+    dict set params viadrn $cover
     if {$length >= 0.26} {
         dict set params topc 1
         dict set params botc 1
@@ -195,6 +206,7 @@ proc draw_row {cell model width length order} {
     set gate [layer_bbox $gate_layer]
     set sd [layer_bbox $diffc]
     set pc [layer_bbox polycont]
+    set metal [layer_bbox mcon [list [lindex $sd 0] [lindex $gate 1] [lindex $sd 2] [lindex $gate 3]]]
     save $cell
 
     set stripes {}
@@ -208,6 +220,7 @@ proc draw_row {cell model width length order} {
     }
     return [dict create cell $cell order $order stripes $stripes gates $gates \
         bottom [lindex $gate 1] top [lindex $gate 3] \
+        metal_bottom [expr {[lindex $metal 1] - 0.06}] metal_top [expr {[lindex $metal 3] + 0.06}] \
         pad_top [expr {[lindex $pc 3] - 0.085}] \
         pad_bottom [expr {[lindex $pc 1] + 0.085}] \
         alternate [expr {$length < 0.26 && $fingers > 1}]]
@@ -238,8 +251,8 @@ proc plan_row {row members devices} {
     set source [dict get $devices [lindex $members 0] source]
     set drains [lreverse $drains]
     set track_nets [linsert [lrange $drains 1 end] 0 [lindex $drains 0] $source]
-    set bottom [dict get $row bottom]
-    set top [dict get $row top]
+    set bottom [dict get $row metal_bottom]
+    set top [dict get $row metal_top]
     set count [llength $track_nets]
     set span [expr {$top - $bottom - 2 * $inner_margin}]
     if {$count > 1 && $span / ($count - 1) < $inner_pitch} {
@@ -309,8 +322,8 @@ proc plan_row {row members devices} {
     }
 
     # gate tracks on each side that has pads, in table order
-    set extent_top [expr {$top + 0.35}]
-    set extent_bottom [expr {$bottom - 0.35}]
+    set extent_top [expr {[dict get $row top] + 0.35}]
+    set extent_bottom [expr {[dict get $row bottom] - 0.35}]
     foreach side {top bottom} {
         set side_nets {}
         set all_nets $gate_nets
@@ -558,7 +571,12 @@ proc build_cell {cell device_table passive_table group_table blocks trunk_table 
                 append name _$r
             }
             puts "layout: $name: $part"
-            set row [draw_row $name $model [on_grid $finger_width] $length $part]
+            set drains {}
+            foreach member $members {
+                lappend drains [dict get $devices $member drain]
+            }
+            set strap_count [expr {[llength [lsort -unique $drains]] + 1}]
+            set row [draw_row $name $model [on_grid $finger_width] $length $part $strap_count]
             dict set row nets [stripe_nets $part $dummies $devices]
             lappend group_rows [plan_row $row $members $devices]
         }
@@ -842,7 +860,7 @@ set stage2_passives {}
 # groups, with the dummy fingers at each end and the number of rows
 #   group   dummies rows
 set stage2_groups {
-    nin     1       1
+    nin     0       1
     pin     1       1
     ntail   0       1
     ptail   0       1
@@ -850,16 +868,17 @@ set stage2_groups {
 }
 
 # floorplan from the top down: ring kind, ring net, lines of groups
+# The halves face each other across the well edge, which keeps OUT short.
 set stage2_blocks {
-    {nwell VDD {{pin} {ptail}}}
-    {psub  VSS {{nin} {ntail} {enable}}}
+    {nwell VDD {{ptail} {pin}}}
+    {psub  VSS {{nin} {ntail enable}}}
 }
 
 # trunk columns, x in um from the cell centre; the rails sit between each
 # input and the drain that its gate drives
 set stage2_trunks {
-    INP -3.15  VSS -2.45  VB -1.75  NE -1.05  NT -0.35
-    PT 0.35  EN 1.05  OUT 1.75  VDD 2.45  INN 3.15
+    INP -3.5  VDD -2.8  VSS -2.8  VB -2.1  NT -1.4  PT -0.7  NE 0.0
+    EN 1.4  OUT 2.1  VDD 2.8  VSS 2.8  INN 3.5
 }
 
 set stage2_ports {INP INN OUT EN VDD VSS}

@@ -895,21 +895,21 @@ set preamp_devices {
     MP2     pfet_01v8_lvt  FN2   INN  PT     PT    256  0.35  64      ppair
     MTN     nfet_01v8      NT    VBN  VSS    VSS   150  1     15      ntail
     MTP     pfet_01v8_lvt  PT    VBP  VDD    VDD   180  0.5   15      ptail
-    MPS1    pfet_01v8_lvt  FP1   VBP  VDD    VDD   240  0.5   20      psource
-    MPS2    pfet_01v8_lvt  FP2   VBP  VDD    VDD   240  0.5   20      psource
+    MPS1    pfet_01v8_lvt  FP1   VBP  VDD    VDD   480  0.5   40      psource
+    MPS2    pfet_01v8_lvt  FP2   VBP  VDD    VDD   480  0.5   40      psource
     MPC1    pfet_01v8_lvt  PN    VCP  FP1    VDD   40   0.35  8       pcas1
     MPC2    pfet_01v8_lvt  PP    VCP  FP2    VDD   40   0.35  8       pcas2
-    MNC1    nfet_01v8_lvt  PN    VCN  FN1    VSS   20   0.15  4       ncas1
-    MNC2    nfet_01v8_lvt  PP    VCN  FN2    VSS   20   0.15  4       ncas2
-    MNS1    nfet_01v8      FN1   CMS  VSS    VSS   44   0.5   8       nsink
-    MNS2    nfet_01v8      FN2   CMS  VSS    VSS   44   0.5   8       nsink
+    MNC1    nfet_01v8_lvt  PN    VCN  FN1    VSS   28   0.15  4       ncas1
+    MNC2    nfet_01v8_lvt  PP    VCN  FN2    VSS   28   0.15  4       ncas2
+    MNS1    nfet_01v8      FN1   CMS  VSS    VSS   80   0.5   16      nsink
+    MNS2    nfet_01v8      FN2   CMS  VSS    VSS   80   0.5   16      nsink
 }
 
 # loads and feed-forward capacitors, body on VSS
 #   device  model          plus minus W     L     group
 set preamp_passives {
-    RL1     res_high_po    PP   CMS   1.41  10.2  load1
-    RL2     res_high_po    PN   CMS   1.41  10.2  load2
+    RL1     res_high_po    PP   CMS   1.41  11.2  load1
+    RL2     res_high_po    PN   CMS   1.41  11.2  load2
     CF1     cap_mim_m3_1   PP   CMS   4     4     feed1
     CF2     cap_mim_m3_1   PN   CMS   4     4     feed2
 }
@@ -920,7 +920,7 @@ set preamp_groups {
     ppair   1       2
     ntail   0       1
     ptail   0       1
-    psource 1       1
+    psource 1       2
     pcas1   0       1
     pcas2   0       1
     ncas1   0       1

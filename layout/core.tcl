@@ -194,6 +194,18 @@ proc draw_row {cell model width length order strap_count} {
         dict set params topc 1
         dict set params botc 1
     }
+
+    # A row too narrow for its straps takes them below the diffusion, with its
+    # gates contacted on top only; this needs a gate long enough for that.
+    set below [expr {$needed > $width - 0.12}]
+    if {$below} {
+        if {$length < 0.26} {
+            error "row $cell is too narrow for $strap_count straps"
+        }
+        dict set params botc 0
+        dict set params viasrc 100
+        dict set params viadrn 100
+    }
     sky130::sky130_fd_pr__${model}_draw $params
 
     # measure the drawn row
@@ -223,7 +235,7 @@ proc draw_row {cell model width length order strap_count} {
         metal_bottom [expr {[lindex $metal 1] - 0.06}] metal_top [expr {[lindex $metal 3] + 0.06}] \
         pad_top [expr {[lindex $pc 3] - 0.085}] \
         pad_bottom [expr {[lindex $pc 1] + 0.085}] \
-        alternate [expr {$length < 0.26 && $fingers > 1}]]
+        alternate [expr {$length < 0.26 && $fingers > 1}] below $below]
 }
 
 # Plan the wiring of one row in row coordinates: vias, gate stubs and straps
@@ -255,11 +267,12 @@ proc plan_row {row members devices} {
     set top [dict get $row metal_top]
     set count [llength $track_nets]
     set span [expr {$top - $bottom - 2 * $inner_margin}]
-    if {$count > 1 && $span / ($count - 1) < $inner_pitch} {
-        error "row [dict get $row cell] is too narrow for $count straps"
-    }
+    set below_bottom $bottom
     for {set i 0} {$i < $count} {incr i} {
-        if {$count == 1} {
+        if {[dict get $row below]} {
+            set y [expr {$bottom - 0.45 - $i * $gate_pitch}]
+            set below_bottom [expr {$y - $strap_height / 2.0}]
+        } elseif {$count == 1} {
             set y [expr {($top + $bottom) / 2.0}]
         } else {
             set y [expr {$top - $inner_margin - $i * $span / ($count - 1)}]
@@ -267,9 +280,12 @@ proc plan_row {row members devices} {
         set net [lindex $track_nets $i]
         lappend straps [list $net $y $left $right]
         for {set j 0} {$j < [llength $stripes]} {incr j} {
-            if {[lindex $nets $j] eq $net} {
-                set rects [concat $rects [via1_rects [lindex $stripes $j] $y]]
+            if {[lindex $nets $j] ne $net} continue
+            set x [lindex $stripes $j]
+            if {[dict get $row below]} {
+                lappend rects [list m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] $bottom]
             }
+            set rects [concat $rects [via1_rects $x $y]]
         }
     }
 
@@ -300,6 +316,8 @@ proc plan_row {row members devices} {
         }
         if {[dict get $row alternate]} {
             set sides [expr {$k % 2 ? "top" : "bottom"}]
+        } elseif {[dict get $row below]} {
+            set sides top
         } elseif {$index < 0 || [llength $gate_nets] == 1} {
             set sides {top bottom}
         } else {
@@ -323,7 +341,7 @@ proc plan_row {row members devices} {
 
     # gate tracks on each side that has pads, in table order
     set extent_top [expr {[dict get $row top] + 0.35}]
-    set extent_bottom [expr {[dict get $row bottom] - 0.35}]
+    set extent_bottom [expr {min([dict get $row bottom], $below_bottom) - 0.35}]
     foreach side {top bottom} {
         set side_nets {}
         set all_nets $gate_nets
@@ -721,6 +739,10 @@ proc build_cell {cell device_table passive_table group_table blocks trunk_table 
             if {[lindex $segment 6] != $index} continue
             set x1 [expr {min($x1, [lindex $segment 2] - 0.2)}]
             set x2 [expr {max($x2, [lindex $segment 3] + 0.2)}]
+        }
+        foreach x [dict get $trunks $net] {
+            set x1 [expr {min($x1, $x - 0.2)}]
+            set x2 [expr {max($x2, $x + 0.2)}]
         }
         set x1 [expr {$x1 - $ring_margin}]
         set x2 [expr {$x2 + $ring_margin}]

@@ -238,7 +238,8 @@ proc draw_row {cell model width length order strap_count} {
         alternate [expr {$length < 0.26 && $fingers > 1}] below $below]
 }
 
-# Plan the wiring of one row in row coordinates: vias, gate stubs and straps
+# Plan the wiring of one row in row coordinates: vias, gate stubs and straps,
+# each strap only as long as the stripes or pads of its net
 proc plan_row {row members devices} {
     global strap_height inner_margin inner_pitch gate_offset gate_pitch
     set order [dict get $row order]
@@ -278,7 +279,14 @@ proc plan_row {row members devices} {
             set y [expr {$top - $inner_margin - $i * $span / ($count - 1)}]
         }
         set net [lindex $track_nets $i]
-        lappend straps [list $net $y $left $right]
+        set xs {}
+        for {set j 0} {$j < [llength $stripes]} {incr j} {
+            if {[lindex $nets $j] eq $net} {
+                lappend xs [lindex $stripes $j]
+            }
+        }
+        lappend straps [list $net $y [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]]
         for {set j 0} {$j < [llength $stripes]} {incr j} {
             if {[lindex $nets $j] ne $net} continue
             set x [lindex $stripes $j]
@@ -362,7 +370,14 @@ proc plan_row {row members devices} {
         for {set i 0} {$i < [llength $side_nets]} {incr i} {
             set net [lindex $side_nets $i]
             set y [expr {$pad_y + $sign * ($gate_offset + $i * $gate_pitch)}]
-            lappend straps [list $net $y $left $right]
+            set xs {}
+            foreach pad $pads {
+                if {[lindex $pad 1] eq $side && [lindex $pad 2] eq $net} {
+                    lappend xs [lindex $pad 0]
+                }
+            }
+            lappend straps [list $net $y [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]]
             foreach pad $pads {
                 if {[lindex $pad 1] ne $side || [lindex $pad 2] ne $net} continue
                 set x [lindex $pad 0]

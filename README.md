@@ -83,7 +83,7 @@ The present verdict is SIGNOFF OPEN. Every item that fails stands in `signoff/pe
 |---|---|
 | startup, stability, model_delay | their benches and the SystemVerilog model are not built yet |
 | drawn_core | rx_preamp and rx_stage2 are drawn and pass DRC and LVS, but the benches still simulate their schematics |
-| lvds_rx_core:spec | the block rows of the drawn core have no bench yet |
+| lvds_rx_core:spec | the two block rows of the drawn core stand without their benches |
 | model, fault_model | the model of the receiver and the fault that must move one of its figures |
 | startup_enable_after_powerup | the startup bench must also enable the receiver after a power-up with EN low |
 | crossings | the corner crossings outside CI (`make crossings`) are not built or run |
@@ -120,12 +120,12 @@ The layout follows these rules:
 - Source and drain straps run on m2 along each row and gate tracks on m2 above and below it. Vertical m3 trunks join the rows, and the matched nets (INP/INN, FP1/FP2, FN1/FN2, PP/PN) have mirrored trunks and rows.
 - Every port is labelled on m3 in the top cell, in the order of the schematic subcircuit. CMS (rx_preamp) and VB (rx_stage2) carry plain labels, so that the extracted netlist keeps those names.
 
-The configuration `signoff/lvds_rx_core.toml` (kind analog) checks both cells at tt, ss_cold and ff_cold: DRC in KLayout and Magic, LVS against the netlists of `make netlists`, and capacitance extraction. The fault `tests/faults/mn2_unit_on_fp1.patch` moves one unit of MN2 onto the drain of MN1, which LVS must catch. Its two block rows have no bench yet and stand in `signoff/pending`.
+The configuration `signoff/lvds_rx_core.toml` (kind analog) checks both cells at tt, ss_cold and ff_cold: DRC in KLayout and Magic, LVS against the netlists of `make netlists`, and capacitance extraction. The fault `tests/faults/mn2_unit_on_fp1.patch` moves one unit of MN2 onto the drain of MN1, which LVS must catch. Its two block rows stand without their benches and are listed in `signoff/pending`.
 
 | Cell | Area | Wiring capacitance | DRC | LVS |
 |---|---|---|---|---|
-| rx_stage2 | 367 µm² | 72 fF | no violation | 7 devices and 6 ports match |
-| rx_preamp | 4984 µm² | 818 fF | no violation | 18 devices and 10 ports match |
+| rx_stage2 | 323 µm² | 63 fF | no violation | 7 devices and 6 ports match |
+| rx_preamp | 5744 µm² | 905 fF | no violation | 18 devices and 10 ports match |
 
 The pictures below are made by `make layout-images` (`tools/plot_layout.py`, KLayout's Python module).
 

@@ -11,14 +11,26 @@ The first runs of the `stability` bench on the schematic (`signoff sim signoff/l
 | ss_hot | 66.1 / 43.7 / 35.1 | 0.47 to 0.76 | 73.4 / 60.0 / 51.4 | 0.71 to 0.75 |
 | ff_cold | 34.0 / 21.7 / 21.8 | 1.45 to 1.50 | 48.3 / 36.3 / 36.2 | 1.52 to 1.59 |
 
-The CMFB of rx_preamp misses at 9 of the 12 points, worst at ff_cold and 0.85 V. The self-bias of rx_stage2 misses at 0.85 and 1.45 V at tt and ff_cold. At ss_cold with the 1.57 V ripple trough (`--at vdd=1.57`) the CMFB gives 60.9, 37.2 and 32.9°. The step responses of `benches/design/loop_steps.sp` ring at the same frequencies and are least damped at ff_cold (see the design runs, section Loop steps).
+The CMFB of rx_preamp missed at 9 of the 12 points, worst at ff_cold and 0.85 V. The self-bias of rx_stage2 missed at 0.85 and 1.45 V at tt and ff_cold, because it sees the ringing output common mode of the preamplifier.
 
 ## Cause
 
-Over the 12 points, the CMFB loop has a DC gain of 27 to 45 dB and its first pole, at the output common mode of PP and PN, at 11 to 30 MHz. Its gain-bandwidth product is 0.65 to 2.6 GHz. The second pole is at CMS, where RL1 and RL2 in parallel (1.6 kΩ) drive the gates of both fold sinks, 60 µm by 0.5 µm each. A trial run at ss_cold and 1.57 V with the replica gate load taken off CMS moved the unity-gain frequency from 0.72 to 0.97 GHz up to 5.1 to 6.7 GHz, so the sink gates set that pole. With the whole sink on CMS, the loop crosses unity above the CMS pole.
+The loop runs from the sink gates through the fold node FN, the bottom cascode and the high-impedance outputs, then through RL1 and RL2 into CMS. The outputs drive the large gate load on CMS through the two loads in parallel, so that RC network lags by about 40° near 1 GHz. The fold node carries the drains of the 256 µm p-pair, and the bottom cascode's gm sets a second pole there near 2 to 3 GHz. The loop crossed unity at 1.5 to 1.9 GHz, above both.
 
-The self-bias loop has only 17 to 30 dB of gain, with its first pole at 47 to 300 MHz. It crosses unity at 0.7 to 1.6 GHz, where the further poles of rx_stage2 take its margin under 45° at tt and ff_cold.
+## Attempts
+
+Each attempt was measured with the same bench at ff_cold and 0.85 V, the worst point, on a copy of the schematic.
+
+| Attempt | CMFB margin (°) | Side effect |
+|---|---|---|
+| 34 fF feed-forward across each load, loads at 2.55 kΩ | 42.0 | delay at ss_hot and 1.45 V up from 715 to 799 ps |
+| the same with 63 fF | 51.0 | jitter at ss_hot and 1.45 V 148 ps |
+| sinks split, 30 µm on CMS and 50 µm by 1 µm on VBN | 42.6 | lower gm and lower CMS load cancel |
+| sinks at 1 µm length | 44 to 48 | |
+| 200 Ω of source degeneration under each sink | 34.4 | |
+| 1 pF on CMS | 60.5 | not used: it slows the common-mode loop (see the note on long fold sinks) |
+| fold current from 400 to 800 µA with 34 fF feed-forward | 55.0 | 0.9 mW more at tt |
 
 ## Fix
 
-Each fold sink must be split, with only part of it on CMS and the rest on VBN. With a share k of the sink on CMS, the loop gain and the unity-gain frequency scale with k, while the gate load on CMS falls with k and its pole rises as 1/k. The bench finds the broken devices by their gate net, so it follows such a split without change. The self-bias loop needs its own fix, which must be weighed against the delay and supply sensitivity of rx_stage2 at ss_cold. Both are open, and the row `stability` stays in `signoff/pending` until the bench meets it.
+The fold sources MPS1/MPS2 now carry 800 µA (480 µm by 0.5 µm), so the bottom cascodes (28 µm) run at a higher gm and the pole at FN moves up. Feed-forward capacitors of 34 fF (4 µm by 4 µm MIM) across RL1 and RL2 put a zero against the lag of the load network. VCP and VCN come from replicas of the cascodes (see the note on cascode headroom), so the wider fold stays saturated. With these, the bench gives 55 to 69° for the CMFB and 57 to 74° for the self-bias over the four corners and three common modes of the schematic. The self-bias loop needed no change of its own once the common mode stopped ringing.

@@ -123,6 +123,10 @@ RX_BIAS = {
             "wake NOR, minimum size, drops WAKE as soon as ENB rises"),
         mos("MW7", "nfet_01v8", "WAKE", "TIMER", "VSS", "VSS", 0.42, 0.5, 1,
             "wake NOR, long to limit crowbar on the slow timer ramp"),
+        mos("MD1", "nfet_01v8", "IBIAS", "IBIAS", "ND", "VSS", 10, 1, 2,
+            "takes IBIAS while EN is low, one reference unit keeps the pin a diode drop up"),
+        mos("MS7", "nfet_01v8", "ND", "ENB", "VSS", "VSS", 1, 0.15, 1,
+            "closes the MD1 path when EN is low, at the VSS end for full overdrive"),
     ],
 }
 

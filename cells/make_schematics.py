@@ -65,7 +65,7 @@ RX_TERM = {
 RX_BIAS = {
     "ports": [("IBIAS", "iopin"), ("EN", "ipin"), ("VBN", "opin"),
               ("VBP", "opin"), ("VCN", "opin"), ("VCP", "opin"),
-              ("VDD", "iopin"), ("VSS", "iopin")],
+              ("READY", "opin"), ("VDD", "iopin"), ("VSS", "iopin")],
     "devices": [
         mos("MI1", "pfet_01v8", "ENB", "EN", "VDD", "VDD", 1, 0.15, 1,
             "enable inverter"),
@@ -127,6 +127,22 @@ RX_BIAS = {
             "takes IBIAS while EN is low, one reference unit keeps the pin a diode drop up"),
         mos("MS7", "nfet_01v8", "ND", "ENB", "VSS", "VSS", 1, 0.15, 1,
             "closes the MD1 path when EN is low, at the VSS end for full overdrive"),
+        mos("MY1", "pfet_01v8", "TB", "TIMER", "VDD", "VDD", 1, 0.5, 1,
+            "timer inverter, long to limit crowbar on the slow timer ramp"),
+        mos("MY2", "nfet_01v8", "TB", "TIMER", "VSS", "VSS", 0.42, 0.5, 1,
+            "timer inverter, long to limit crowbar on the slow timer ramp"),
+        mos("MY3", "pfet_01v8", "NY", "ENB", "VDD", "VDD", 1, 0.15, 1,
+            "ready NOR, READY high only with EN high, the timer run out and WAKE low"),
+        mos("MY4", "pfet_01v8", "NZ", "TB", "NY", "VDD", 1, 0.15, 1,
+            "ready NOR, TB holds READY low through the EN edge while WAKE rises"),
+        mos("MY7", "pfet_01v8", "READY", "WAKE", "NZ", "VDD", 1, 0.15, 1,
+            "ready NOR, WAKE in the stack so READY never rises before the pulse ends"),
+        mos("MY5", "nfet_01v8", "READY", "ENB", "VSS", "VSS", 0.42, 0.15, 1,
+            "ready NOR, drops READY as soon as ENB rises"),
+        mos("MY6", "nfet_01v8", "READY", "TB", "VSS", "VSS", 0.42, 0.15, 1,
+            "ready NOR"),
+        mos("MY8", "nfet_01v8", "READY", "WAKE", "VSS", "VSS", 0.42, 0.15, 1,
+            "ready NOR"),
     ],
 }
 

@@ -6,7 +6,7 @@
 
 * load the bias with the preamplifier at a fixed input common mode
 .subckt bias_frontend IBIAS EN VDD VBN VBP VCN VCP
-xbias IBIAS EN VBN VBP VCN VCP VDD 0 rx_bias
+xbias IBIAS EN VBN VBP VCN VCP READY VDD 0 rx_bias
 VCM cm 0 0.85
 RSP cm RXP 50
 RSN cm RXN 50

@@ -123,10 +123,14 @@ def read_data(path):
 
 
 class Par:
-    def __init__(self, path, entries, points):
+    def __init__(self, path, entries, lists):
         self.path = Path(path)
         self.entries = entries
-        self.points = points
+        self.lists = lists
+
+    @property
+    def points(self):
+        return self.lists.get("point", [])
 
     def values(self, key):
         if key not in self.entries:
@@ -164,26 +168,26 @@ class Par:
         return np.array(bits, dtype=bool)
 
 
-def read_par(path):
+def read_par(path, repeated=("point",)):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path.name}: file missing in {path.parent}")
     entries = {}
-    points = []
+    lists = {}
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         fields = line.split()
         if not fields:
             continue
         key = fields[0].lower()
-        if key == "point":
-            points.append((number, fields[1:]))
+        if key in repeated:
+            lists.setdefault(key, []).append((number, fields[1:]))
         elif key in entries:
             raise MeasureError(f"{path.name}: key {key!r} repeated on line {number}")
         else:
             entries[key] = fields[1:]
-    if not entries and not points:
+    if not entries and not lists:
         raise MeasureError(f"{path.name}: file is empty")
-    return Par(path, entries, points)
+    return Par(path, entries, lists)
 
 
 # Waveform primitives
@@ -593,7 +597,263 @@ def measure_cmsweep(folder):
     return report
 
 
-BENCHES = {"link": measure_link, "cmsweep": measure_cmsweep}
+# Startup bench
+
+WAKE_LIMIT = 1.2e-9
+WAKE_EDGES = 20
+STARTUP_CASES = ("ramp", "reenable", "enable", "idle")
+STARTUP_TRIGGERS = ("ramp", "en", "data")
+STARTUP_WINDOWS = ("off", "on")
+STARTUP_COLUMNS = ("time", "vid", "out", "vdd", "idd", "ibias", "en", "vbn")
+FILE_NAME = re.compile(r"[\w.+-]+")
+
+
+class StartupCase:
+    def __init__(self, name, file, trigger, nominal, end):
+        self.name = name
+        self.file = file
+        self.trigger = trigger
+        self.nominal = nominal
+        self.end = end
+
+
+def data_file(par, token, line):
+    if not FILE_NAME.fullmatch(token):
+        raise MeasureError(f"{par.path.name}: line {line}: {token!r} is not a file name")
+    return token
+
+
+def read_cases(par):
+    cases = {}
+    for line, fields in par.lists.get("case", []):
+        where = f"{par.path.name}: line {line}"
+        if len(fields) != 5:
+            raise MeasureError(f"{where}: case has {len(fields)} values, expected 5")
+        name, file, trigger = fields[0].lower(), data_file(par, fields[1], line), fields[2].lower()
+        if name not in STARTUP_CASES:
+            raise MeasureError(f"{where}: unknown case {name!r}")
+        if name in cases:
+            raise MeasureError(f"{where}: case {name!r} repeated")
+        if trigger not in STARTUP_TRIGGERS:
+            raise MeasureError(f"{where}: unknown trigger {trigger!r}")
+        nominal, end = (parse_number(field, where) for field in fields[3:])
+        if end <= nominal:
+            raise MeasureError(f"{where}: case {name} ends before its trigger")
+        cases[name] = StartupCase(name, file, trigger, nominal, end)
+    missing = [name for name in STARTUP_CASES if name not in cases]
+    if missing:
+        raise MeasureError(f"{par.path.name}: case {' '.join(missing)} missing")
+    return [cases[name] for name in STARTUP_CASES]
+
+
+def read_windows(par):
+    windows = {}
+    for line, fields in par.lists.get("window", []):
+        where = f"{par.path.name}: line {line}"
+        if len(fields) != 4:
+            raise MeasureError(f"{where}: window has {len(fields)} values, expected 4")
+        name, file = fields[0].lower(), data_file(par, fields[1], line)
+        if name not in STARTUP_WINDOWS:
+            raise MeasureError(f"{where}: unknown window {name!r}")
+        if name in windows:
+            raise MeasureError(f"{where}: window {name!r} repeated")
+        start, stop = (parse_number(field, where) for field in fields[2:])
+        if stop <= start:
+            raise MeasureError(f"{where}: window {name} ends before it starts")
+        windows[name] = (file, start, stop)
+    missing = [name for name in STARTUP_WINDOWS if name not in windows]
+    if missing:
+        raise MeasureError(f"{par.path.name}: window {' '.join(missing)} missing")
+    return windows
+
+
+def find_trigger(case, table, ui):
+    time = table.time()
+    if case.trigger == "ramp":
+        return case.nominal
+    if case.trigger == "en":
+        times, directions = crossings(time, table.column("en") - table.column("vdd") / 2, 0.0)
+        what = "EN rising through half of VDD"
+    else:
+        times, directions = crossings(time, table.column("vid"), 0.0)
+        what = "vid crossing zero"
+    near = (times >= case.nominal - ui / 2) & (times <= case.nominal + ui / 2)
+    if case.trigger == "en":
+        near &= directions > 0
+    if not np.any(near):
+        raise MeasureError(f"{case.name}: no {what} within half a UI of {ns(case.nominal)}")
+    return float(times[near][0])
+
+
+def pair_edges(input_times, input_directions, output_times, output_directions, limit):
+    windows = [np.flatnonzero((output_times > start) & (output_times <= start + limit))
+               for start in input_times]
+    claims = np.zeros(output_times.size, dtype=int)
+    for inside in windows:
+        claims[inside] += 1
+    matched = np.full(input_times.size, np.nan)
+    used = np.zeros(output_times.size, dtype=bool)
+    for position, inside in enumerate(windows):
+        if (inside.size == 1 and claims[inside[0]] == 1
+                and output_directions[inside[0]] == input_directions[position]):
+            matched[position] = output_times[inside[0]]
+            used[inside[0]] = True
+    return matched, used
+
+
+def settled_run(matched, output_times, used, end):
+    # Walk back from the last edge while the edges are good
+    good = np.isfinite(matched)
+    first = good.size
+    while first > 0 and good[first - 1]:
+        first -= 1
+
+    # Start after the last output edge that answers no input edge
+    stray = output_times[~used & (output_times <= end)]
+    if stray.size:
+        while first < good.size and matched[first] <= stray[-1]:
+            first += 1
+    return first, good.size - first
+
+
+class CaseEdges:
+    def __init__(self, trigger, input_times, input_directions, output_times, output_directions):
+        self.trigger = trigger
+        self.input_times = input_times
+        self.input_directions = input_directions
+        self.output_times = output_times
+        self.output_directions = output_directions
+
+
+def case_edges(case, table, ui):
+    time = table.time()
+    trigger = find_trigger(case, table, ui)
+    require_cover(time, trigger, case.end + WAKE_LIMIT, case.name)
+    input_times, input_directions = crossings(time, table.column("vid"), 0.0)
+    keep = (input_times > trigger - WAKE_LIMIT) & (input_times <= case.end)
+    if np.sum(keep) < WAKE_EDGES:
+        raise MeasureError(
+            f"{case.name}: {np.sum(keep)} input edges between {ns(trigger)} and "
+            f"{ns(case.end)}, fewer than {WAKE_EDGES}")
+    output_times, output_directions = crossings(
+        time, table.column("out") - table.column("vdd") / 2, 0.0)
+    after = (output_times > trigger) & (output_times <= case.end + WAKE_LIMIT)
+    return CaseEdges(trigger, input_times[keep], input_directions[keep],
+                output_times[after], output_directions[after])
+
+
+def wake_time(case, edges):
+    matched, used = pair_edges(edges.input_times, edges.input_directions,
+                               edges.output_times, edges.output_directions, WAKE_LIMIT)
+    first, count = settled_run(matched, edges.output_times, used, case.end)
+    good = int(np.sum(np.isfinite(matched)))
+    log(f"startup: {case.name}: trigger {ns(edges.trigger)}, {edges.input_times.size} input "
+        f"and {edges.output_times.size} output edges, {good} good")
+    if count < WAKE_EDGES:
+        raise CircuitMiss(f"{count} good edges up to {ns(case.end)}, {WAKE_EDGES} needed")
+    log(f"startup: {case.name}: {count} good edges from {ns(matched[first])}")
+    return matched[first] - edges.trigger
+
+
+def first_edge_delay(edges, ui):
+    start = edges.input_times[0]
+    direction = edges.input_directions[0]
+    inside = np.flatnonzero((edges.output_times > start) & (edges.output_times <= start + ui / 2))
+    name = direction_name(direction)
+    if inside.size != 1 or edges.output_directions[inside[0]] != direction:
+        raise CircuitMiss(
+            f"first {name} data edge at {ns(start)} has no single {name} output "
+            f"edge within half a UI")
+    return edges.output_times[inside[0]] - start
+
+
+def bit_centres(table, edges):
+    time = table.time()
+    centres = (edges.input_times[1:] + edges.input_times[:-1]) / 2
+    centres = centres[centres > edges.trigger]
+    return np.abs(np.interp(centres, time, table.column("vid")))
+
+
+def measure_startup(folder):
+    folder = Path(folder)
+    report = Report("startup")
+    log(f"startup: measuring {folder}")
+    try:
+        par = read_par(folder / "startup.par", repeated=("case", "window"))
+        ui = par.positive("ui")
+        vid_target = par.positive("vid_target")
+        cases = read_cases(par)
+        windows = read_windows(par)
+        tables = {}
+        for file in sorted({case.file for case in cases} | {file for file, _, _ in windows.values()}):
+            tables[file] = read_data(folder / file)
+            for name in STARTUP_COLUMNS:
+                tables[file].column(name)
+            log(f"startup: read {tables[file].rows} rows of {file}")
+        edges = {case.name: case_edges(case, tables[case.file], ui) for case in cases}
+    except MeasureError as error:
+        report.fail(str(error))
+        return report
+
+    # Check the pin amplitude
+    levels = np.concatenate([bit_centres(tables[case.file], edges[case.name]) for case in cases])
+    vid_pin = float(np.mean(levels))
+    report.add("vid_pin_mv", 1000 * vid_pin)
+    if vid_error(vid_pin, vid_target):
+        report.fail(
+            f"vid_pin {1000 * vid_pin:.3f} mV is more than 2% off the "
+            f"{1000 * vid_target:.3f} mV target")
+        return report
+
+    # Measure the wake of each case and the largest
+    wakes = []
+    for case in cases:
+        try:
+            wake = wake_time(case, edges[case.name])
+            report.add(f"wake_{case.name}_ns", 1e9 * wake)
+            wakes.append(wake)
+        except MeasureError as error:
+            report.error(f"{case.name}: ", error)
+    if len(wakes) == len(cases):
+        report.add("wake_ns", 1e9 * max(wakes))
+    else:
+        log(f"startup: wake_ns withheld, {len(cases) - len(wakes)} cases did not settle")
+
+    # Time the first edge after the idle input
+    try:
+        report.add("first_edge_ps", 1e12 * first_edge_delay(edges["idle"], ui))
+    except MeasureError as error:
+        report.error("first_edge_ps: ", error)
+
+    # Read the pin and the supply with EN low and high
+    try:
+        for name, (file, start, stop) in windows.items():
+            table = tables[file]
+            time = table.time()
+            enabled = table.column("en") > table.column("vdd") / 2
+            inside = (time >= start) & (time <= stop)
+            if np.any(enabled[inside] != (name == "on")):
+                level = "high" if name == "on" else "low"
+                raise MeasureError(
+                    f"window {name}: EN is not {level} throughout {ns(start)} to {ns(stop)}")
+        file, start, stop = windows["off"]
+        table = tables[file]
+        time = table.time()
+        vdd = table.column("vdd")
+        ibias = table.column("ibias")
+        report.add("ibias_off_v", window_mean(time, ibias, start, stop))
+        report.add("ibias_off_margin_mv", 1000 * window_mean(time, vdd - ibias, start, stop))
+        report.add("idd_off_ua", 1e6 * window_mean(time, table.column("idd"), start, stop))
+        report.add("vbn_off_mv", 1000 * window_mean(time, table.column("vbn"), start, stop))
+        file, start, stop = windows["on"]
+        table = tables[file]
+        report.add("ibias_on_v", window_mean(table.time(), table.column("ibias"), start, stop))
+    except MeasureError as error:
+        report.fail(f"windows: {error}")
+    return report
+
+
+BENCHES = {"link": measure_link, "cmsweep": measure_cmsweep, "startup": measure_startup}
 
 
 def main(argv=None):

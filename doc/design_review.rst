@@ -65,7 +65,10 @@ core is not drawn yet.
        figure is printed. Bad or missing data void the run. pwd is absolute.
      - Unit tests in ``tests/test_rxmeasure.py``. The planted p-tail fault
        gives 95 bit errors in ``link`` at tt and 0.25 V. The same fault has
-       not been run through ``cmsweep``, and the startup bench is not built.
+       not been run through ``cmsweep`` or ``startup``. The tests of the
+       startup measurement in ``tests/test_startup.py`` give a stuck, an
+       inverted and a late output, a glitch and too few good edges, and
+       each of them withholds ``wake_ns``.
    * - R5
      - A fixed source amplitude gives 181 to 221 mV at the pins over the
        termination corners.
@@ -94,7 +97,9 @@ core is not drawn yet.
      - Wake budget of 500 ns, EN low isolates the filtered node, and a wake
        pulse that bypasses the filter after EN rises.
      - ``benches/design/bias_wake.sp``: 1 % settling within 148 ns at every
-       corner. The startup bench is not built.
+       corner. ``startup`` gives a ``wake_ns`` of 245 to 355 ns at the four
+       corners and three link common modes, now that OUT is held low for
+       the whole wake pulse.
 
 Second review
 -------------
@@ -123,10 +128,11 @@ A later reading of the plan found three more cases.
    * - H2
      - Enabling the receiver after a power-up with EN low starts the filtered
        bias node from 0 V, which the startup bench did not cover.
-     - Fixed in rx_bias by the wake pulse; the startup case itself is not
-       built yet and is listed.
+     - Fixed in rx_bias by the wake pulse.
      - ``benches/design/bias_wake.sp``: 1688 ns before the fix and 138 ns
-       after it at ss_cold.
+       after it at ss_cold. The third case of ``startup`` ramps the supply
+       with EN low and raises EN 1 µs later: 245 to 355 ns from EN to the
+       first of the good edges at the four corners.
    * - H3
      - The fine cmsweep steps stopped at 0.95 V, below the p-pair edge at tt
        and ff_cold.

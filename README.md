@@ -6,14 +6,15 @@ This release is the first cut: every analog block exists on transistors in the s
 
 ```
  RXP, RXN ──> rx_term ──> rx_preamp ══ PP, PN ══> rx_stage2 ── S2 ──> rx_outbuf ── OUT ──> flip-flop D
-              2 × 50 Ω     n-pair and p-pair        self-biased          NAND with EN,
+              2 × 50 Ω     n-pair and p-pair        self-biased          NAND with READY,
               decoupled    folded cascode, CMFB     differential to      inverter
               centre tap                            single-ended
  IBIAS ─────> rx_bias ── VBN, VBP, VCN, VCP ──> rx_preamp
               cascoded mirror, RC-filtered gate, wake pulse
+                      └── READY ──> NAND gate of rx_outbuf
  VDD ───────> rx_rail ── VDDL ──> rx_stage2, NAND gate of rx_outbuf
               100 Ω and 250 pF filter
- EN ────────> rx_bias, rx_stage2, rx_outbuf
+ EN ────────> rx_bias, rx_stage2
 ```
 
 ## Ports
@@ -22,7 +23,7 @@ This release is the first cut: every analog block exists on transistors in the s
 |---|---|---|
 | RXP, RXN | input | Line inputs, terminated on chip by 100 Ω with a decoupled centre tap |
 | IBIAS | input | Reference current, 20 µA flowing into the pin |
-| EN | input | Enable, CMOS level. When EN is low, every bias current is off and OUT is held low |
+| EN | input | Enable, CMOS level. When EN is low, every bias current is off, IBIAS is sunk to VSS through a diode and OUT is held low. After EN rises, OUT stays low until the wake pulse of rx_bias has ended |
 | OUT | output | CMOS data for one `sky130_fd_sc_hd__dfxtp_1` D pin and its wire |
 | VDD, VSS | supply | 1.62 to 1.98 V, one supply for the whole macro |
 
@@ -45,7 +46,10 @@ Every figure below comes from the schematic netlists, because no layout is extra
 | power at tt | ≤ 5.5 mW | 2.26 mW | 0.25 V | sign-off run, schematic | met |
 | receive_800, 800 Mb/s and 100 mV (stretch) | 0 bits | 0 bits | every corner and common mode | sign-off run, schematic | met |
 | jitter_stretch (stretch) | ≤ 80 ps | 121 ps | ss_hot, 1.45 V | sign-off run, schematic | missed at 10 of 12 points |
-| startup | ≤ 1000 ns |  |  | not run | bench not built |
+| startup, supply ramp or EN to 20 good edges (worst of four cases) | ≤ 1000 ns | 355 ns | ss_hot, every common mode | `signoff sim`, one corner at a time, schematic | met |
+| ibias_disabled_margin, VDD less IBIAS with EN low (the project's own row) | ≥ 500 mV | 845 mV | ss_cold | `signoff sim`, schematic | met |
+| idd_disabled, supply current with EN low (the project's own row) | ≤ 2 µA | 0.19 µA | ss_hot, 0.25 V | `signoff sim`, schematic | met |
+| first_edge_delay, after 500 ns of static input (the project's own row) | ≤ 1200 ps | 575 ps | ss_hot, 1.45 V | `signoff sim`, schematic | met |
 | stability | ≥ 45° |  |  | not run | bench not built |
 | model_delay | ≤ 60 ps |  |  | not run | model not built |
 
@@ -81,11 +85,10 @@ The present verdict is SIGNOFF OPEN. Every item that fails stands in `signoff/pe
 
 | Item | Reason |
 |---|---|
-| startup, stability, model_delay | their benches and the SystemVerilog model are not built yet |
+| stability, model_delay | their benches and the SystemVerilog model are not built yet |
 | drawn_core | rx_preamp and rx_stage2 are not laid out, so there are no extracted rows |
 | model, fault_model | the model of the receiver and the fault that must move one of its figures |
 | fault_layout | the layout fault, which comes with the layout |
-| startup_enable_after_powerup | the startup bench must also enable the receiver after a power-up with EN low |
 | crossings | the corner crossings outside CI (`make crossings`) are not built or run |
 
 ## Blocks
@@ -95,10 +98,10 @@ Each leaf cell is an xschem schematic under `cells/`, written by `cells/make_sch
 | Cell | Function |
 |---|---|
 | rx_term | Two `res_generic_po` of 50 Ω to a centre tap, decoupled to VSS by a MIM capacitor |
-| rx_bias | Cascoded NMOS mirror of IBIAS with an RC-filtered gate node that EN low isolates, a wake pulse that bypasses the filter after EN rises, and the gate voltages VBN, VBP, VCN and VCP |
+| rx_bias | Cascoded NMOS mirror of IBIAS with an RC-filtered gate node that EN low isolates, a wake pulse that bypasses the filter after EN rises, and the gate voltages VBN, VBP, VCN and VCP. A diode takes IBIAS to VSS while EN is low. READY rises when EN is high and the wake pulse has ended |
 | rx_preamp | nfet_01v8_lvt pair and pfet_01v8_lvt pair (256 µm by 0.35 µm, well on its source) folded into one cascoded load of 3.2 kΩ poly resistors, whose midpoint drives the fold sinks as common-mode feedback |
 | rx_stage2 | Self-biased complementary differential stage of lvt devices, single-ended output S2 |
-| rx_outbuf | NAND gate with EN on VDDL and an inverter on VDD that drives the flip-flop |
+| rx_outbuf | NAND gate with READY on VDDL and an inverter on VDD that drives the flip-flop |
 | rx_rail | Poly resistor of about 100 Ω and an NMOS gate capacitor of about 250 pF that filter VDD into VDDL |
 
 ## Benches
@@ -108,8 +111,11 @@ Each leaf cell is an xschem schematic under `cells/`, written by `cells/make_sch
 | `benches/link.sp` | PRBS7 from two 50 Ω sources with 150 ps edges over the 10 cm line, 100 mV 50 MHz ripple on VDD through 1 Ω, flip-flop load. A 32-bit preamble places the flip-flop clock, then one full period of 127 bits is measured | bit_errors, tpd_ps, pwd_ps, jitter_pp_ps, power_mw, vid_pin_mv |
 | `benches/cmsweep.sp` | The same source, line and load with a clean supply and a 16-bit pattern at 21 common modes: 0.25, 0.45 and 0.55 to 1.45 V in 50 mV steps | tpd_spread_ps, errors at each point |
 | `benches/offset.sp` | DC sweep of the differential input, 0.5 mV steps over ±100 mV and then 10 µV steps over ±1 mV around the crossing | vos_mv |
+| `benches/startup.sp` | 50 Mb/s toggle of 200 mV from two 50 Ω sources with 150 ps edges, flip-flop load, 20 µA into IBIAS rising with its own supply, EN from a 200 Ω driver with 1 ns edges. Four cases each end 1.2 µs after their trigger: a 1 µs supply ramp with EN high, EN low for 200 ns, a ramp with EN low and EN raised 1 µs later, and 500 ns of static input at +100 mV before the data resume | wake_ns, the wake of each case, first_edge_ps, ibias_off_v, ibias_off_margin_mv, ibias_on_v, idd_off_ua, vbn_off_mv, vid_pin_mv |
 
-The line model `benches/line10cm.sp` (200 pF/m, 500 nH/m, 10 cm, skin loss reaching −3 dB at 1 GHz) is written by `benches/make_line10cm.py`, and `tests/test_line.py` checks its impedance, delay and loss against these values. The PRBS7 stimulus files are written by `benches/make_patterns.py`. `tools/rxmeasure.py` runs after each `link` and `cmsweep` run and turns the waveforms into figures. When an input edge has no matching output edge it prints no delay or jitter figure, and when the data are missing or garbled it fails.
+The line model `benches/line10cm.sp` (200 pF/m, 500 nH/m, 10 cm, skin loss reaching −3 dB at 1 GHz) is written by `benches/make_line10cm.py`, and `tests/test_line.py` checks its impedance, delay and loss against these values. The PRBS7 stimulus files are written by `benches/make_patterns.py`. `tools/rxmeasure.py` runs after each `link`, `cmsweep` and `startup` run and turns the waveforms into figures. When an input edge has no matching output edge it prints no delay or jitter figure, and when the data are missing or garbled it fails.
+
+The wake time of a startup case runs from the end of the supply ramp, from EN crossing half of VDD, or from the first data edge after the idle input, to the first output edge after which every input edge up to the end of the case gets exactly one output edge of its own direction within 1.2 ns, with no other output edge between them. At least 20 such edges must follow, or the case and `wake_ns` print no figure. `wake_ns` is the largest wake time of the four cases. The readings with EN low are means over the last 200 ns before EN rises in the third case, and `ibias_on_v` is the mean over its last 200 ns. `tests/test_startup.py` checks the measurement on synthetic waveforms and runs the deck on the stand-in receiver `tests/cases/startup_stub.sp`.
 
 The CPU time of one run of each bench, on one thread of this machine (an 8-core x86-64 host), against the plan's table:
 
@@ -118,8 +124,9 @@ The CPU time of one run of each bench, on one thread of this machine (an 8-core 
 | link | 46 s | 47 s | ≤ 180 s |
 | cmsweep | 103 s | 105 s | ≤ 300 s |
 | offset, one mismatch sample | 3.1 s | 3.4 s | ≤ 5 s |
+| startup | 56 s | 57 s | ≤ 300 s |
 
-A whole `signoff run` is 32 link runs (the stretch rows and the handover row included), 4 cmsweep runs, 360 offset samples and three `link` runs with the planted fault.
+A whole `signoff run` is 32 link runs (the stretch rows and the handover row included), 4 cmsweep runs, 360 offset samples, 12 startup runs and three `link` runs with the planted fault.
 
 ## Design notes
 
@@ -132,4 +139,4 @@ The folder `doc/` holds the design documents:
 
 ## Not built yet
 
-The core (rx_preamp and rx_stage2) is not laid out, so there is no extracted result. The startup and stability benches, the SystemVerilog model with its bench, the model and layout faults and the crossings outside CI (`make crossings`) come later. Each of them stands in `signoff/pending`.
+The core (rx_preamp and rx_stage2) is not laid out, so there is no extracted result. The stability bench, the SystemVerilog model with its bench, the model and layout faults and the crossings outside CI (`make crossings`) come later. Each of them stands in `signoff/pending`.

@@ -18,6 +18,22 @@ WAKE is high while EN is high and TIMER is below the NOR threshold. VBP is parke
 
 When EN falls, MW6 pulls WAKE low one inverter delay later and MW3 clears TIMER, so the filtered node stays isolated as before.
 
+## Ready signal
+
+READY tells rx_outbuf that the bias is good. It drives the enable input of the NAND gate in place of EN, so OUT stays low from EN rising until the wake pulse has ended.
+
+| Device | Type | Size (µm) | Function |
+|---|---|---|---|
+| MY1, MY2 | pfet_01v8, nfet_01v8 | W 1 / 0.42, L 0.5 | Inverter of TIMER, output TB, long to limit crowbar current on the slow timer ramp |
+| MY3, MY4, MY7 | pfet_01v8 | W 1, L 0.15 | Series pull-up of the NOR of ENB, TB and WAKE, output READY |
+| MY5, MY6, MY8 | nfet_01v8 | W 0.42, L 0.15 | Pull-downs of the same NOR |
+
+READY is high only while EN is high, TIMER is above the inverter's threshold and WAKE is low. WAKE is an input of the NOR, so READY cannot rise before the pulse ends even where the inverter trips below the wake NOR. TB holds READY low at the EN edge, before WAKE has risen. In the `startup` bench READY rises 0.7 to 2.7 ns after WAKE falls at the four corners. When EN falls, MY5 drops READY one inverter delay later.
+
+## Disabled reference
+
+While EN is low, MS1 opens the reference branch. The diode-connected MD1 (nfet_01v8, W 10 µm, L 1 µm, one reference unit) then takes the current of IBIAS to VSS through MS7 (nfet_01v8, W 1 µm, L 0.15 µm, on ENB). The pin sits at 0.72 to 0.78 V over the four corners, instead of rising above VDD until the source junction of MS1 conducts. With EN high, MS7 is off and MD1 carries no current.
+
 ## Normal operation
 
 With EN high and the pulse over, WAKE is at VSS, TIMER is at VDD and the one-shot draws no current. The static outputs, the supply current and the filter corner are unchanged. The filter corner is taken from NX to VBN with the preamplifier load. The disable current is taken with EN low and IBIAS at zero.
@@ -99,3 +115,5 @@ Without the pulse, the only path into the filtered node ran from the reference d
 With MW1 closed, the node slews at the reference current and then settles with the much shorter time constant of the reference diode alone. The slew at 20 µA now sets most of the wake time, which is 93 to 148 ns over the four corners.
 
 MW1 is an lvt device, so its off leakage adds to the discharge of the held node during a disable. The disable current at tt rose from 6.49 to 6.90 nA. The hold time of the node was not simulated.
+
+The ready signal and the diode of the disabled reference were added later. With them the same deck (`ngspice -b benches/design/bias_wake.sp`) gives a wake pulse of 338.6 ns at ss_cold and 288.3 ns at tt, against 332.0 and 284.4 ns on the same netlists without them, because MY1 and MY2 add to the load of TIMER. The 1 % wake times of the EN late case moved from 137.6 to 139.2 ns (ss_cold) and from 108.1 to 109.6 ns (tt), and the static outputs and supply current did not change.

@@ -22,11 +22,11 @@ VEN EN 0 {vdd}
 
 * the core as in the macro, rx_outbuf driving the flip-flop's D pin
 xterm RXP RXN 0 rx_term
-xbias IBIAS EN VBN VBP VCN VCP VDDP 0 rx_bias
+xbias IBIAS EN VBN VBP VCN VCP READY VDDP 0 rx_bias
 xpre RXP RXN PP PN VBN VBP VCN VCP VDDP 0 rx_preamp
 xrail VDDP VDDL 0 rx_rail
 xstage2 PP PN S2 EN VDDL 0 rx_stage2
-xbuf S2 EN OUT VDDL 0 rx_outbuf
+xbuf S2 READY OUT VDDL 0 rx_outbuf
 COUT OUT 0 20f
 VFF vff 0 {vdd}
 XFF 0 OUT 0 0 vff vff Q sky130_fd_sc_hd__dfxtp_1

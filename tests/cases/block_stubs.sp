@@ -1,7 +1,8 @@
 * stand-in blocks with known answers for the preamp_gain and stage2_delay benches
 
 * bias and rail: fixed levels, no load on the pins
-.subckt rx_bias IBIAS EN VBN VBP VCN VCP VDD VSS
+.subckt rx_bias IBIAS EN VBN VBP VCN VCP READY VDD VSS
+EREADY READY VSS EN VSS 1
 RIB IBIAS VSS 10k
 VBN VBN VSS 0.7
 VBP VBP VSS 1.0

@@ -47,22 +47,22 @@ crossings: $(CROSS_CORNERS:%=build/crossings/%/done) build/crossings/ss_cold_tro
 
 build/crossings/%/done: netlists
 	@mkdir -p $(@D)
-	signoff sim $(CROSSINGS) link --corner $* $(CROSS_POINTS) --at rate_mbps=600 --at vid_mv=200 --out $(@D)/link > $(@D)/link.txt 2>&1 \
+	signoff sim $(CROSSINGS) link --corner $* --samples 0 $(CROSS_POINTS) --at rate_mbps=600 --at vid_mv=200 --out $(@D)/link > $(@D)/link.txt 2>&1 \
 	  || echo "crossings: link exited with $$?" >> $(@D)/link.txt
-	signoff sim $(CROSSINGS) startup --corner $* $(CROSS_POINTS) --out $(@D)/startup > $(@D)/startup.txt 2>&1 \
+	signoff sim $(CROSSINGS) startup --corner $* --samples 0 $(CROSS_POINTS) --out $(@D)/startup > $(@D)/startup.txt 2>&1 \
 	  || echo "crossings: startup exited with $$?" >> $(@D)/startup.txt
-	signoff sim $(CROSSINGS) stability --corner $* $(CROSS_POINTS) --out $(@D)/stability > $(@D)/stability.txt 2>&1 \
+	signoff sim $(CROSSINGS) stability --corner $* --samples 0 $(CROSS_POINTS) --out $(@D)/stability > $(@D)/stability.txt 2>&1 \
 	  || echo "crossings: stability exited with $$?" >> $(@D)/stability.txt
-	signoff sim $(CROSSINGS) preamp_gain --corner $* --out $(@D)/preamp_gain > $(@D)/preamp_gain.txt 2>&1 \
+	signoff sim $(CROSSINGS) preamp_gain --corner $* --samples 0 --out $(@D)/preamp_gain > $(@D)/preamp_gain.txt 2>&1 \
 	  || echo "crossings: preamp_gain exited with $$?" >> $(@D)/preamp_gain.txt
-	signoff sim $(CROSSINGS) stage2_delay --corner $* $(CROSS_POINTS) --out $(@D)/stage2_delay > $(@D)/stage2_delay.txt 2>&1 \
+	signoff sim $(CROSSINGS) stage2_delay --corner $* --samples 0 $(CROSS_POINTS) --out $(@D)/stage2_delay > $(@D)/stage2_delay.txt 2>&1 \
 	  || echo "crossings: stage2_delay exited with $$?" >> $(@D)/stage2_delay.txt
 	touch $@
 
 # cmsweep at the ripple trough of ss_cold
 build/crossings/ss_cold_trough/done: netlists
 	@mkdir -p $(@D)
-	signoff sim $(CROSSINGS) cmsweep --corner ss_cold_trough --out $(@D)/cmsweep > $(@D)/cmsweep.txt 2>&1 \
+	signoff sim $(CROSSINGS) cmsweep --corner ss_cold_trough --samples 0 --out $(@D)/cmsweep > $(@D)/cmsweep.txt 2>&1 \
 	  || echo "crossings: cmsweep exited with $$?" >> $(@D)/cmsweep.txt
 	touch $@
 

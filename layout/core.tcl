@@ -1,9 +1,5 @@
 # Core layout: rx_stage2 and rx_preamp
 
-# Each placement group is one row cell drawn by the kit's generator. The top
-# cell stacks the rows inside their guard rings and wires them with m2 straps
-# along each row and m3 trunks across the rows.
-
 set out_dir build/layout
 
 # Geometry
@@ -904,8 +900,9 @@ set stage2_groups {
     enable  0       1
 }
 
-# floorplan from the top down: ring kind, ring net, lines of groups
-# The halves face each other across the well edge, which keeps OUT short.
+# floorplan from the top down: ring kind, ring net, lines of groups (an entry
+# {group x h} fixes the group's x and mirrors it); the halves face each other
+# across the well edge, which keeps OUT short
 set stage2_blocks {
     {nwell VDD {{ptail} {pin}}}
     {psub  VSS {{nin} {ntail enable}}}
@@ -951,6 +948,7 @@ set preamp_passives {
     CF2     cap_mim_m3_1   PN   CMS   4     4     feed2
 }
 
+# groups, with the dummy fingers at each end and the number of rows
 #   group   dummies rows
 set preamp_groups {
     npair   1       1
@@ -965,9 +963,8 @@ set preamp_groups {
     nsink   1       1
 }
 
-# The p pair sits in its own well on PT, apart from the well on VDD.
-# The cascodes, loads and feed-forward capacitors sit on either side of the
-# p-pair well, which keeps PP and PN short.
+# floorplan; the p pair has its own well on PT, and the cascodes, loads and
+# feed-forward capacitors sit on either side of it, which keeps PP and PN short
 set preamp_blocks {
     {nwell VDD {{psource} tap {ptail} {pcas1 pcas2}}}
     {nwell PT  {{ppair}}}

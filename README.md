@@ -75,7 +75,7 @@ To run the unit tests and then the whole sign-off:
 make test
 ```
 
-This netlists the leaf cells into `build/cells/`, draws the core into `build/layout/`, runs `python3 -m pytest -q tests` and then `signoff run` on `signoff/lvds_rx_core.toml` (about 20 s) and `signoff/lvds_rx.toml`. The whole of `make test` took 9 to 10 minutes of wall time on 8 cores in the CI runs of this release on a clean clone (8 to 9 minutes of it in the spec rows of `signoff run`).
+This netlists the leaf cells into `build/cells/`, draws the core into `build/layout/`, runs `python3 -m pytest -q tests` and then `signoff run` on `signoff/lvds_rx_core.toml` (about 15 s) and `signoff/lvds_rx.toml`. The whole of `make test` took 9 to 10 minutes of wall time on 8 cores in the CI runs of this release on a clean clone (8 to 9 minutes of it in the spec rows of `signoff run`).
 
 ## Sign-off
 

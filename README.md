@@ -117,11 +117,13 @@ Each cell's part of the script begins with its device table, which gives every d
 The layout follows these rules:
 
 - Each placement group is one row of fingers. The input pairs (MN1/MN2, MP1/MP2), the folding sources (MPS1/MPS2) and the fold sinks (MNS1/MNS2) are common-centroid groups of two-finger units, ordered as a palindrome (ABBA ABBA). The halves of rx_stage2 (MNA/MNB, MPA/MPB) are interdigitated the same way.
-- MP1/MP2 fill two rows, the second the mirror of the first, so that the pair is point-symmetric about the centre of its array.
-- Each matched group ends in a dummy finger at both ends. A dummy's gate and diffusion are tied to the stripe next to it, which is the rail for the folding sources and sinks and the tail node for the pairs, so that LVS drops it as a shorted device.
+- A group too long for one row (MP1/MP2, MPS1/MPS2) fills two rows, the second the mirror of the first, so that each device is point-symmetric about the centre of the array.
+- The common-centroid groups and the p halves of rx_stage2 end in a dummy finger at both ends. A dummy's gate and diffusion are tied to the stripe next to it, which is the rail for the folding sources and sinks and the tail node for the pairs, so that LVS drops it as a shorted device. The n halves of rx_stage2 have none, because their outer stripes are VB.
 - The n devices sit inside a p+ ring on VSS, and the p devices inside an n-well ring on VDD. MP1/MP2 have their own n-well and ring on PT. Tap strips across the wide blocks keep every diffusion within the latch-up distance of a tap.
-- Source and drain straps run on m2 along each row and gate tracks on m2 above and below it. Vertical m3 trunks join the rows, and the matched nets (INP/INN, FP1/FP2, FN1/FN2, PP/PN) have mirrored trunks and rows.
+- Source and drain straps run on m2 along each row and gate tracks on m2 above and below it. Vertical m3 trunks join the rows. The matched nets (INP/INN, FP1/FP2, FN1/FN2, PP/PN) have mirrored trunks and rows, and their extracted wiring differs by less than 4%.
 - Every port is labelled on m3 in the top cell, in the order of the schematic subcircuit. CMS (rx_preamp) and VB (rx_stage2) carry plain labels, so that the extracted netlist keeps those names.
+
+The wiring costs speed, most of all on OUT of rx_stage2 and on the fold nodes FP and FN. The rules that keep it low, and the extracted figures of the receiver, are in the failure note "Wiring of the drawn core slows the receiver".
 
 The configuration `signoff/lvds_rx_core.toml` (kind analog) checks both cells at tt, ss_cold and ff_cold: DRC in KLayout and Magic, LVS against the netlists of `make netlists`, and capacitance extraction. The fault `tests/faults/mn2_unit_on_fp1.patch` moves one unit of MN2 onto the drain of MN1, which LVS must catch. Its two block rows stand without their benches and are listed in `signoff/pending`.
 

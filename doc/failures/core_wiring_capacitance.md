@@ -27,12 +27,14 @@ The layout script now keeps these rules:
 - m1 covers only the middle half of a diffusion stripe, or what its straps need.
 - A strap is only as long as the stripes or pads of its own net.
 
-With the present device tables (fold sources of 480 µm, sinks of 80 µm), the wiring of OUT is 5.4 fF and that of PP and PN 21 fF each, and the extracted core gives:
+With the present device tables (fold sources of 480 µm, sinks of 80 µm), the wiring of OUT is 5.4 fF and that of PP and PN 21 fF each. Single runs (`--samples 0`) of the schematic and of the extracted core give:
 
 | Run | Schematic | Extracted |
 |---|---|---|
 | `link`, tt, 0.85 V: delay, jitter | 557 ps, 69 ps | 660 ps, 92 ps |
 | `link`, ss_hot, 1.45 V: delay, jitter | 795 ps, 114 ps | 949 ps, 169 ps |
+| `link`, ss_cold, 0.25 V: delay, jitter | 691 ps, 108 ps | 843 ps, 146 ps |
+| `stability`, ff_cold, 0.85 V: CMFB, self-bias | 54.9°, 58.0° | 50.8°, 63.0° |
 | `stage2_delay` at tt, ss_cold, ff_cold | 100, 188, 74 ps | 133, 248, 84 ps |
 | `preamp_gain`, least gain at tt, ss_cold, ff_cold | 5.11, 5.44, 5.30 | 5.15, 5.45, 5.37 |
 

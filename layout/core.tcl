@@ -880,13 +880,13 @@ cd $out_dir
 # devices
 #   device  model          drain gate source bulk  W    L     fingers group
 set stage2_devices {
-    MNA     nfet_01v8_lvt  VB    INP  NT     VSS   4    0.15  2       nin
-    MNB     nfet_01v8_lvt  OUT   INN  NT     VSS   4    0.15  2       nin
-    MPA     pfet_01v8_lvt  VB    INP  PT     VDD   12   0.35  4       pin
-    MPB     pfet_01v8_lvt  OUT   INN  PT     VDD   12   0.35  4       pin
-    MNT     nfet_01v8_lvt  NT    VB   NE     VSS   8    0.15  2       ntail
-    MPT     pfet_01v8_lvt  PT    VB   VDD    VDD   24   0.35  4       ptail
-    MNE     nfet_01v8      NE    EN   VSS    VSS   8    0.15  2       enable
+    MNA     nfet_01v8_lvt  VB    INP  NT     VSS   6    0.15  2       nin
+    MNB     nfet_01v8_lvt  OUT   INN  NT     VSS   6    0.15  2       nin
+    MPA     pfet_01v8_lvt  VB    INP  PT     VDD   18   0.35  6       pin
+    MPB     pfet_01v8_lvt  OUT   INN  PT     VDD   18   0.35  6       pin
+    MNT     nfet_01v8_lvt  NT    VB   NE     VSS   12   0.15  4       ntail
+    MPT     pfet_01v8_lvt  PT    VB   VDD    VDD   36   0.35  6       ptail
+    MNE     nfet_01v8      NE    EN   VSS    VSS   12   0.15  4       enable
 }
 set stage2_passives {}
 
@@ -942,8 +942,8 @@ set preamp_devices {
 # loads and feed-forward capacitors, body on VSS
 #   device  model          plus minus W     L     group
 set preamp_passives {
-    RL1     res_high_po    PP   CMS   1.41  11.2  load1
-    RL2     res_high_po    PN   CMS   1.41  11.2  load2
+    RL1     res_high_po    PP   CMS   1.41  9.5  load1
+    RL2     res_high_po    PN   CMS   1.41  9.5  load2
     CF1     cap_mim_m3_1   PP   CMS   4     4     feed1
     CF2     cap_mim_m3_1   PN   CMS   4     4     feed2
 }

@@ -927,7 +927,7 @@ set preamp_devices {
     MN2     nfet_01v8_lvt  FP2   INN  NT     VSS   32   0.35  8       npair
     MP1     pfet_01v8_lvt  FN1   INP  PT     PT    256  0.35  64      ppair
     MP2     pfet_01v8_lvt  FN2   INN  PT     PT    256  0.35  64      ppair
-    MTN     nfet_01v8      NT    VBN  VSS    VSS   150  1     15      ntail
+    MTN     nfet_01v8      NT    VBN  VSS    VSS   120  1     12      ntail
     MTP     pfet_01v8_lvt  PT    VBP  VDD    VDD   180  0.5   15      ptail
     MPS1    pfet_01v8_lvt  FP1   VBP  VDD    VDD   480  0.5   40      psource
     MPS2    pfet_01v8_lvt  FP2   VBP  VDD    VDD   480  0.5   40      psource

@@ -39,6 +39,8 @@ VPNB p_nbits 0 {nbits}
 .save v(RXP) v(RXN) v(OUT) v(VDDP) v(txp_s) v(txn_s)
 .save v(p_ui) v(p_t0) v(p_amp) v(p_vid) v(p_nbits)
 
+.options method=gear
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -141,3 +141,97 @@ A later reading of the plan found three more cases.
        The p-tail current falls to half at 0.99 V (ss_cold, 1.57 V), 1.28 V
        (ss_hot) and 1.41 V (tt), and stays above half at ff_cold, by
        ``benches/design/tail_handover_*.sp``.
+
+Review of the first cut
+-----------------------
+
+A review of the first cut read its netlists and benches and simulated single
+cases on the schematic. The table keeps each case with its fix and the run
+that covers it now. "Extracted" means the benches of the models configuration
+with the drawn rx_preamp and rx_stage2 in place of their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 28 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - V1
+     - The CMFB loop of rx_preamp, broken at the fold-sink gates, had 23 to
+       32° at ff_cold and 39 to 64° at ss_cold 1.57 V, and a common-mode
+       step rang at 1.59 GHz. The self-bias loop of rx_stage2 read 34 to
+       46° in the macro at ff_cold.
+     - blocker
+     - Fold current from 400 to 800 µA, so that the bottom cascodes hold the
+       fold node's pole well above the unity gain, and 34 fF of feed-forward
+       across each load. Splitting the sinks between CMS and VBN, longer
+       sinks and source degeneration were measured and did not help. A
+       capacitor on CMS was measured too and is not used, because a slower
+       common-mode loop lets the output common mode follow the data. The
+       self-bias loop needed no change once the common mode stopped ringing.
+     - The ``stability`` bench at every corner and link common mode: 47.6 to
+       62.8° for the CMFB and 64.0 to 75.1° for the self-bias, extracted. The
+       step responses of ``benches/design/loop_steps.sp`` are in the design
+       runs. Failure note: Loop phase margin below 45 degrees.
+   * - V2
+     - At vcm 0.25 V the fold sinks ran in triode, with Vds 0.111 V against
+       a Vdsat of 0.132 V at ss_cold 1.57 V and 0.150 against 0.232 V at
+       ss_hot, because VCN came from a standard-threshold diode.
+     - major
+     - VCN from a replica of the bottom cascode at its current density,
+       lifted by 0.3 V on a poly resistor; VCP from a replica of the top
+       cascode in the same way.
+     - ``benches/design/fold_margin.sp`` (schematic, vid = 0): the sinks
+       keep 164 to 208 mV above Vdsat at ss_hot 1.57 V and 203 to 235 mV at
+       ss_cold 1.57 V. The top cascodes are 55 to 94 mV into triode at
+       ss_hot 1.57 V, which is left as it is (see the failure note on
+       cascode headroom).
+   * - V3
+     - RL1 and RL2 were res_high_po 1 µm wide, a width that the kit's Magic
+       generator does not draw, so LVS could not match.
+     - blocks LVS
+     - Loads at 1.41 µm by 9.5 µm (2.4 kΩ). The feed-forward capacitors are
+       MIM squares of 4 µm that the generator draws.
+     - ``signoff run signoff/lvds_rx_core.toml``: LVS matches both cells.
+   * - V4
+     - With EN low, MS1 opened the reference branch and 20 µA drove IBIAS
+       to 2.51 V at ff_cold, 0.53 V above VDD.
+     - major
+     - A diode-connected unit MD1 and a switch MS7 take IBIAS to VSS while
+       EN is low. A second case found with EN high (the pin 73 mV above VDD
+       at ss_cold) is only partly mended by an lvt reference cascode and is
+       listed.
+     - The rows ``ibias_disabled_margin`` (at least 500 mV below VDD) and
+       ``idd_disabled`` of the ``startup`` bench at every corner.
+   * - V5
+     - At ss_cold and a static vid of +100 mV rx_stage2 starved to a few nA,
+       and the first edge after 200 ns of idle input came 53 ps late.
+     - minor
+     - None in the circuit: with a static input both devices of each half
+       of the self-biased stage are off, so a bleeder cannot hold its
+       current (a trial with 0.42 µm bleeders raised it from 4.3 to 6.5 µA).
+       The first edge stays inside the delay limit.
+     - The fourth case of ``startup`` and the row ``first_edge_delay``
+       (at most 1200 ps) at every corner.
+   * - V8
+     - One of ten mismatch samples at ss_cold and vcm 0.35 V reached
+       152.3 ps of jitter, with 92 ps of pulse-width distortion.
+     - major
+     - Open. The input offset turns into pulse-width distortion through the
+       slow pin edges at 5 to 10 ps/mV. A DC sensitivity run puts most of
+       the offset on the fold sinks and sources, not on the thresholds of
+       rx_stage2 or of the gate. Three attempts are in the failure note.
+     - The row ``jitter_mismatch`` (ten samples, ss_cold, 0.35 V, at most
+       150 ps), listed in ``signoff/pending``. Failure note: Jitter under
+       mismatch.
+   * - V9
+     - OUT went high 0.1 to 29 ns after EN rose and was wrong for 7 to 9
+       bits while the bias settled.
+     - minor
+     - READY from rx_bias, high only once the wake pulse has ended, gates
+       the NAND of rx_outbuf in place of EN.
+     - ``startup``: OUT is correct data or a steady low in every case, and
+       ``wake_ns`` is 245 to 365 ns.

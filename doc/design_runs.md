@@ -1,6 +1,6 @@
 # Design runs
 
-rx_preamp folds an n-pair and a p-pair into one cascoded load, so that at least one pair conducts at every input common mode from 0.25 to 1.45 V. Near the middle of that range both pairs conduct and the gain rises. rx_stage2 is self-biased, so its current and its delay follow the supply. The two design runs below measure these properties at the slow cold corner. Every figure comes from the schematic netlists written by `make netlists` and the wire estimates in `spice/lvds_rx.spice`. There is no layout and no extracted parasitic in these runs.
+rx_preamp folds an n-pair and a p-pair into one cascoded load, so that at least one pair conducts at every input common mode from 0.25 to 1.45 V. Near the middle of that range both pairs conduct and the gain rises. rx_stage2 is self-biased, so its current and its delay follow the supply. The design runs below measure these properties and the headroom and loops of the core. Every figure comes from the schematic netlists written by `make netlists` and the wire estimates in `spice/lvds_rx.spice`. These decks do not use the drawn core, so no extracted parasitic is in these runs.
 
 ## Running the decks
 
@@ -16,6 +16,7 @@ ngspice -b benches/design/tail_handover_ff_cold.sp > /tmp/design_runs/tail_hando
 ngspice -b benches/design/stage2_supply.sp > /tmp/design_runs/stage2_supply.log
 ngspice -b benches/design/rail_ripple.sp > /tmp/design_runs/rail_ripple.log
 ngspice -b -D corner=ff_cold benches/design/loop_steps.sp > /tmp/design_runs/loop_steps_ff_cold.log
+ngspice -b -D corner=ss_hot benches/design/fold_margin.sp > /tmp/design_runs/fold_margin_ss_hot.log
 python3 benches/design/preamp_sweep.py /tmp/design_runs/preamp_gain_cm.log /tmp/design_runs/tail_handover_*.log
 ```
 
@@ -28,6 +29,7 @@ python3 benches/design/preamp_sweep.py /tmp/design_runs/preamp_gain_cm.log /tmp/
 | `stage2_supply.sp` | ss_cold | 1.57 and 1.67 V | 8 s |
 | `rail_ripple.sp` | ss_cold | 1.57 to 1.67 V at 50 MHz | 23 s |
 | `loop_steps.sp` | ff_cold (ff, −40 °C, res and cap low), or any corner by `-D corner=NAME` | 1.98 V | 3.5 s |
+| `fold_margin.sp` | ss_hot, or any corner by `-D corner=NAME` | 1.57 V at ss_cold and ss_hot, else the corner's own | 1 s |
 
 Each `corner_<name>.inc` holds the kit model files of one corner, in the list that the sign-off tool writes, and `sc_hd.inc` loads the standard cells for the flip-flop load. `loop_steps.sp` takes the same model files from the sections of `kit_corners.lib`, whose paths go through `$PDK_ROOT`, so that deck needs `PDK_ROOT` set in the environment. The four preamplifier decks share the test circuit in `preamp_dc.inc`, which powers the rx_stage2 load from VDD directly; in the macro rx_stage2 sits on the filtered rail of rx_rail, which drops 2 to 3 mV at DC (see the last run). `preamp_sweep.py` reads their logs and prints the gain, tail and handover figures.
 
@@ -41,31 +43,31 @@ Results at ss_cold and a DC supply of 1.57 V (`preamp_gain_cm.sp`):
 
 | vcm (V) | Gain | n-tail (µA) | p-tail (µA) | Output common mode (V) |
 |---|---|---|---|---|
-| 0.25 | 5.15 | 0.0 | 301.1 | 0.851 |
-| 0.45 | 4.96 | 0.8 | 273.8 | 0.848 |
-| 0.55 | 5.51 | 16.4 | 259.7 | 0.844 |
-| 0.65 | 8.60 | 106.8 | 245.0 | 0.831 |
-| 0.70 | 10.72 | 178.7 | 237.2 | 0.821 |
-| 0.75 | 12.36 | 243.4 | 228.8 | 0.811 |
-| 0.80 | 13.19 | 283.2 | 219.4 | 0.805 |
-| 0.85 | 13.40 | 299.9 | 208.1 | 0.802 |
-| 0.95 | 13.02 | 311.2 | 172.1 | 0.795 |
-| 1.15 | 9.78 | 320.2 | 30.5 | 0.772 |
-| 1.45 | 8.78 | 328.8 | 0.0 | 0.765 |
+| 0.25 | 4.86 | 0.0 | 295.9 | 0.855 |
+| 0.45 | 4.57 | 0.8 | 269.1 | 0.853 |
+| 0.55 | 4.81 | 15.8 | 255.3 | 0.851 |
+| 0.65 | 6.34 | 96.4 | 240.8 | 0.846 |
+| 0.70 | 7.27 | 155.5 | 233.0 | 0.842 |
+| 0.75 | 7.91 | 204.4 | 224.6 | 0.839 |
+| 0.80 | 8.17 | 231.1 | 215.2 | 0.836 |
+| 0.85 | 8.17 | 241.8 | 203.7 | 0.835 |
+| 0.95 | 7.75 | 249.6 | 166.3 | 0.832 |
+| 1.15 | 5.42 | 256.4 | 27.4 | 0.821 |
+| 1.45 | 4.82 | 263.3 | 0.0 | 0.819 |
 
 | Figure | Value |
 |---|---|
-| Minimum gain | 4.96 at 0.45 V |
+| Minimum gain | 4.56 at 0.47 V |
 | Range with gain below 4 | none |
-| Maximum gain | 13.4 at 0.86 V |
-| Range where both tails carry more than 10 % of their full current | 0.58 to 1.15 V |
-| Full n-tail current (at 1.45 V) | 329 µA |
-| Full p-tail current (at 0.25 V) | 301 µA |
-| Output common mode | 0.765 to 0.851 V |
+| Maximum gain | 8.19 at 0.82 V |
+| Range where both tails carry more than 10 % of their full current | 0.57 to 1.15 V |
+| Full n-tail current (at 1.45 V) | 263 µA |
+| Full p-tail current (at 0.25 V) | 296 µA |
+| Output common mode | 0.819 to 0.855 V |
 
-The gain meets the budget of 4 or more at every common mode, with 24 % to spare where the p-pair works alone. It varies by a factor of 2.7 across the common mode, and the overlap of the two pairs (0.58 to 1.15 V) is much wider than the 0.64 to 0.80 V estimated in the architecture. The output common mode follows the current of the fold sinks, which is largest where the p-pair conducts, so it moves by 86 mV across the range.
+The gain meets the budget of 4 or more at every common mode at ss_cold, with 14 % to spare where the p-pair works alone. It varies by a factor of 1.8 across the common mode, much less than the 2.7 of the first cut, because the 2.4 kΩ loads and the 240 µA n tail keep the overlap from doubling the gain. The output common mode now moves by only 36 mV across the range, because the fold current of 800 µA dwarfs the change of the p-tail share in the sinks.
 
-The first design had a p-pair of 64 µm and fold sinks of 30 µm. Its gain in the same run was 3.06 at its minimum (0.42 V), below 4 from 0.25 to 0.57 V and 11.19 at its maximum, with an output common mode from 0.811 to 0.943 V. The p-pair was widened to 256 µm because the input offset at low common mode, where the mismatch of the fold devices is referred through the p-pair's gm alone, was over the specification's limit (see the offset note). The fold sinks were widened to 60 µm, which lowers the output common mode and its movement, because the rise and fall of rx_stage2 balance near 0.8 V.
+The first design had a p-pair of 64 µm and fold sinks of 30 µm, and a gain of 3.06 at its minimum in this run. The p-pair was widened to 256 µm for the input offset at low common mode (see the offset note). The fold current was doubled and the loads lowered for the common-mode loop and for the drawn wiring (see the failure notes on the loop phase margin and on the wiring of the core). The tables of this section and the next were made on the schematic netlists of this release with `make netlists` and the commands above.
 
 ## p-pair handover at each corner
 
@@ -73,14 +75,29 @@ The same circuit and sweep run at the other three corners. The handover is given
 
 | Corner | Supply (V) | p-tail at 0.25 V (µA) | p-tail 50 % (V) | p-tail 10 % (V) | n-tail 10 % (V) | n-tail 50 % (V) | Minimum gain |
 |---|---|---|---|---|---|---|---|
-| ss_cold | 1.57 | 301 | 0.99 | 1.15 | 0.58 | 0.69 | 4.96 at 0.45 V |
-| tt | 1.8 | 380 | 1.41 | not reached (43 % at 1.45 V) | 0.50 | 0.63 | 5.33 at 0.33 V |
-| ss_hot | 1.62 | 360 | 1.28 | not reached (16 % at 1.45 V) | 0.48 | 0.64 | 4.13 at 0.26 V |
-| ff_cold | 1.98 | 409 | not reached (57 % at 1.45 V) | not reached | 0.52 | 0.63 | 6.40 at 0.39 V |
+| ss_cold | 1.57 | 296 | 0.98 | 1.15 | 0.57 | 0.68 | 4.56 at 0.47 V |
+| tt | 1.8 | 374 | 1.41 | not reached | 0.49 | 0.62 | 4.50 at 0.25 V |
+| ss_hot | 1.62 | 354 | 1.27 | not reached | 0.47 | 0.62 | 3.78 at 0.25 V |
+| ff_cold | 1.98 | 402 | not reached | not reached | 0.51 | 0.62 | 4.64 at 0.39 V |
 
-The p-pair hands over at the lowest common mode at ss_cold and 1.57 V. At tt and ff_cold it still carries 43 % and 57 % of its current at 1.45 V, so the gain peak of the overlap spreads over most of the range at those corners. The gain budget is met at all four corners, with the least margin at ss_hot and 0.26 V, where the hot p-pair has its lowest gm.
+The p-pair hands over at the lowest common mode at ss_cold and 1.57 V. At tt the p-tail falls to half only at 1.41 V, and at ff_cold it stays above half through 1.45 V, so the overlap spreads over most of the range at those corners. The gain budget is missed at ss_hot and 0.25 V, where the hot p-pair has its lowest gm, and met at the other three corners. The block row of the core configuration holds the extracted preamplifier at tt, ss_cold and ff_cold, and the ss_hot case stands in `signoff/pending`.
+
+## Fold headroom
+
+`fold_margin.sp` takes a DC operating point of rx_bias, rx_preamp, rx_rail and rx_stage2 with both inputs at vcm through 50 Ω and vid = 0, at the ripple trough of 1.57 V for the slow corners. It prints Vds less Vdsat of MNS1 (fold sink), MNC1 (bottom cascode), MPC1 (top cascode) and MPS1 (fold source), in mV, with the sink current and CMS. Results on the schematic of this release:
+
+| Corner | vcm (V) | Sink (mV) | Bottom cascode (mV) | Top cascode (mV) | Source (mV) | Sink current (µA) | CMS (V) |
+|---|---|---|---|---|---|---|---|
+| ss_cold, 1.57 V | 0.25 / 0.85 / 1.45 | 203 / 225 / 235 | 401 / 378 / 362 | 76 / 91 / 106 | 200 / 232 / 237 | 762 / 610 / 500 | 0.855 / 0.835 / 0.819 |
+| ss_hot, 1.57 V | 0.25 / 0.85 / 1.45 | 164 / 192 / 208 | 233 / 209 / 187 | −94 / −77 / −55 | 120 / 158 / 166 | 885 / 753 / 620 | 0.834 / 0.812 / 0.789 |
+| tt, 1.8 V | 0.25 / 0.85 / 1.45 | 196 / 219 / 227 | 298 / 276 / 265 | 246 / 261 / 272 | 158 / 192 / 195 | 878 / 738 / 659 | 0.830 / 0.811 / 0.799 |
+| ff_cold, 1.98 V | 0.25 / 0.85 / 1.45 | 229 / 248 / 253 | 346 / 327 / 320 | 535 / 548 / 554 | 160 / 190 / 193 | 853 / 708 / 653 | 0.828 / 0.811 / 0.804 |
+
+The sinks keep at least 164 mV above Vdsat, against the 50 mV that the plan asks at the slow corners. The top cascodes run 55 to 94 mV into triode at ss_hot and the trough, because the output common mode of about 0.83 V and the 800 µA fold leave only 0.74 V for the fold sources and the top cascodes together. The link bench at ss_hot, which dips to this trough with the ripple, meets its rows on the extracted core, so this is left as it is and noted in the failure note on cascode headroom.
 
 ## Second stage and output buffer against supply
+
+The runs of this section and the next were made on the first cut's netlists and have not been repeated on this release, whose rx_stage2 is half as wide again and whose output inverter now sits on VDDL.
 
 `stage2_supply.sp` drives the whole `lvds_rx` macro, so that rx_stage2 sees the swing, common mode and edge rate that rx_preamp really delivers. The pins get a 200 mV differential square wave with 150 ps edges and a 2 ns half period, at pin common modes of 0.25, 0.85 and 1.45 V. VDD is a DC supply of 1.57 V or 1.67 V, and EN is tied to it. OUT carries 20 fF and the D pin of one `sky130_fd_sc_hd__dfxtp_1`, whose supply is a clean 1.62 V and whose clock is held low. The delays are taken on the second rising and second falling edge, from the zero crossing of V(PP) − V(PN) to S2 and to OUT crossing VDD/2.
 
@@ -141,16 +158,16 @@ The deck drives the whole `lvds_rx` macro as the `stability` bench does: the pin
 
 | Corner | Loop | Step at the sense node (mV) | Overshoot (%) | Ringing (GHz) | Damping from decay | Damping from overshoot | AC margin at 0.85 V (°) | AC unity gain (GHz) |
 |---|---|---|---|---|---|---|---|---|
-| ff_cold | CMFB | 4.30 | 52.8 | 1.60 | 0.158 | 0.199 | 21.7 | 1.50 |
-| ff_cold | self-bias | 1.64 | 42.3 | 1.69 | 0.147 | 0.264 | 36.3 | 1.57 |
-| tt | CMFB | 5.45 | 45.2 | 1.19 | 0.222 | 0.245 | 28.1 | 1.13 |
-| tt | self-bias | 2.72 | 33.9 | 1.26 | 0.206 | 0.325 | 44.0 | 1.13 |
-| ss_cold | CMFB | 5.67 | 38.3 | 1.01 | 0.318 | 0.292 | 35.8 | 0.99 |
-| ss_cold | self-bias | 3.59 | 20.0 | no second peak | none | 0.456 | 68.0 | 0.96 |
-| ss_hot | CMFB | 7.51 | 31.2 | 0.77 | 0.404 | 0.347 | 43.7 | 0.76 |
-| ss_hot | self-bias | 4.59 | 22.2 | 0.84 | 0.319 | 0.432 | 60.0 | 0.73 |
+| ff_cold | CMFB | 2.46 | 19.8 | 1.78 | 0.461 | 0.458 | 50.7 | 1.84 |
+| ff_cold | self-bias | 1.13 | 25.6 | 1.94 | 0.288 | 0.398 | 57.9 | 1.73 |
+| tt | CMFB | 2.89 | 17.4 | 1.26 | 0.480 | 0.486 | 54.3 | 1.45 |
+| tt | self-bias | 1.89 | 18.8 | 1.33 | 0.336 | 0.470 | 62.5 | 1.13 |
+| ss_cold | CMFB | 2.72 | 11.1 | no second peak | none | 0.573 | 64.2 | 1.48 |
+| ss_cold | self-bias | 1.77 | 23.6 | no second peak | none | 0.418 | 70.7 | 1.21 |
+| ss_hot | CMFB | 3.32 | 11.6 | no second peak | none | 0.566 | 64.2 | 1.09 |
+| ss_hot | self-bias | 3.00 | 12.8 | no second peak | none | 0.548 | 70.8 | 0.73 |
 
-The CMFB loop rings within 7 % of the unity-gain frequency that the `stability` bench finds at the same corner and common mode. Its damping ratio, taken as a phase margin of about 100 degrees times the damping of a two-pole loop, gives 2 to 9 degrees less than the AC margin at every corner (16 to 20° at ff_cold against 21.7°). The self-bias loop rings 8 to 15 % above its unity-gain frequency. Its two damping values differ by up to 0.14, so its response at VB is not a pure second-order one, and its decay gives a lower damping than its AC margin implies. Its overshoot orders the four corners exactly as its AC margin does, with the largest at ff_cold. At every corner the CMFB overshoots more than the self-bias, as its smaller AC margin predicts.
+The first cut rang at 1.60 GHz with 52.8 % overshoot at ff_cold (damping 0.16 to 0.20, AC margin 21.7°). With the fold current at 800 µA and the feed-forward capacitors across the loads, the CMFB step now overshoots by 11 to 20 % and damps at 0.46 to 0.57, which a two-pole loop of 50 to 64° would give. The self-bias loop overshoots by 13 to 26 %. At ss_cold and ss_hot neither loop shows a second peak within the 7 ns window. Both are read here on the schematic; the AC margins of the extracted core are in the README.
 
 The deck ran with
 
@@ -159,4 +176,4 @@ make netlists
 ngspice -b -D corner=ff_cold benches/design/loop_steps.sp
 ```
 
-and once more with `-D corner=tt`, `ss_cold` and `ss_hot`. Each run took 3.5 to 4.3 s of CPU on one thread. The AC margins in the table are from `signoff sim signoff/lvds_rx.toml stability --corner CORNER --at vcm=0.25,0.85,1.45` on the schematic netlists, at the corner's own supply.
+and once more with `-D corner=tt`, `ss_cold` and `ss_hot`. Each run took 3.5 to 4.3 s of CPU on one thread. The AC margins in the table are from `signoff sim signoff/lvds_rx.toml stability --corner CORNER --samples 0 --schematic --at vcm=0.85`, on the schematic netlists at the corner's own supply.

@@ -1,6 +1,5 @@
 """Startup bench tests"""
 
-import re
 import shutil
 import subprocess
 import sys
@@ -16,6 +15,7 @@ BENCH = ROOT / "benches" / "startup.sp"
 STUB = ROOT / "tests" / "cases" / "startup_stub.sp"
 sys.path.insert(0, str(TOOLS))
 import rxmeasure  # noqa: E402
+from test_rxmeasure import run_cli as rxmeasure_cli
 
 NS = 1e-9
 PS = 1e-12
@@ -24,7 +24,6 @@ EDGE = 150 * PS
 VDD = 1.8
 VID = 0.2
 DELAY = 500 * PS
-FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
 
 # Timeline of the deck: trigger and end of each case
 RAMP_END = 1000 * NS
@@ -226,18 +225,7 @@ def expected_wake(trigger, ready, delay=DELAY):
 
 
 def run_cli(folder):
-    command = [sys.executable, str(TOOLS / "rxmeasure.py"), "startup", str(folder)]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        assert match, f"stdout line is not a figure: {line!r}"
-        assert match[1] not in figures, f"figure {match[1]} printed twice"
-        figures[match[1]] = float(match[2])
-    print(f"startup: rc {result.returncode}, figures {figures}")
-    if result.stderr:
-        print(result.stderr.rstrip())
-    return result, figures
+    return rxmeasure_cli("startup", folder)
 
 
 def show(report):

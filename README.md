@@ -2,7 +2,7 @@
 
 fusil-lane is an LVDS receiver hard macro for the SkyWater SKY130 process at 1.8 V. It receives 600 Mb/s data of 200 mV differential amplitude from a 10 cm lossy line and delivers CMOS data to the D pin of a `sky130_fd_sc_hd__dfxtp_1` flip-flop. The input common mode can be anywhere from 0.25 to 1.45 V. A complementary folded preamplifier keeps at least one input pair conducting across that range, so that the delay stays nearly flat where a single-pair receiver slows down near the rails.
 
-This release is the first cut: every analog block exists on transistors in the schematic, and the core (rx_preamp and rx_stage2) is laid out, while the benches still simulate its schematics.
+In this release every analog block is on transistors, and the core (rx_preamp and rx_stage2) is drawn in Magic. The benches of the sign-off simulate the extracted core together with the schematics of the other blocks.
 
 ```
  RXP, RXN ──> rx_term ──> rx_preamp ══ PP, PN ══> rx_stage2 ── S2 ──> rx_outbuf ── OUT ──> flip-flop D
@@ -12,7 +12,7 @@ This release is the first cut: every analog block exists on transistors in the s
  IBIAS ─────> rx_bias ── VBN, VBP, VCN, VCP ──> rx_preamp
               cascoded mirror, RC-filtered gate, wake pulse
                       └── READY ──> NAND gate of rx_outbuf
- VDD ───────> rx_rail ── VDDL ──> rx_stage2, NAND gate of rx_outbuf
+ VDD ───────> rx_rail ── VDDL ──> rx_stage2, rx_outbuf
               100 Ω and 250 pF filter
  EN ────────> rx_bias, rx_stage2
 ```
@@ -95,14 +95,14 @@ The present verdict is SIGNOFF OPEN. Every item that fails stands in `signoff/pe
 
 Each leaf cell is an xschem schematic under `cells/`, written by `cells/make_schematics.py` from its device table. The reason for each size stands beside the device in the schematic. `make schematics` rewrites the schematics, and `make netlists` turns them into SPICE.
 
-| Cell | Function |
-|---|---|
-| rx_term | Two `res_generic_po` of 50 Ω to a centre tap, decoupled to VSS by a MIM capacitor |
-| rx_bias | Cascoded NMOS mirror of IBIAS with an RC-filtered gate node that EN low isolates, a wake pulse that bypasses the filter after EN rises, and the gate voltages VBN, VBP, VCN and VCP. A diode takes IBIAS to VSS while EN is low. READY rises when EN is high and the wake pulse has ended |
-| rx_preamp | nfet_01v8_lvt pair and pfet_01v8_lvt pair (256 µm by 0.35 µm, well on its source) folded into one cascoded load of 3.2 kΩ poly resistors, whose midpoint drives the fold sinks as common-mode feedback |
-| rx_stage2 | Self-biased complementary differential stage of lvt devices, single-ended output S2 |
-| rx_outbuf | NAND gate with READY on VDDL and an inverter on VDD that drives the flip-flop |
-| rx_rail | Poly resistor of about 100 Ω and an NMOS gate capacitor of about 250 pF that filter VDD into VDDL |
+| Cell | Function | Area |
+|---|---|---|
+| rx_term | Two `res_generic_po` of 50 Ω to a centre tap, decoupled to VSS by a MIM capacitor | about 1,000 µm², estimated (900 µm² of MIM) |
+| rx_bias | Cascoded NMOS mirror of IBIAS with an RC-filtered gate node that EN low isolates, a wake pulse that bypasses the filter after EN rises, and the gate voltages VBN, VBP, VCN and VCP. A diode takes IBIAS to VSS while EN is low. READY rises when EN is high and the wake pulse has ended | about 2,000 µm², estimated (1,250 µm² of devices, mostly the filter and timer MIMs) |
+| rx_preamp | nfet_01v8_lvt pair on a 240 µA tail and pfet_01v8_lvt pair (256 µm by 0.35 µm, well on its source) on a 300 µA tail, folded into 800 µA folding sources and one cascoded load of 2.4 kΩ poly resistors. The midpoint of the loads drives the fold sinks as common-mode feedback, and 34 fF MIM capacitors across the loads keep that loop's margin. The cascode gates VCN and VCP come from replicas of the cascodes | 5,744 µm², drawn |
+| rx_stage2 | Self-biased complementary differential stage of lvt devices, single-ended output S2, about 100 µA at ss_cold | 377 µm², drawn |
+| rx_outbuf | NAND gate with READY and an inverter, both on VDDL, that drive the flip-flop | about 20 µm², estimated as two standard-cell gates |
+| rx_rail | Poly resistor of about 100 Ω and an NMOS gate capacitor of about 250 pF that filter VDD into VDDL | about 26,000 µm², estimated (25,000 µm² of gate capacitance) |
 
 ## Layout
 
@@ -125,12 +125,14 @@ The layout follows these rules:
 
 The wiring costs speed, most of all on OUT of rx_stage2 and on the fold nodes FP and FN. The rules that keep it low, and the extracted figures of the receiver, are in the failure note "Wiring of the drawn core slows the receiver".
 
-The configuration `signoff/lvds_rx_core.toml` (kind analog) checks both cells at tt, ss_cold and ff_cold: DRC in KLayout and Magic, LVS against the netlists of `make netlists`, and capacitance extraction. The fault `tests/faults/mn2_unit_on_fp1.patch` moves one unit of MN2 onto the drain of MN1, which LVS must catch. Its two block rows stand without their benches and are listed in `signoff/pending`.
+The configuration `signoff/lvds_rx_core.toml` (kind analog) checks both cells at tt, ss_cold and ff_cold: DRC in KLayout and Magic, LVS against the netlists of `make netlists`, and capacitance extraction. The fault `tests/faults/mn2_unit_on_fp1.patch` moves one unit of MN2 onto the drain of MN1, which LVS must catch. Its two block rows run the benches `preamp_gain` (least gain over the common mode in 10 mV steps, at least 4) and `stage2_delay` (delay of rx_stage2 from the PP − PN crossing to S2 at half of VDDL, driven by rx_preamp and loaded by rx_outbuf, at most 150 ps) on the extracted cells. The second row is missed and listed in `signoff/pending`. The models configuration `signoff/lvds_rx.toml` gives both cells their `layout` key, so that every bench of the receiver simulates their extraction. The wires between the blocks keep their estimates in `spice/lvds_rx.spice`, each with the length it stands for.
+
+The table is from `signoff run signoff/lvds_rx_core.toml` of this release.
 
 | Cell | Area | Wiring capacitance | DRC | LVS |
 |---|---|---|---|---|
-| rx_stage2 | 323 µm² | 63 fF | no violation | 7 devices and 6 ports match |
-| rx_preamp | 5744 µm² | 905 fF | no violation | 18 devices and 10 ports match |
+| rx_stage2 | 377 µm² | 77 fF | no violation | 7 devices and 6 ports match |
+| rx_preamp | 5744 µm² | 897 fF | no violation | 18 devices and 10 ports match |
 
 The pictures below are made by `make layout-images` (`tools/plot_layout.py`, KLayout's Python module).
 
@@ -144,12 +146,15 @@ The pictures below are made by `make layout-images` (`tools/plot_layout.py`, KLa
 | `benches/cmsweep.sp` | The same source, line and load with a clean supply and a 16-bit pattern at 21 common modes: 0.25, 0.45 and 0.55 to 1.45 V in 50 mV steps | tpd_spread_ps, errors at each point |
 | `benches/offset.sp` | DC sweep of the differential input, 0.5 mV steps over ±100 mV and then 10 µV steps over ±1 mV around the crossing | vos_mv |
 | `benches/startup.sp` | 50 Mb/s toggle of 200 mV from two 50 Ω sources with 150 ps edges, flip-flop load, 20 µA into IBIAS rising with its own supply, EN from a 200 Ω driver with 1 ns edges. Four cases each end 1.2 µs after their trigger: a 1 µs supply ramp with EN high, EN low for 200 ns, a ramp with EN low and EN raised 1 µs later, and 500 ns of static input at +100 mV before the data resume | wake_ns, the wake of each case, first_edge_ps, ibias_off_v, ibias_off_margin_mv, ibias_on_v, idd_off_ua, vbn_off_mv, vid_pin_mv |
+| `benches/stability.py` | Command bench. It copies the netlist that signoff supplies, moves the gates on CMS (the fold sinks) or on VB (the tails of rx_stage2) to a new port, feeds that port from its sense net through 1 GH and from an AC source through 1 F, and keeps a replica of the gate load on the sense net. The macro sits at vcm through 50 Ω with vid = 0 | phase_margin_deg, and each loop's margin and unity-gain frequency |
+| `benches/preamp_gain.sp` | rx_preamp biased by rx_bias and loaded by rx_stage2, a DC sweep of the common mode in 10 mV steps at ±5 mV of vid | gain_min, gain_max |
+| `benches/stage2_delay.sp` | rx_preamp driven by a 600 Mb/s 1010 pattern through 50 Ω, rx_stage2 on rx_rail and loaded by rx_outbuf and the flip-flop; mean delay over eight rising and eight falling edges | stage2_tpd_ps, stage2_rise_ps, stage2_fall_ps |
 
-The line model `benches/line10cm.sp` (200 pF/m, 500 nH/m, 10 cm, skin loss reaching −3 dB at 1 GHz) is written by `benches/make_line10cm.py`, and `tests/test_line.py` checks its impedance, delay and loss against these values. The PRBS7 stimulus files are written by `benches/make_patterns.py`. `tools/rxmeasure.py` runs after each `link`, `cmsweep` and `startup` run and turns the waveforms into figures. When an input edge has no matching output edge it prints no delay or jitter figure, and when the data are missing or garbled it fails.
+The line model `benches/line10cm.sp` (200 pF/m, 500 nH/m, 10 cm, skin loss reaching −3 dB at 1 GHz) is written by `benches/make_line10cm.py`, and `tests/test_line.py` checks its impedance, delay and loss against these values. The PRBS7 stimulus files are written by `benches/make_patterns.py`. `tools/rxmeasure.py` runs after each `link`, `cmsweep` and `startup` run and turns the waveforms into figures, and `benches/stability.py` calls it for the phase margins. When an input edge has no matching output edge it prints no delay or jitter figure, and when the data are missing or garbled it fails.
 
 The wake time of a startup case runs from the end of the supply ramp, from EN crossing half of VDD, or from the first data edge after the idle input, to the first output edge after which every input edge up to the end of the case gets exactly one output edge of its own direction within 1.2 ns, with no other output edge between them. At least 20 such edges must follow, or the case and `wake_ns` print no figure. `wake_ns` is the largest wake time of the four cases. The readings with EN low are means over the last 200 ns before EN rises in the third case, and `ibias_on_v` is the mean over its last 200 ns. `tests/test_startup.py` checks the measurement on synthetic waveforms and runs the deck on the stand-in receiver `tests/cases/startup_stub.sp`.
 
-The CPU time of one run of each bench, on one thread of this machine (an 8-core x86-64 host), against the plan's table:
+The CPU time of one run of each bench, on one thread of this machine (an 8-core x86-64 host), against the plan's table. The link, cmsweep and offset times were measured on the first cut's schematic; the extracted core runs somewhat longer.
 
 | Bench | tt | ss_cold | Plan at tt |
 |---|---|---|---|
@@ -157,18 +162,24 @@ The CPU time of one run of each bench, on one thread of this machine (an 8-core 
 | cmsweep | 103 s | 105 s | ≤ 300 s |
 | offset, one mismatch sample | 3.1 s | 3.4 s | ≤ 5 s |
 | startup | 56 s | 57 s | ≤ 300 s |
+| stability, both loops | 2 s | 2 s | ≤ 20 s |
 
-A whole `signoff run` is 32 link runs (the stretch rows and the handover row included), 4 cmsweep runs, 360 offset samples, 12 startup runs and three `link` runs with the planted fault.
+A whole `signoff run signoff/lvds_rx.toml` is 32 link runs (the stretch rows and the handover row included) and 10 more for the mismatch row, 4 cmsweep runs, 360 offset samples, 12 startup runs, 12 stability runs and three `link` runs with the planted fault.
 
 ## Design notes
 
 The folder `doc/` holds the design documents:
 
-- Design review: each finding of the review of the plan, its fix and the run that covers it.
-- Design runs: the preamplifier gain against common mode, the p-pair handover, the second stage's delay against supply and the filtered rail.
+- Design review: each finding of the reviews of the plan and of the first cut, its fix and the run that covers it.
+- Design runs: the preamplifier gain against common mode, the p-pair handover, the fold headroom, the loop steps, and the first cut's second stage against supply and filtered rail.
+- Corner crossings: each block's shortest bench at the crossings of the specification's ranges (`make crossings`), misses included.
 - rx_bias wake: the wake pulse of rx_bias and its design run.
 - A short note for each design failure, with its cause and fix, under `doc/failures/`.
 
+## Integration
+
+A testbench of the macro needs the kit's ngspice behaviour, `set ngbehavior=hsa` as the kit's `spinit` sets it. Without it ngspice finds no model bin for the 64-finger p-pair and the 625-finger rail capacitor, and the kit's multi-finger devices give other currents. The source of IBIAS must keep its 20 µA up to the pin voltage with EN high, which is 1.45 V at tt and 1.56 V at ss_cold, only 63 mV below VDD there (a pending item); with EN low the pin sits near 0.75 V. OUT is low while EN is low and until the wake pulse of rx_bias has ended, 245 to 365 ns after EN rises.
+
 ## Not built yet
 
-The extracted core does not yet return to the benches, so there is no extracted result. The stability bench, the SystemVerilog model with its bench, the model fault and the crossings outside CI (`make crossings`) come later. Each of them stands in `signoff/pending`.
+The SystemVerilog model with its bench and the model fault come with the next release, and the rows that are still missed stand in `signoff/pending`.

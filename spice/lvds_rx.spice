@@ -8,10 +8,13 @@ xrail VDD VDDL VSS rx_rail
 xstage2 PP PN S2 EN VDDL VSS rx_stage2
 xbuf S2 READY OUT VDDL VSS rx_outbuf
 
-* estimate wire loads until the core is drawn, about 0.1 fF/um of metal 1 and 2
+* wires between the blocks, about 0.1 fF/um of metal 1 and 2
+* PP and PN, 80 um each from rx_preamp to rx_stage2
 cwire_pp PP VSS 8f
 cwire_pn PN VSS 8f
+* S2, 40 um from rx_stage2 to rx_outbuf
 cwire_s2 S2 VSS 4f
+* bias lines, 200 um each from rx_bias along rx_preamp
 cwire_vbn VBN VSS 20f
 cwire_vbp VBP VSS 20f
 cwire_vcn VCN VSS 20f

@@ -31,29 +31,32 @@ The subcircuit is `.subckt lvds_rx RXP RXN IBIAS EN OUT VDD VSS` in `spice/lvds_
 
 ## Results
 
-Every figure below comes from the schematic netlists, because no layout is extracted yet, and from the whole sign-off run of this release (`signoff run signoff/lvds_rx.toml`, the last step of `make test`) over the specification's four corners: tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C), ss_hot (1.62 V, 105 °C) and ff_cold (1.98 V, −40 °C). `link` and `offset` run at input common modes of 0.25, 0.85 and 1.45 V, and `link` always carries the 100 mV supply ripple.
+Two runs give the figures below, both on the specification's four corners: tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C), ss_hot (1.62 V, 105 °C) and ff_cold (1.98 V, −40 °C). The extracted column is from the whole `signoff run signoff/lvds_rx.toml` of the CI run of this release, which simulates the drawn rx_preamp and rx_stage2 from their capacitance extraction and the other blocks from their schematics. The schematic column is from `signoff sim signoff/lvds_rx.toml BENCH --corner CORNER --samples 0 --schematic` on the same commit, one bench and corner at a time, without the mismatch samples. `link` and `offset` run at input common modes of 0.25, 0.85 and 1.45 V, and `link` always carries the 100 mV supply ripple. No figure here comes from a model.
 
-| Row | Limit | Worst value | Where | Run and netlist | Status |
+| Row | Limit | Schematic | Extracted core | Worst point (extracted) | Status |
 | --- | --- | --- | --- | --- | --- |
-| receive_typical, PRBS7 at 600 Mb/s and 200 mV, tt | 0 bits | 0 bits | every common mode | sign-off run, schematic | met |
-| receive, the same at every corner | 0 bits | 0 bits | every corner and common mode | sign-off run, schematic | met |
-| delay | ≤ 1200 ps | 715 ps | ss_hot, 1.45 V | sign-off run, schematic | met |
-| delay_cm_variation, 21 common modes from 0.25 to 1.45 V | ≤ 300 ps | 68 ps | ss_cold | sign-off run, schematic | met |
-| pulse_width_distortion | ≤ 150 ps | 64 ps | ff_cold, 0.85 V | sign-off run, schematic | met |
-| jitter, with ripple | ≤ 150 ps | 121 ps | ss_hot, 1.45 V | sign-off run, schematic | met |
-| jitter_handover, ss_cold from 0.60 to 1.15 V (the project's own row) | ≤ 150 ps | 125 ps | ss_cold, 0.70 V | sign-off run, schematic | met |
-| offset_sigma, 30 mismatch samples | ≤ 7 mV | 5.36 mV | ss_hot, 0.25 V | sign-off run, schematic | met |
-| power at tt | ≤ 5.5 mW | 2.26 mW | 0.25 V | sign-off run, schematic | met |
-| receive_800, 800 Mb/s and 100 mV (stretch) | 0 bits | 0 bits | every corner and common mode | sign-off run, schematic | met |
-| jitter_stretch (stretch) | ≤ 80 ps | 121 ps | ss_hot, 1.45 V | sign-off run, schematic | missed at 10 of 12 points |
-| startup, supply ramp or EN to 20 good edges (worst of four cases) | ≤ 1000 ns | 355 ns | ss_hot, every common mode | `signoff sim`, one corner at a time, schematic | met |
-| ibias_disabled_margin, VDD less IBIAS with EN low (the project's own row) | ≥ 500 mV | 845 mV | ss_cold | `signoff sim`, schematic | met |
-| idd_disabled, supply current with EN low (the project's own row) | ≤ 2 µA | 0.19 µA | ss_hot, 0.25 V | `signoff sim`, schematic | met |
-| first_edge_delay, after 500 ns of static input (the project's own row) | ≤ 1200 ps | 575 ps | ss_hot, 1.45 V | `signoff sim`, schematic | met |
-| stability | ≥ 45° |  |  | not run | bench not built |
-| model_delay | ≤ 60 ps |  |  | not run | model not built |
+| receive_typical, PRBS7 at 600 Mb/s and 200 mV, tt | 0 bits | 0 bits | EXT_receive_typical | every common mode | EXT_s_receive_typical |
+| receive, the same at every corner | 0 bits | 0 bits | EXT_receive | every corner and common mode | EXT_s_receive |
+| delay | ≤ 1200 ps | 771 ps (ss_hot, 1.45 V) | EXT_delay | EXT_w_delay | EXT_s_delay |
+| delay_cm_variation, 21 common modes | ≤ 300 ps | 73 ps (ss_hot) | EXT_delay_cm_variation | EXT_w_delay_cm_variation | EXT_s_delay_cm_variation |
+| pulse_width_distortion | ≤ 150 ps | 43 ps (ss_cold, 0.85 V) | EXT_pulse_width_distortion | EXT_w_pulse_width_distortion | EXT_s_pulse_width_distortion |
+| jitter, with ripple | ≤ 150 ps | 132 ps (ss_cold, 0.85 V) | EXT_jitter | EXT_w_jitter | EXT_s_jitter |
+| offset_sigma, 30 mismatch samples | ≤ 7 mV | not run | EXT_offset_sigma | EXT_w_offset_sigma | EXT_s_offset_sigma |
+| power at tt | ≤ 5.5 mW | 3.56 mW (0.25 V) | EXT_power | EXT_w_power | EXT_s_power |
+| startup, worst of the four cases | ≤ 1000 ns | 365 ns (ss_hot) | EXT_startup | EXT_w_startup | EXT_s_startup |
+| stability, least loop margin | ≥ 45° | 50.7° (ff_cold, 0.85 V) | EXT_stability | EXT_w_stability | EXT_s_stability |
+| model_delay | ≤ 60 ps | | | | not built |
+| receive_800, 800 Mb/s and 100 mV (stretch) | 0 bits | 0 bits | EXT_receive_800 | | EXT_s_receive_800 |
+| jitter_stretch (stretch) | ≤ 80 ps | 132 ps | EXT_jitter_stretch | EXT_w_jitter_stretch | EXT_s_jitter_stretch |
+| jitter_handover, ss_cold from 0.60 to 1.15 V (project row) | ≤ 150 ps | 145 ps (0.65 V) | EXT_jitter_handover | EXT_w_jitter_handover | EXT_s_jitter_handover |
+| jitter_mismatch, 10 samples at ss_cold and 0.35 V (project row) | ≤ 150 ps | not run | EXT_jitter_mismatch | | EXT_s_jitter_mismatch |
+| ibias_disabled_margin, VDD less IBIAS with EN low (project row) | ≥ 500 mV | 845 mV (ss_cold) | EXT_ibias_disabled_margin | EXT_w_ibias_disabled_margin | EXT_s_ibias_disabled_margin |
+| idd_disabled, supply current with EN low (project row) | ≤ 2 µA | 0.23 µA (ss_hot) | EXT_idd_disabled | EXT_w_idd_disabled | EXT_s_idd_disabled |
+| first_edge_delay, after 500 ns of static input (project row) | ≤ 1200 ps | 645 ps (ss_hot, 1.45 V) | EXT_first_edge_delay | EXT_w_first_edge_delay | EXT_s_first_edge_delay |
 
-The delay ranges from 391 ps (ff_cold) to 715 ps (ss_hot), the jitter from 51 ps (ff_cold) to 121 ps, and the power at tt from 1.90 mW (1.45 V) to 2.26 mW (0.25 V). The `link` plot below is from `make link`.
+The block rows of the core configuration (`signoff run signoff/lvds_rx_core.toml`, extracted, at tt, ss_cold and ff_cold) give a least preamplifier gain of 4.54 to 4.79 (at least 4, met) and a delay of rx_stage2 of 92 to 271 ps (at most 150 ps, missed at tt and ss_cold and listed in `signoff/pending`).
+
+The whole of `make test` in the CI run of this release took CI_TIME of wall time on 8 cores on a clean clone.
 
 ## Running the receiver
 
@@ -85,11 +88,13 @@ The present verdict is SIGNOFF OPEN. Every item that fails stands in `signoff/pe
 
 | Item | Reason |
 |---|---|
-| stability, model_delay | their benches and the SystemVerilog model are not built yet |
-| drawn_core | rx_preamp and rx_stage2 are drawn and pass DRC and LVS, but the benches still simulate their schematics |
-| lvds_rx_core:spec | the two block rows of the drawn core stand without their benches |
-| model, fault_model | the model of the receiver and the fault that must move one of its figures |
-| crossings | the corner crossings outside CI (`make crossings`) are not built or run |
+| model_delay, model, fault_model | the SystemVerilog model, its bench and the fault that must move one of its figures come with the next release |
+| jitter_handover | on the extracted core the ripple jitter at ss_cold and 1.15 V is over 150 ps |
+| jitter_mismatch | ten mismatch samples at ss_cold and 0.35 V reach over 150 ps, because the input offset becomes pulse-width distortion |
+| lvds_rx_core:spec:stage2_delay | the extracted rx_stage2 is slower than the plan's 150 ps at tt and ss_cold |
+| preamp_gain_ss_hot | the least preamplifier gain at ss_hot is 3.78, under the plan's 4 |
+| ibias_enabled_headroom | the IBIAS pin sits only 63 mV below VDD at ss_cold with EN high |
+| crossing_* | four misses at the corner crossings (see Corner crossings) |
 
 ## Blocks
 

@@ -39,3 +39,16 @@ With the present device tables (fold sources of 480 µm, sinks of 80 µm), the w
 | `preamp_gain`, least gain at tt, ss_cold, ff_cold | 5.11, 5.44, 5.30 | 5.15, 5.45, 5.37 |
 
 The extracted jitter at ss_hot stays above the specification's 150 ps, and the second stage misses its block row of 150 ps at ss_cold on the schematic too. Both need a circuit change, which the layout then follows from its device tables.
+
+## Circuit changes that followed
+
+The layout rules alone left the extracted `link` at 170 ps of jitter at ss_hot and 1.45 V and 171 ps at ss_cold and 1.45 V. Three changes of the device tables, each drawn again by the script and run at the same points with `signoff sim ... --samples 0` on the extracted core, brought the twelve link points under the limit:
+
+| Change | ss_hot, 1.45 V | ss_cold, 1.45 V | ss_cold, 0.25 V |
+|---|---|---|---|
+| tables as drawn above | 170 ps | 171 ps | 146 ps |
+| rx_stage2 half as wide again | 181 ps | 144 ps | 133 ps |
+| and loads at 2.4 kΩ | 159 ps | 142 ps | 112 ps |
+| and the n tail at 240 µA (a 400 µA tail gave 178 ps, 260 µA 150 ps) | 146 ps | 137 ps | 112 ps |
+
+A lower n tail gives a smaller swing at high common mode, which settles within a bit after a long run of equal bits. The jitter through the handover at ss_cold is still over the limit at 1.15 V (160.6 ps with the 240 µA tail, 156.3 ps with 260 µA), and stands in `signoff/pending`.

@@ -57,7 +57,7 @@ VPNE p_nedges 0 {npre_edges}
 .save v(RXP) v(RXN) v(OUT) v(VDDP) i(VSENSE) v(Q) v(CLK) v(txp_s) v(txn_s)
 .save v(p_ui) v(p_t0) v(p_amp) v(p_vid) v(p_vdd) v(p_pre) v(p_nbits) v(p_nedges)
 
-.options method=gear
+.options method=gear chgtol=1e-16
 
 .control
 set num_threads=1

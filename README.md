@@ -35,28 +35,28 @@ Two runs give the figures below, both on the specification's four corners: tt (1
 
 | Row | Limit | Schematic | Extracted core | Worst point (extracted) | Status |
 | --- | --- | --- | --- | --- | --- |
-| receive_typical, PRBS7 at 600 Mb/s and 200 mV, tt | 0 bits | 0 bits | EXT_receive_typical | every common mode | EXT_s_receive_typical |
-| receive, the same at every corner | 0 bits | 0 bits | EXT_receive | every corner and common mode | EXT_s_receive |
-| delay | ≤ 1200 ps | 771 ps (ss_hot, 1.45 V) | EXT_delay | EXT_w_delay | EXT_s_delay |
-| delay_cm_variation, 21 common modes | ≤ 300 ps | 73 ps (ss_hot) | EXT_delay_cm_variation | EXT_w_delay_cm_variation | EXT_s_delay_cm_variation |
-| pulse_width_distortion | ≤ 150 ps | 43 ps (ss_cold, 0.85 V) | EXT_pulse_width_distortion | EXT_w_pulse_width_distortion | EXT_s_pulse_width_distortion |
-| jitter, with ripple | ≤ 150 ps | 132 ps (ss_cold, 0.85 V) | EXT_jitter | EXT_w_jitter | EXT_s_jitter |
-| offset_sigma, 30 mismatch samples | ≤ 7 mV | not run | EXT_offset_sigma | EXT_w_offset_sigma | EXT_s_offset_sigma |
-| power at tt | ≤ 5.5 mW | 3.56 mW (0.25 V) | EXT_power | EXT_w_power | EXT_s_power |
-| startup, worst of the four cases | ≤ 1000 ns | 365 ns (ss_hot) | EXT_startup | EXT_w_startup | EXT_s_startup |
-| stability, least loop margin | ≥ 45° | 50.7° (ff_cold, 0.85 V) | EXT_stability | EXT_w_stability | EXT_s_stability |
+| receive_typical, PRBS7 at 600 Mb/s and 200 mV, tt | 0 bits | 0 bits | 0 bits | every common mode | met |
+| receive, the same at every corner | 0 bits | 0 bits | 0 bits | every corner and common mode | met |
+| delay | ≤ 1200 ps | 771 ps (ss_hot, 1.45 V) | 915 ps | ss_hot, 1.45 V | met |
+| delay_cm_variation, 21 common modes | ≤ 300 ps | 73 ps (ss_hot) | 90 ps | ss_hot | met |
+| pulse_width_distortion | ≤ 150 ps | 43 ps (ss_cold, 0.85 V) | 59 ps | ss_cold, 1.45 V | met |
+| jitter, with ripple | ≤ 150 ps | 132 ps (ss_cold, 0.85 V) | 146 ps | ss_hot, 1.45 V | met |
+| offset_sigma, 30 mismatch samples | ≤ 7 mV | not run | 5.27 mV | ss_cold, 0.25 V | met |
+| power at tt | ≤ 5.5 mW | 3.56 mW (0.25 V) | 3.60 mW | 0.25 V | met |
+| startup, worst of the four cases | ≤ 1000 ns | 365 ns (ss_hot) | 365 ns | ss_hot, 1.45 V | met |
+| stability, least loop margin | ≥ 45° | 50.7° (ff_cold, 0.85 V) | 47.6° | ff_cold, 0.85 V | met |
 | model_delay | ≤ 60 ps | | | | not built |
-| receive_800, 800 Mb/s and 100 mV (stretch) | 0 bits | 0 bits | EXT_receive_800 | | EXT_s_receive_800 |
-| jitter_stretch (stretch) | ≤ 80 ps | 132 ps | EXT_jitter_stretch | EXT_w_jitter_stretch | EXT_s_jitter_stretch |
-| jitter_handover, ss_cold from 0.60 to 1.15 V (project row) | ≤ 150 ps | 145 ps (0.65 V) | EXT_jitter_handover | EXT_w_jitter_handover | EXT_s_jitter_handover |
-| jitter_mismatch, 10 samples at ss_cold and 0.35 V (project row) | ≤ 150 ps | not run | EXT_jitter_mismatch | | EXT_s_jitter_mismatch |
-| ibias_disabled_margin, VDD less IBIAS with EN low (project row) | ≥ 500 mV | 845 mV (ss_cold) | EXT_ibias_disabled_margin | EXT_w_ibias_disabled_margin | EXT_s_ibias_disabled_margin |
-| idd_disabled, supply current with EN low (project row) | ≤ 2 µA | 0.23 µA (ss_hot) | EXT_idd_disabled | EXT_w_idd_disabled | EXT_s_idd_disabled |
-| first_edge_delay, after 500 ns of static input (project row) | ≤ 1200 ps | 645 ps (ss_hot, 1.45 V) | EXT_first_edge_delay | EXT_w_first_edge_delay | EXT_s_first_edge_delay |
+| receive_800, 800 Mb/s and 100 mV (stretch) | 0 bits | 0 bits | 0 bits | every corner and common mode | met |
+| jitter_stretch (stretch) | ≤ 80 ps | 132 ps | 146 ps | ss_hot, 1.45 V | missed, gates nothing |
+| jitter_handover, ss_cold from 0.60 to 1.15 V (project row) | ≤ 150 ps | 145 ps (0.65 V) | 161 ps | ss_cold, 1.15 V | missed, pending |
+| jitter_mismatch, 10 samples at ss_cold and 0.35 V (project row) | ≤ 150 ps | not run | up to 184 ps in the 9 samples that ran | ss_cold, 0.35 V | missed, pending |
+| ibias_disabled_margin, VDD less IBIAS with EN low (project row) | ≥ 500 mV | 845 mV (ss_cold) | 845 mV | ss_cold | met |
+| idd_disabled, supply current with EN low (project row) | ≤ 2 µA | 0.23 µA (ss_hot) | 0.22 µA | ss_hot, 0.25 V | met |
+| first_edge_delay, after 500 ns of static input (project row) | ≤ 1200 ps | 645 ps (ss_hot, 1.45 V) | 749 ps | ss_hot, 1.45 V | met |
 
 The block rows of the core configuration (`signoff run signoff/lvds_rx_core.toml`, extracted, at tt, ss_cold and ff_cold) give a least preamplifier gain of 4.54 to 4.79 (at least 4, met) and a delay of rx_stage2 of 92 to 271 ps (at most 150 ps, missed at tt and ss_cold and listed in `signoff/pending`).
 
-The whole of `make test` in the CI run of this release took CI_TIME of wall time on 8 cores on a clean clone.
+The CI run of commit 7d79fae on a clean clone took 53 minutes of wall time on 8 cores. In that run the `link` transient stopped at ss_hot and 0.25 V and in mismatch sample 5 with a time step too small, so those runs gave no figure and the run failed. The extracted figures at ss_hot and 0.25 V in the table (844 ps, 9 ps of pulse-width distortion, 93 ps of jitter, no bit error) come from the same deck rerun with the charge tolerance that `link` now carries; the other eleven points are from the CI run. The whole sign-off has not been rerun with that tolerance in this release (see the failure note on the link time step).
 
 ## Running the receiver
 

@@ -1,0 +1,235 @@
+"""Model table and model check tests"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import modelfit  # noqa: E402
+from rxmeasure import MeasureError  # noqa: E402
+
+PS = 1e-12
+NS = 1e-9
+VDD = 1.8
+EDGE = 100 * PS
+STEP = 5 * PS
+
+
+def ramp_wave(time, edges, low, high, edge=EDGE):
+    """Levels switched by linear ramps of one edge time centred on each (time, direction)."""
+    wave = np.full(time.size, low if edges[0][1] > 0 else high)
+    for centre, direction in edges:
+        start = centre - edge / 2
+        before, after = (low, high) if direction > 0 else (high, low)
+        ramp = before + (after - before) * np.clip((time - start) / edge, 0, 1)
+        wave = np.where(time >= start, ramp, wave)
+    return wave
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# Fit runs: 2 steps of common mode, one rising and one falling edge in each
+
+T0 = 2 * NS
+SEGMENT = 8 * NS
+SETTLE = 2 * NS
+RUN = 3 * NS
+VID = 0.2
+
+
+def fit_run(folder, rise_delay, fall_delay, name="fit", edge=EDGE):
+    time = np.arange(0, T0 + 2 * SEGMENT + NS, STEP)
+    inputs = []
+    for index in range(2):
+        start = T0 + index * SEGMENT + SETTLE + 0.5 * NS
+        inputs += [(start, 1), (start + RUN, -1)]
+    outputs = [(t + (rise_delay if d > 0 else fall_delay), d) for t, d in inputs]
+    write_table(folder / f"{name}.dat", {
+        "time": time,
+        "vid": ramp_wave(time, inputs, -VID, VID, edge),
+        "out": ramp_wave(time, outputs, 0.0, VDD),
+        "vdd": np.full(time.size, VDD),
+    })
+    (folder / f"{name}.par").write_text(
+        f"t0 {T0}\nsegment {SEGMENT}\nsettle {SETTLE}\nrun {RUN}\nvcm 0.25\nvcm 1.45\n")
+
+
+@pytest.mark.parametrize("rise, fall", [(500 * PS, 650 * PS), (650 * PS, 500 * PS)])
+def test_fit_points_known_delays(tmp_path, rise, fall):
+    fit_run(tmp_path, rise, fall)
+    points = modelfit.fit_points(tmp_path, "fit")
+    assert [point.vcm for point in points] == [0.25, 1.45]
+    for point in points:
+        assert point.rise_delay == pytest.approx(rise, abs=1 * PS)
+        assert point.fall_delay == pytest.approx(fall, abs=1 * PS)
+        # the ramp ends 150 ps before the lookahead, so the overdrive is the full swing
+        assert point.rise_overdrive == pytest.approx(VID, rel=1e-3)
+        assert point.fall_overdrive == pytest.approx(VID, rel=1e-3)
+
+
+def test_fit_points_overdrive_on_slow_edge(tmp_path, monkeypatch):
+    # 100 ps into a 400 ps ramp from the crossing, the input is at half its amplitude
+    monkeypatch.setattr(modelfit, "LOOKAHEAD", 100 * PS)
+    fit_run(tmp_path, 500 * PS, 500 * PS, edge=400 * PS)
+    points = modelfit.fit_points(tmp_path, "fit")
+    assert points[0].rise_overdrive == pytest.approx(0.5 * VID, rel=0.02)
+    assert points[0].fall_overdrive == pytest.approx(0.5 * VID, rel=0.02)
+
+
+def test_fit_points_missing_edge_fails(tmp_path):
+    fit_run(tmp_path, 500 * PS, 500 * PS)
+    (tmp_path / "fit.par").write_text(
+        f"t0 {T0}\nsegment {SEGMENT}\nsettle {SETTLE}\nrun {RUN}\nvcm 0.25\nvcm 0.85\nvcm 1.45\n")
+    with pytest.raises(MeasureError):
+        modelfit.fit_points(tmp_path, "fit")
+
+
+def test_fit_points_missing_file_fails(tmp_path):
+    fit_run(tmp_path, 500 * PS, 500 * PS)
+    (tmp_path / "fit.dat").unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        modelfit.fit_points(tmp_path, "fit")
+
+
+def test_fit_points_garbled_data_fails(tmp_path):
+    fit_run(tmp_path, 500 * PS, 500 * PS)
+    lines = (tmp_path / "fit.dat").read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    (tmp_path / "fit.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        modelfit.fit_points(tmp_path, "fit")
+
+
+# Offsets and sensitivity
+
+def test_read_offsets(tmp_path):
+    path = tmp_path / "offset.log"
+    path.write_text("noise\noffset 0.25 1.5\ncoarse = 1\noffset 1.45 -2.25\n")
+    assert modelfit.read_offsets(path, [1.45, 0.25]).tolist() == [-2.25, 1.5]
+
+
+def test_read_offsets_missing_point_fails(tmp_path):
+    path = tmp_path / "offset.log"
+    path.write_text("offset 0.25 1.5\n")
+    with pytest.raises(MeasureError, match="no offset at vcm 1.45"):
+        modelfit.read_offsets(path, [0.25, 1.45])
+
+
+def test_read_offsets_garbled_fails(tmp_path):
+    path = tmp_path / "offset.log"
+    path.write_text("offset 0.25 1.5\noffset 1.45 nan\n")
+    with pytest.raises(MeasureError):
+        modelfit.read_offsets(path, [0.25, 1.45])
+
+
+def point(vcm, rise, fall):
+    return modelfit.FitPoint(vcm, rise * PS, fall * PS, 0.1, 0.1)
+
+
+def test_sensitivity_sign():
+    # a supply 50 mV low slows the rise by 20 ps and the fall by 5 ps
+    nominal = [point(0.25, 500, 600)]
+    low = [point(0.25, 520, 605)]
+    rise, fall = modelfit.sensitivity(nominal, low, -50)
+    assert rise == [pytest.approx(-0.4)]
+    assert fall == [pytest.approx(-0.1)]
+
+
+def test_worst_delay_both_orders():
+    assert modelfit.worst_delay([point(0.25, 500, 700), point(1.45, 600, 550)]) == pytest.approx(700)
+    assert modelfit.worst_delay([point(0.25, 700, 500), point(1.45, 550, 600)]) == pytest.approx(700)
+
+
+def test_table_text_rows():
+    levels = [[point(0.25, 500, 600), point(1.45, 510, 610)],
+              [point(0.25, 400, 450), point(1.45, 410, 460)]]
+    text = modelfit.table_text("tt", 1.8, 150.0, levels, [-0.4, -0.3], [-0.1, -0.2],
+                               [0.5, -0.5], [2.0, 3.0])
+    rows = {" ".join(line.split()[:2]) if line.split()[0] in ("rise_ps", "fall_ps") else line.split()[0]:
+            line.split() for line in text.splitlines() if line and not line.startswith("#")}
+    assert rows["rise_ps 0"][2:] == ["500", "510"]
+    assert rows["fall_ps 1"][2:] == ["450", "460"]
+    assert rows["vcm_v"][1:] == ["0.25", "1.45"]
+    assert rows["sens_rise_ps_per_mv"][1:] == ["-0.4", "-0.3"]
+    assert rows["wake_ns"][1:] == ["150"]
+
+
+def test_table_text_mixed_modes_fail():
+    with pytest.raises(MeasureError):
+        modelfit.table_text("tt", 1.8, 150.0, [[point(0.25, 1, 1)], [point(0.35, 1, 1)]],
+                            [0], [0], [0], [0])
+
+
+# Model against transistors
+
+UI = 1 * NS
+
+
+def check_run(folder, transistor_delays, model_delays, name="check"):
+    time = np.arange(0, 12 * NS, STEP)
+    inputs = [(2.5 * NS + k * UI, 1 if k % 2 == 0 else -1) for k in range(8)]
+    transistor = [(t + transistor_delays[d < 0], d) for t, d in inputs]
+    vid = ramp_wave(time, inputs, -VID, VID)
+    write_table(folder / f"{name}.dat", {
+        "time": time,
+        "rxp": 0.85 + vid / 2,
+        "rxn": 0.85 - vid / 2,
+        "vdd": np.full(time.size, VDD),
+        "out": ramp_wave(time, transistor, 0.0, VDD),
+    })
+    lines = ["# lead_s 3.8e-07", "-3.8e-07 0"]
+    lines += [f"{t + model_delays[d < 0]:.12e} {1 if d > 0 else 0}" for t, d in inputs]
+    (folder / f"{name}.edges").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("model_rise, model_fall, error", [(530, 600, 30), (500, 640, 40)])
+def test_compare_known_error(tmp_path, model_rise, model_fall, error):
+    check_run(tmp_path, (500 * PS, 600 * PS), (model_rise * PS, model_fall * PS))
+    transistor, model = modelfit.compare(tmp_path, "check", 2 * NS, 10 * NS, UI)
+    assert transistor[0] == pytest.approx(500 * PS, abs=1 * PS)
+    assert transistor[1] == pytest.approx(600 * PS, abs=1 * PS)
+    assert model[0] == pytest.approx(model_rise * PS, abs=0.01 * PS)
+    assert modelfit.delay_error([(transistor, model)]) == pytest.approx(error, abs=1)
+
+
+def test_delay_error_worst_both_orders():
+    small = ((500 * PS, 600 * PS), (510 * PS, 600 * PS))
+    large = ((500 * PS, 600 * PS), (500 * PS, 555 * PS))
+    assert modelfit.delay_error([small, large]) == pytest.approx(45)
+    assert modelfit.delay_error([large, small]) == pytest.approx(45)
+
+
+def test_model_edges_garbled_fail(tmp_path):
+    path = tmp_path / "check.edges"
+    path.write_text("1e-9 1\n2e-9 x\n")
+    with pytest.raises(MeasureError, match="garbled"):
+        modelfit.read_model_edges(path)
+    path.write_text("1e-9 1\n2e-9 1\n")
+    with pytest.raises(MeasureError, match="same level"):
+        modelfit.read_model_edges(path)
+    path.write_text("2e-9 1\n1e-9 0\n")
+    with pytest.raises(MeasureError, match="backwards"):
+        modelfit.read_model_edges(path)
+
+
+def test_compare_missing_model_edge_fails(tmp_path):
+    check_run(tmp_path, (500 * PS, 600 * PS), (500 * PS, 600 * PS))
+    lines = (tmp_path / "check.edges").read_text().splitlines()
+    (tmp_path / "check.edges").write_text("\n".join(lines[:-2]) + "\n")
+    with pytest.raises(MeasureError):
+        modelfit.compare(tmp_path, "check", 2 * NS, 10 * NS, UI)
+
+
+def test_compare_missing_edges_file_fails(tmp_path):
+    check_run(tmp_path, (500 * PS, 600 * PS), (500 * PS, 600 * PS))
+    (tmp_path / "check.edges").unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        modelfit.compare(tmp_path, "check", 2 * NS, 10 * NS, UI)

@@ -1,0 +1,232 @@
+#!/usr/bin/env python3
+"""Model table and model check"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+import rxmeasure
+from rxmeasure import MeasureError, crossings, match_edges, ns, read_data, read_par
+
+LOOKAHEAD = 200e-12
+EDGES_PER_POINT = 2
+
+
+# Fit runs
+
+class FitPoint:
+    def __init__(self, vcm, rise_delay, fall_delay, rise_overdrive, fall_overdrive):
+        self.vcm = vcm
+        self.rise_delay = rise_delay
+        self.fall_delay = fall_delay
+        self.rise_overdrive = rise_overdrive
+        self.fall_overdrive = fall_overdrive
+
+
+def output_level(time, vdd):
+    return rxmeasure.window_mean(time, vdd, time[0], time[-1]) / 2
+
+
+def overdrive_after(time, vid, times, lookahead=None):
+    lookahead = LOOKAHEAD if lookahead is None else lookahead
+    if np.any(times + lookahead > time[-1]):
+        raise MeasureError(f"overdrive: data end before {ns(float(np.max(times)) + lookahead)}")
+    return np.abs(np.interp(times + lookahead, time, vid))
+
+
+def fit_points(folder, name):
+    """Mean delay and overdrive of each common-mode step of one fit run."""
+    folder = Path(folder)
+    table = read_data(folder / f"{name}.dat")
+    par = read_par(folder / f"{name}.par", repeated=("vcm",))
+    t0 = par.number("t0")
+    segment = par.positive("segment")
+    settle = par.positive("settle")
+    run = par.positive("run")
+    levels = [rxmeasure.parse_number(fields[0], f"{par.path.name}: vcm")
+              for _, fields in par.lists.get("vcm", [])]
+    if len(levels) < 2:
+        raise MeasureError(f"{par.path.name}: {len(levels)} common modes, need at least two")
+
+    time = table.time()
+    vid = table.column("vid")
+    out = table.column("out")
+    vdd = table.column("vdd")
+    rxmeasure.require_cover(time, t0, t0 + len(levels) * segment, name)
+
+    # Pair every pin crossing with one output edge
+    input_times, input_directions = crossings(time, vid, 0.0)
+    output_times, output_directions = crossings(time, out, output_level(time, vdd))
+    matched = match_edges(input_times, input_directions, output_times, output_directions,
+                          run, time[-1])
+    overdrive = overdrive_after(time, vid, input_times)
+
+    # Average the edges of each step
+    points = []
+    for index, vcm in enumerate(levels):
+        start = t0 + index * segment + settle
+        inside = (input_times >= start) & (input_times < t0 + (index + 1) * segment)
+        directions = input_directions[inside]
+        if directions.size != EDGES_PER_POINT or np.any(directions[::2] < 0) or np.any(directions[1::2] > 0):
+            raise MeasureError(
+                f"{name}: vcm {vcm:g} V has pin edges {directions.tolist()}, "
+                f"expected {EDGES_PER_POINT} alternating from rising")
+        delays = (matched - input_times)[inside]
+        drive = overdrive[inside]
+        points.append(FitPoint(vcm, float(np.mean(delays[directions > 0])),
+                               float(np.mean(delays[directions < 0])),
+                               float(np.mean(drive[directions > 0])),
+                               float(np.mean(drive[directions < 0]))))
+    return points
+
+
+# Offset runs
+
+def read_offsets(path, levels):
+    """Offset in mV at each common mode, from lines 'offset VCM VOS_MV'."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name}: file missing in {path.parent}")
+    found = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0] != "offset":
+            continue
+        if len(fields) != 3:
+            raise MeasureError(f"{path.name}: line {number} is garbled")
+        vcm = rxmeasure.parse_number(fields[1], f"{path.name}: line {number}")
+        found[round(vcm, 4)] = rxmeasure.parse_number(fields[2], f"{path.name}: line {number}")
+    missing = [vcm for vcm in levels if round(vcm, 4) not in found]
+    if missing:
+        raise MeasureError(f"{path.name}: no offset at vcm {missing[0]:g} V")
+    return np.array([found[round(vcm, 4)] for vcm in levels])
+
+
+# Table
+
+def row(key, values, index=None):
+    head = key if index is None else f"{key} {index}"
+    return head + " " + " ".join(f"{value:.6g}" for value in values)
+
+
+def sensitivity(nominal, shifted, step_mv):
+    """Delay change per mV of supply, from runs at vdd and vdd + step."""
+    if len(nominal) != len(shifted):
+        raise MeasureError("sensitivity: the two supply runs have different common modes")
+    if step_mv == 0:
+        raise MeasureError("sensitivity: the supply step is zero")
+    rise = [(b.rise_delay - a.rise_delay) * 1e12 / step_mv for a, b in zip(nominal, shifted)]
+    fall = [(b.fall_delay - a.fall_delay) * 1e12 / step_mv for a, b in zip(nominal, shifted)]
+    return rise, fall
+
+
+def table_text(corner, vdd, wake_ns, levels, sens_rise, sens_fall, offset, sigma):
+    """The model's parameter file; levels is a list of FitPoint lists, one per drive."""
+    vcm = [point.vcm for point in levels[0]]
+    for points in levels:
+        if [point.vcm for point in points] != vcm:
+            raise MeasureError("table: the fit runs have different common modes")
+    lines = [
+        f"# lvds_rx model parameters at {corner}, written by benches/model.py",
+        f"corner {corner}",
+        f"vdd_v {vdd:.6g}",
+        f"wake_ns {wake_ns:.6g}",
+        f"lookahead_ps {LOOKAHEAD * 1e12:.6g}",
+        row("vcm_v", vcm),
+    ]
+    for index, points in enumerate(levels):
+        lines += [
+            row("od_rise_mv", [point.rise_overdrive * 1e3 for point in points], index),
+            row("rise_ps", [point.rise_delay * 1e12 for point in points], index),
+            row("od_fall_mv", [point.fall_overdrive * 1e3 for point in points], index),
+            row("fall_ps", [point.fall_delay * 1e12 for point in points], index),
+        ]
+    lines += [
+        row("sens_rise_ps_per_mv", sens_rise),
+        row("sens_fall_ps_per_mv", sens_fall),
+        row("offset_mv", offset),
+        row("offset_sigma_mv", sigma),
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def worst_delay(points):
+    """The largest table delay of one drive level, in ps."""
+    return max(max(point.rise_delay, point.fall_delay) for point in points) * 1e12
+
+
+# Model against transistors
+
+def read_model_edges(path):
+    """OUT edges of the model, as times and directions, from lines 't_s level'."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name}: file missing in {path.parent}")
+    times = []
+    levels = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if len(fields) != 2 or fields[1] not in ("0", "1"):
+            raise MeasureError(f"{path.name}: line {number} is garbled")
+        times.append(rxmeasure.parse_number(fields[0], f"{path.name}: line {number}"))
+        levels.append(int(fields[1]))
+    times = np.array(times)
+    levels = np.array(levels)
+    if np.any(np.diff(times) < 0):
+        raise MeasureError(f"{path.name}: edge times run backwards")
+    if np.any(levels[1:] == levels[:-1]):
+        raise MeasureError(f"{path.name}: two edges in a row to the same level")
+    keep = times >= 0
+    return times[keep], np.where(levels[keep] == 1, 1, -1)
+
+
+def mean_delays(input_times, input_directions, output_times):
+    delays = output_times - input_times
+    return (float(np.mean(delays[input_directions > 0])),
+            float(np.mean(delays[input_directions < 0])))
+
+
+def compare(folder, name, start, stop, ui):
+    """Mean rise and fall delays of the transistors and of the model over one window."""
+    folder = Path(folder)
+    table = read_data(folder / f"{name}.dat")
+    time = table.time()
+    vid = table.column("rxp") - table.column("rxn")
+    out = table.column("out")
+    vdd = table.column("vdd")
+    rxmeasure.require_cover(time, start, stop + ui, name)
+
+    # Take the pin edges of the window
+    input_times, input_directions = crossings(time, vid, 0.0)
+    inside = (input_times >= start) & (input_times < stop)
+    input_times = input_times[inside]
+    input_directions = input_directions[inside]
+    if not np.any(input_directions > 0) or not np.any(input_directions < 0):
+        raise MeasureError(f"{name}: the window holds no edge of one direction")
+
+    # Pair them with each receiver
+    level = rxmeasure.window_mean(time, vdd, start, stop) / 2
+    output_times, output_directions = crossings(time, out, level)
+    transistor = match_edges(input_times, input_directions, output_times, output_directions,
+                             ui, time[-1])
+    model_times, model_directions = read_model_edges(folder / f"{name}.edges")
+    model = match_edges(input_times, input_directions, model_times, model_directions,
+                        ui, time[-1])
+    return (mean_delays(input_times, input_directions, transistor),
+            mean_delays(input_times, input_directions, model))
+
+
+def delay_error(pairs):
+    """Largest difference of the mean delays over (transistor, model) pairs, in ps."""
+    if not pairs:
+        raise MeasureError("delay error of no runs")
+    worst = 0.0
+    for transistor, model in pairs:
+        for a, b in zip(transistor, model):
+            if not (math.isfinite(a) and math.isfinite(b)):
+                raise MeasureError("delay error over a NaN delay")
+            worst = max(worst, abs(a - b) * 1e12)
+    return worst

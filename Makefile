@@ -11,9 +11,10 @@ LINK_RUN := tt_rate_mbps_600.0_vcm_0.85_vid_mv_200.0
 
 all: netlists
 
-# regenerate schematics from their device tables
+# regenerate the schematics that are still typed out from device tables
+TABLE_CELLS := rx_term rx_bias rx_rail
 schematics:
-	python3 cells/make_schematics.py
+	python3 cells/make_schematics.py $(TABLE_CELLS)
 
 # netlist every leaf cell with the kit's xschemrc
 netlists: $(NETLISTS)

@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUT_CELLS := rx_stage2 rx_preamp
 LINK_RUN := tt_rate_mbps_600.0_vcm_0.85_vid_mv_200.0
 
-.PHONY: all netlists schematics layout layout-images test unit signoff link crossings clean
+.PHONY: all netlists schematics svg schematic-images layout layout-images test unit signoff link crossings clean
 
 all: netlists
 
@@ -24,6 +24,28 @@ build/cells/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/cells $<
 	@test -s $@
+
+# render every leaf cell on a light background
+svg: $(CELLS:%=build/svg/%.svg)
+
+build/svg/%.svg: cells/%.sch
+	@mkdir -p build/svg $(HOME)/.xschem
+	xschem -x -q --rcfile $(XSCHEMRC) \
+	  --tcl 'set dark_colorscheme 0; set undo_type memory' --svg --plotfile $@ $<
+	@test -s $@
+
+# datasheet pictures doc/images/CELL_schematic.png, made by this target
+IMAGE_CELLS := rx_preamp rx_stage2
+
+# The font is named because ImageMagick's own SVG renderer drops text set in
+# the generic Sans-Serif family.
+schematic-images: $(IMAGE_CELLS:%=build/svg/%.svg)
+	@mkdir -p doc/images
+	@for cell in $(IMAGE_CELLS); do \
+	  echo "schematic-images: doc/images/$${cell}_schematic.png"; \
+	  convert -font DejaVu-Sans -density 192 build/svg/$$cell.svg \
+	    -strip -colors 32 PNG8:doc/images/$${cell}_schematic.png || exit 1; \
+	done
 
 # draw the core cells with the kit's Magic generators
 layout:

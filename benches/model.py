@@ -182,24 +182,14 @@ XDUT RXP RXN IBIAS EN OUT VDDP 0 lvds_rx
 COUT OUT 0 20f
 .control
 set num_threads=1
-foreach vcm {modes}
-  alter VCMS dc = $vcm
-  dc VDIF -0.03 0.03 5m
-  let half = v(vddp)[0] / 2
-  meas dc coarse find v(vd) when v(out)=$&half cross=1
-  let low = coarse - 6m
-  let high = coarse + 6m
-  dc VDIF $&low $&high 0.5m
-  let half = v(vddp)[0] / 2
-  meas dc middle find v(vd) when v(out)=$&half cross=1
-  let low = middle - 0.6m
-  let high = middle + 0.6m
-  dc VDIF $&low $&high 50u
-  let half = v(vddp)[0] / 2
-  meas dc fine find v(vd) when v(out)=$&half cross=1
-  let offset_mv = fine * 1000
-  echo "offset $vcm $&offset_mv"
-end
+set wr_singlescale
+set wr_vecnames
+dc VDIF -30m 30m 0.5m VCMS {first} {last} {step}
+let vcm = v(cm)
+let vid = v(vd)
+let out = v(out)
+let vdd = v(vddp)
+wrdata {name}.dat vcm vid out vdd
 .endc
 .end
 """
@@ -247,7 +237,7 @@ def mismatch_header(header, folder, seed):
     if switched != 1:
         raise BenchError("the header has no '.param MC_MM_SWITCH=0' to turn mismatch on")
     text = re.sub(r"^\.option\s+seed\s*=.*$", "", text, flags=re.IGNORECASE | re.MULTILINE)
-    path = folder / f"header_seed{seed}.spice"
+    path = (folder / f"header_seed{seed}.spice").resolve()
     path.write_text(f".option seed={seed}\n" + text)
     return path
 
@@ -350,24 +340,25 @@ def run_wake(folder, head):
     return echoed(output, "wake", "wake")
 
 
+def offset_deck(name, head, modes, sample=""):
+    step = modes[1] - modes[0]
+    return OFFSET.format(sample=sample, head=head, first=modes[0], last=f"{modes[-1] + step / 2:.4g}",
+                         step=f"{step:.4g}", name=name)
+
+
 def run_offsets(folder, netlist, header):
-    modes = " ".join(str(vcm) for vcm in COMMON_MODES)
     log("running offset")
     head = HEAD.format(header=header, netlist=netlist, line=LINE, top=TOP)
-    simulate(folder, "offset", OFFSET.format(sample="", head=head, first=COMMON_MODES[0],
-                                             modes=modes))
-    (folder / "offset.txt").write_text((folder / "offset.log").read_text())
-    nominal = modelfit.read_offsets(folder / "offset.txt", COMMON_MODES)
+    simulate(folder, "offset", offset_deck("offset", head, COMMON_MODES))
+    nominal = modelfit.sweep_offsets(folder / "offset.dat", COMMON_MODES)
     samples = []
     for seed in SEEDS:
         name = f"offset_seed{seed}"
         log(f"running {name}")
         head = HEAD.format(header=mismatch_header(header, folder, seed), netlist=netlist,
                            line=LINE, top=TOP)
-        simulate(folder, name, OFFSET.format(sample=f", mismatch seed {seed}", head=head,
-                                             first=CHECK_MODES[0],
-                                             modes=" ".join(str(vcm) for vcm in CHECK_MODES)))
-        samples.append(modelfit.read_offsets(folder / f"{name}.log", CHECK_MODES))
+        simulate(folder, name, offset_deck(name, head, CHECK_MODES, f", mismatch seed {seed}"))
+        samples.append(modelfit.sweep_offsets(folder / f"{name}.dat", CHECK_MODES))
 
     # Spread the sigma of the link common modes over the table
     sigma = np.std(np.array(samples), axis=0, ddof=1)

@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUT_CELLS := rx_stage2 rx_preamp
 LINK_RUN := tt_rate_mbps_600.0_vcm_0.85_vid_mv_200.0
 
-.PHONY: all netlists schematics svg schematic-images layout layout-images test unit signoff link crossings clean
+.PHONY: all netlists schematics svg schematic-images layout layout-images test unit signoff link crossings design-runs clean
 
 all: netlists
 
@@ -99,6 +99,48 @@ build/crossings/ss_cold_trough/done: netlists
 	signoff sim $(CROSSINGS) cmsweep --corner ss_cold_trough --samples 0 --out $(@D)/cmsweep > $(@D)/cmsweep.txt 2>&1 \
 	  || echo "crossings: cmsweep exited with $$?" >> $(@D)/cmsweep.txt
 	touch $@
+
+# design decks outside CI, each at the corners of its recorded runs
+DESIGN_CORNERS := ss_cold tt ss_hot ff_cold
+PREAMP_SWEEP_LOGS := $(DESIGN_CORNERS:%=build/design/preamp_sweep_%.log)
+DESIGN_LOGS := $(PREAMP_SWEEP_LOGS) \
+  $(DESIGN_CORNERS:%=build/design/loop_steps_%.log) \
+  $(DESIGN_CORNERS:%=build/design/fold_margin_%.log) \
+  build/design/stage2_supply.log build/design/rail_ripple.log build/design/bias_wake.log
+
+# ngspice often exits with 0 after an error in a control block, so every log
+# is searched for error text and must end with the deck's own done line.
+DESIGN_LOG_ERRORS := error|warning|abort|too small|singular|not found|no such|can.t|cannot|could not
+
+# run one deck, $(1) the deck and $(2) its options, and keep the log only if it is clean
+define design_run
+@mkdir -p $(@D)
+@rm -f $@
+@echo "design-runs: $(1) $(2)"
+@PDK_ROOT=$(PDK_ROOT) ngspice -b $(2) benches/design/$(1).sp > $@.part 2>&1 \
+  || { echo "design-runs: ngspice exited with $$? on $(1) $(2), see $@.part"; exit 1; }
+@if grep -Ei '$(DESIGN_LOG_ERRORS)' $@.part; then \
+  echo "design-runs: errors in $(1) $(2), see $@.part"; exit 1; fi
+@grep -qx '$(1): done' $@.part \
+  || { echo "design-runs: $(1) $(2) stopped early, see $@.part"; exit 1; }
+@mv $@.part $@
+endef
+
+design-runs: $(DESIGN_LOGS)
+	python3 benches/design/preamp_sweep.py $(PREAMP_SWEEP_LOGS) > build/design/preamp_sweep.txt
+	@echo "design-runs: logs and preamp_sweep.txt in build/design"
+
+build/design/preamp_sweep_%.log: netlists
+	$(call design_run,preamp_sweep,-D corner=$*)
+
+build/design/loop_steps_%.log: netlists
+	$(call design_run,loop_steps,-D corner=$*)
+
+build/design/fold_margin_%.log: netlists
+	$(call design_run,fold_margin,-D corner=$*)
+
+build/design/stage2_supply.log build/design/rail_ripple.log build/design/bias_wake.log: build/design/%.log: netlists
+	$(call design_run,$*,)
 
 clean:
 	rm -rf build

@@ -25,12 +25,11 @@ foreach corner $corners
   if $differs = 0
     set supply = 1.98
   end
-  set corner_file = benches/design/corner_{$corner}.inc
 
   * load the wake transient
   circbyline * bias wake at $corner
   circbyline .param vdd=$supply
-  circbyline .include $corner_file
+  circbyline .lib benches/design/kit_corners.lib $corner
   circbyline .include benches/design/bias_wake.cir
   circbyline .end
 
@@ -91,7 +90,7 @@ foreach corner $corners
   * load the filter and supply current circuit
   circbyline * bias filter at $corner
   circbyline .param vdd=$supply
-  circbyline .include $corner_file
+  circbyline .lib benches/design/kit_corners.lib $corner
   circbyline .include benches/design/bias_filter.cir
   circbyline .end
 
@@ -116,4 +115,6 @@ foreach corner $corners
   echo "$corner disabled idd_na = $&idd_off"
   remcirc
 end
+echo "bias_wake: done"
 .endc
+.end

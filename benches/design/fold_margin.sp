@@ -40,5 +40,6 @@ foreach vcm 0.25 0.85 1.45
   let cms = v(xpre.cms)
   echo "$vcm $&sink $&casn $&casp $&src $&isink $&cms"
 end
+echo "fold_margin: done"
 .endc
 .end

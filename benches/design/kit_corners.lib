@@ -1,4 +1,4 @@
-* Kit models of the four corners
+* Kit models of the four corners and the standard cells
 * The paths go through $PDK_ROOT, which ngspice expands in .include lines.
 
 * tt models, 27 C
@@ -92,3 +92,8 @@
 .include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_low__cap_low__lin.spice
 .temp -40
 .endl ff_cold
+
+* sky130_fd_sc_hd standard cells, for the flip-flop load
+.lib sc_hd
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.endl sc_hd

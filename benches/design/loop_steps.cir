@@ -1,6 +1,6 @@
 * lvds_rx with current steps into its loops
 
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib benches/design/kit_corners.lib sc_hd
 .include build/cells/rx_term.spice
 .include build/cells/rx_bias.spice
 .include build/cells/rx_preamp.spice

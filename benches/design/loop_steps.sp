@@ -87,5 +87,6 @@ foreach loop cmfb selfbias
     end
   end
 end
+echo "loop_steps: done"
 .endc
 .end

@@ -1,49 +1,27 @@
-* rx_stage2 and rx_outbuf delay against supply, ss_cold
-
-.include benches/design/corner_ss_cold.inc
-.include benches/design/sc_hd.inc
-.include build/cells/rx_term.spice
-.include build/cells/rx_bias.spice
-.include build/cells/rx_preamp.spice
-.include build/cells/rx_stage2.spice
-.include build/cells/rx_outbuf.spice
-.include build/cells/rx_rail.spice
-.include spice/lvds_rx.spice
-
-.param vdd=1.57 vcm=0.85 vid=0.2
-.param vff=1.62 tedge=150p thalf=2n
-
-* power the macro from one DC supply
-VSUP VDD 0 {vdd}
-VEN EN 0 {vdd}
-IREF 0 IBIAS 20u
-
-* drive the pins with a 200 mV differential square wave
-VCM vcm 0 {vcm}
-VID vid 0 PULSE({-vid} {vid} {thalf} {tedge} {tedge} {thalf-tedge} {2*thalf})
-EINP RXP vcm vid 0 0.5
-EINN RXN vcm vid 0 -0.5
-
-XDUT RXP RXN IBIAS EN OUT VDD 0 lvds_rx
-
-* load OUT with 20 fF and one flip-flop D pin on a clean supply
-COUT OUT 0 20f
-VFF vff 0 {vff}
-VCLK CLK 0 0
-XFF CLK OUT 0 0 vff vff Q sky130_fd_sc_hd__dfxtp_1
-
-.options noinit
-.save v(xdut.pp) v(xdut.pn) v(xdut.s2) v(OUT)
+* rx_stage2 and rx_outbuf delay against supply
 
 .control
 set num_threads=1
+set ngbehavior=hsa
+set ng_nomodcheck
+
+* pick the corner, ss_cold unless -D corner=NAME is given
+if $?corner = 0
+  set corner = ss_cold
+end
+
+* load the macro at that corner
+circbyline * stage2 supply at $corner
+circbyline .lib benches/design/kit_corners.lib $corner
+circbyline .include benches/design/stage2_supply.cir
+circbyline .end
 
 * keep results in the constants plot so that every run can reach them
 let s2_delay = vector(6)
 let out_delay = vector(6)
 let k = 0
 
-echo "stage2_supply: ss_cold, 200 mV differential, 150 ps edges"
+echo "stage2_supply: $corner, 200 mV differential, 150 ps edges"
 echo "vcm_v vdd_v pp_pn_swing_v pp_pn_cm_v pp_pn_slew_v_per_ns s2_rise_ps s2_fall_ps out_rise_ps out_fall_ps"
 
 foreach cm 0.25 0.85 1.45
@@ -107,5 +85,6 @@ foreach cm 0.25 0.85 1.45
   echo "pair_ps_per_mv = $&pair_sens"
   let k = k + 2
 end
+echo "stage2_supply: done"
 .endc
 .end

@@ -1,2 +1,0 @@
-* sky130_fd_sc_hd cells
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

@@ -4,42 +4,42 @@ rx_preamp folds an n-pair and a p-pair into one cascoded load, so that at least 
 
 ## Running the decks
 
-The decks are plain ngspice decks under `benches/design/`. You run them from the repository root and redirect their output to a scratch folder, because they print their tables to standard output and write no files.
+The decks are plain ngspice decks under `benches/design/`. `make design-runs` runs every deck at the corners recorded in this document, one ngspice process for each deck and corner, and writes the logs to `build/design/`. It then runs `preamp_sweep.py` on the four preamplifier logs and writes its figures to `build/design/preamp_sweep.txt`. The target fails if ngspice exits with an error, if a log contains an error or a warning, or if a deck stops before its last line (`NAME: done`). A failed log is kept as `build/design/NAME.log.part`.
+
+```
+make -j2 design-runs
+```
+
+You can also run one deck at one corner by hand. Run it from the repository root after `make netlists`, with `PDK_ROOT` set in the environment, and redirect its output, because the decks print their tables to standard output and write no files.
 
 ```
 make netlists
-mkdir -p /tmp/design_runs
-ngspice -b benches/design/preamp_gain_cm.sp > /tmp/design_runs/preamp_gain_cm.log
-ngspice -b benches/design/tail_handover_tt.sp > /tmp/design_runs/tail_handover_tt.log
-ngspice -b benches/design/tail_handover_ss_hot.sp > /tmp/design_runs/tail_handover_ss_hot.log
-ngspice -b benches/design/tail_handover_ff_cold.sp > /tmp/design_runs/tail_handover_ff_cold.log
-ngspice -b benches/design/stage2_supply.sp > /tmp/design_runs/stage2_supply.log
-ngspice -b benches/design/rail_ripple.sp > /tmp/design_runs/rail_ripple.log
-ngspice -b -D corner=ff_cold benches/design/loop_steps.sp > /tmp/design_runs/loop_steps_ff_cold.log
-ngspice -b -D corner=ss_hot benches/design/fold_margin.sp > /tmp/design_runs/fold_margin_ss_hot.log
-python3 benches/design/preamp_sweep.py /tmp/design_runs/preamp_gain_cm.log /tmp/design_runs/tail_handover_*.log
+ngspice -b -D corner=tt benches/design/preamp_sweep.sp > preamp_sweep_tt.log
+ngspice -b -D corner=ss_hot -D supply=1.57 benches/design/preamp_sweep.sp > preamp_sweep_ss_hot_trough.log
+python3 benches/design/preamp_sweep.py preamp_sweep_tt.log preamp_sweep_ss_hot_trough.log
+ngspice -b -D corner=ff_cold benches/design/loop_steps.sp
 ```
 
-| Deck | Corner | Supply | CPU time, one thread |
-|---|---|---|---|
-| `preamp_gain_cm.sp` | ss_cold (ss, −40 °C, res and cap high) | 1.57 V | 7 s |
-| `tail_handover_tt.sp` | tt (27 °C) | 1.8 V | 11 s |
-| `tail_handover_ss_hot.sp` | ss_hot (ss, 105 °C, res and cap high) | 1.62 V | 16 s |
-| `tail_handover_ff_cold.sp` | ff_cold (ff, −40 °C, res and cap low) | 1.98 V | 12 s |
-| `stage2_supply.sp` | ss_cold | 1.57 and 1.67 V | 8 s |
-| `rail_ripple.sp` | ss_cold | 1.57 to 1.67 V at 50 MHz | 23 s |
-| `loop_steps.sp` | ff_cold (ff, −40 °C, res and cap low), or any corner by `-D corner=NAME` | 1.98 V | 3.5 s |
-| `fold_margin.sp` | ss_hot, or any corner by `-D corner=NAME` | 1.57 V at ss_cold and ss_hot, else the corner's own | 1 s |
+The corners are tt (27 °C), ss_cold (ss, −40 °C, res and cap high), ss_hot (ss, 105 °C, res and cap high) and ff_cold (ff, −40 °C, res and cap low). Every deck takes its corner from `-D corner=NAME` and falls back to the default below.
 
-Each `corner_<name>.inc` holds the kit model files of one corner, in the list that the sign-off tool writes, and `sc_hd.inc` loads the standard cells for the flip-flop load. `loop_steps.sp` takes the same model files from the sections of `kit_corners.lib`, whose paths go through `$PDK_ROOT`, so that deck needs `PDK_ROOT` set in the environment. The four preamplifier decks share the test circuit in `preamp_dc.inc`, which powers the rx_stage2 load from VDD directly; in the macro rx_stage2 sits on the filtered rail of rx_rail, which drops 2 to 3 mV at DC (see the last run). `preamp_sweep.py` reads their logs and prints the gain, tail and handover figures.
+| Deck | Default corner | Corners in `make design-runs` | Supply | CPU time, one thread |
+|---|---|---|---|---|
+| `preamp_sweep.sp` | ss_cold | ss_cold, tt, ss_hot, ff_cold | 1.57 V at ss_cold, 1.8 V at tt, 1.62 V at ss_hot, 1.98 V at ff_cold, or `-D supply=V` | 7 to 16 s |
+| `stage2_supply.sp` | ss_cold | ss_cold | 1.57 and 1.67 V | 8 s |
+| `rail_ripple.sp` | ss_cold | ss_cold | 1.57 to 1.67 V at 50 MHz | 23 s |
+| `loop_steps.sp` | ff_cold | ff_cold, tt, ss_cold, ss_hot | 1.98 V at ff_cold, 1.8 V at tt, 1.62 V at ss_cold and ss_hot | 3.5 to 4.3 s |
+| `fold_margin.sp` | ss_hot | ss_cold, ss_hot, tt, ff_cold | 1.57 V at ss_cold and ss_hot, 1.8 V at tt, 1.98 V at ff_cold | 1 s |
+| `bias_wake.sp` | ss_cold and tt in one run | ss_cold and tt | 1.62 V, 1.8 V at tt, 1.98 V at ff_cold | 10 to 13 s |
 
-Note that ngspice reads `benches/design/.spiceinit` from the folder of the deck. That file turns on HSPICE compatibility, as the sign-off tool does. Without it the kit models give multi-finger devices different currents (at ss_cold, 1.57 V and 0.85 V the n-tail of rx_preamp is 6 % lower), so keep the file next to the decks if you move them.
+`kit_corners.lib` holds the kit model files of each corner as a `.lib` section, in the list that the sign-off tool writes, and the standard cells for the flip-flop load in its section `sc_hd`. Its paths go through `$PDK_ROOT`, which the Makefile passes to ngspice. A `.lib` section cannot be chosen by a variable, so each deck builds a small netlist with `circbyline` in its control block, from the section of its corner and its test circuit (`NAME.cir`). The preamplifier test circuit in `preamp_sweep.cir` powers the rx_stage2 load from VDD directly. In the macro rx_stage2 sits on the filtered rail of rx_rail, which drops about 5 mV (see the last run). `preamp_sweep.py` reads the sweep logs and prints the gain, tail and handover figures. The figures of `bias_wake.sp` are given in the rx_bias wake document, section Results.
+
+Every deck turns on HSPICE compatibility (`set ngbehavior=hsa`) in its control block before it loads its circuit, as the sign-off tool does. Without it the kit models give multi-finger devices different currents (at ss_cold, 1.57 V and 0.85 V the n-tail of rx_preamp is 6 % lower). `benches/design/.spiceinit` sets the same options and ngspice 45 reads it from the folder of the deck, but the decks do not rely on it.
 
 ## Preamplifier gain against common mode
 
 The preamplifier is driven through rx_term by two ideal sources at vcm ± vid/2. rx_bias supplies its gates from 20 µA into IBIAS with EN high, and rx_stage2 with EN high loads PP and PN. At each common mode from 0.25 to 1.45 V in 10 mV steps, vid is set to −5, 0 and +5 mV. The gain is the change of V(PP) − V(PN) over that 10 mV step. The tail currents are the drain currents of XMTN and XMTP, read from the ngspice device vectors at vid = 0, and the output common mode is the mean of PP and PN.
 
-Results at ss_cold and a DC supply of 1.57 V (`preamp_gain_cm.sp`):
+Results at ss_cold and a DC supply of 1.57 V (`preamp_sweep.sp` at its default corner):
 
 | vcm (V) | Gain | n-tail (µA) | p-tail (µA) | Output common mode (V) |
 |---|---|---|---|---|
@@ -67,11 +67,11 @@ Results at ss_cold and a DC supply of 1.57 V (`preamp_gain_cm.sp`):
 
 The gain meets the budget of 4 or more at every common mode at ss_cold, with 14 % to spare where the p-pair works alone. It varies by a factor of 1.8 across the common mode, much less than the 2.7 of the first cut, because the 2.4 kΩ loads and the 240 µA n tail keep the overlap from doubling the gain. The output common mode now moves by only 36 mV across the range, because the fold current of 800 µA dwarfs the change of the p-tail share in the sinks.
 
-The first design had a p-pair of 64 µm and fold sinks of 30 µm, and a gain of 3.06 at its minimum in this run. The p-pair was widened to 256 µm for the input offset at low common mode (see the offset note). The fold current was doubled and the loads lowered for the common-mode loop and for the drawn wiring (see the failure notes on the loop phase margin and on the wiring of the core). The tables of this section and the next were made on the schematic netlists of this release with `make netlists` and the commands above.
+The first design had a p-pair of 64 µm and fold sinks of 30 µm, and a gain of 3.06 at its minimum in this run. The p-pair was widened to 256 µm for the input offset at low common mode (see the offset note). The fold current was doubled and the loads lowered for the common-mode loop and for the drawn wiring (see the failure notes on the loop phase margin and on the wiring of the core). The tables of this section and the next were made on the schematic netlists of this release, and `make design-runs` at commit b3dad3e gave the same figures.
 
 ## p-pair handover at each corner
 
-The same circuit and sweep run at the other three corners. The handover is given as the common mode at which the p-tail current falls to 50 % and to 10 % of its value at 0.25 V. The n-tail columns give where that tail reaches 10 % and 50 % of its value at 1.45 V. The ss_cold row is from `preamp_gain_cm.sp`, the others from the `tail_handover_*.sp` decks.
+The same circuit and sweep run at the other three corners. The handover is given as the common mode at which the p-tail current falls to 50 % and to 10 % of its value at 0.25 V. The n-tail columns give where that tail reaches 10 % and 50 % of its value at 1.45 V. Every row is from `preamp_sweep.sp` at the supply of its corner.
 
 | Corner | Supply (V) | p-tail at 0.25 V (µA) | p-tail 50 % (V) | p-tail 10 % (V) | n-tail 10 % (V) | n-tail 50 % (V) | Minimum gain |
 |---|---|---|---|---|---|---|---|
@@ -84,7 +84,7 @@ The p-pair hands over at the lowest common mode at ss_cold and 1.57 V. At tt the
 
 ## Fold headroom
 
-`fold_margin.sp` takes a DC operating point of rx_bias, rx_preamp, rx_rail and rx_stage2 with both inputs at vcm through 50 Ω and vid = 0, at the ripple trough of 1.57 V for the slow corners. It prints Vds less Vdsat of MNS1 (fold sink), MNC1 (bottom cascode), MPC1 (top cascode) and MPS1 (fold source), in mV, with the sink current and CMS. Results on the schematic of this release:
+`fold_margin.sp` takes a DC operating point of rx_bias, rx_preamp, rx_rail and rx_stage2 with both inputs at vcm through 50 Ω and vid = 0, at the ripple trough of 1.57 V for the slow corners. It prints Vds less Vdsat of MNS1 (fold sink), MNC1 (bottom cascode), MPC1 (top cascode) and MPS1 (fold source), in mV, with the sink current and CMS. Results on the schematic of this release, which `make design-runs` at commit b3dad3e repeated to the digits shown:
 
 | Corner | vcm (V) | Sink (mV) | Bottom cascode (mV) | Top cascode (mV) | Source (mV) | Sink current (µA) | CMS (V) |
 |---|---|---|---|---|---|---|---|
@@ -97,7 +97,7 @@ The sinks keep at least 164 mV above Vdsat, against the 50 mV that the plan asks
 
 ## Second stage and output buffer against supply
 
-The runs of this section and the next were made on the first cut's netlists and have not been repeated on this release, whose rx_stage2 is half as wide again and whose output inverter now sits on VDDL.
+The tables of this section and the next come from `make design-runs` at commit b3dad3e, on the schematic netlists of this release. rx_stage2 is half as wide again as in the first cut and its output inverter now sits on VDDL. The first cut's figures are given after the tables.
 
 `stage2_supply.sp` drives the whole `lvds_rx` macro, so that rx_stage2 sees the swing, common mode and edge rate that rx_preamp really delivers. The pins get a 200 mV differential square wave with 150 ps edges and a 2 ns half period, at pin common modes of 0.25, 0.85 and 1.45 V. VDD is a DC supply of 1.57 V or 1.67 V, and EN is tied to it. OUT carries 20 fF and the D pin of one `sky130_fd_sc_hd__dfxtp_1`, whose supply is a clean 1.62 V and whose clock is held low. The delays are taken on the second rising and second falling edge, from the zero crossing of V(PP) − V(PN) to S2 and to OUT crossing VDD/2.
 
@@ -105,36 +105,36 @@ The drive from rx_preamp is given below. The amplitude is the peak of V(PP) − 
 
 | vcm (V) | VDD (V) | Amplitude (V) | Common mode (V) | Slew (V/ns) |
 |---|---|---|---|---|
-| 0.25 | 1.57 | 0.634 | 0.854 | 3.7 |
-| 0.25 | 1.67 | 0.693 | 0.855 | 4.2 |
-| 0.85 | 1.57 | 1.272 | 0.796 | 5.9 |
-| 0.85 | 1.67 | 1.353 | 0.803 | 7.4 |
-| 1.45 | 1.57 | 0.962 | 0.764 | 4.1 |
-| 1.45 | 1.67 | 1.008 | 0.766 | 4.4 |
+| 0.25 | 1.57 | 0.586 | 0.854 | 1.9 |
+| 0.25 | 1.67 | 0.648 | 0.856 | 2.2 |
+| 0.85 | 1.57 | 0.837 | 0.833 | 2.7 |
+| 0.85 | 1.67 | 0.919 | 0.835 | 3.3 |
+| 1.45 | 1.57 | 0.514 | 0.818 | 1.5 |
+| 1.45 | 1.67 | 0.545 | 0.819 | 1.7 |
 
-Delays at ss_cold, with rx_stage2 and the NAND gate of rx_outbuf on the filtered rail of rx_rail (at DC the rail only drops 2 to 3 mV, so these are the delays against the supply itself):
+Delays at ss_cold, with rx_stage2 and the NAND gate of rx_outbuf on the filtered rail of rx_rail (at DC the rail only drops about 5 mV, so these are the delays against the supply itself):
 
 | vcm (V) | VDD (V) | To S2, rise / fall (ps) | To S2, mean (ps) | To OUT, rise / fall (ps) | To OUT, mean (ps) |
 |---|---|---|---|---|---|
-| 0.25 | 1.57 | 235.7 / 238.6 | 237.1 | 449.4 / 411.4 | 430.4 |
-| 0.25 | 1.67 | 193.0 / 151.4 | 172.2 | 366.5 / 302.4 | 334.4 |
-| 0.85 | 1.57 | 174.2 / 222.0 | 198.1 | 373.1 / 385.7 | 379.4 |
-| 0.85 | 1.67 | 153.8 / 147.1 | 150.5 | 320.1 / 289.9 | 305.0 |
-| 1.45 | 1.57 | 224.8 / 183.4 | 204.1 | 426.5 / 356.0 | 391.2 |
-| 1.45 | 1.67 | 203.6 / 148.8 | 176.2 | 371.6 / 303.0 | 337.3 |
+| 0.25 | 1.57 | 213.6 / 269.6 | 241.6 | 418.1 / 455.2 | 436.6 |
+| 0.25 | 1.67 | 169.9 / 155.5 | 162.7 | 334.3 / 319.7 | 327.0 |
+| 0.85 | 1.57 | 196.5 / 248.8 | 222.6 | 387.0 / 427.8 | 407.4 |
+| 0.85 | 1.67 | 163.3 / 162.4 | 162.9 | 320.0 / 319.3 | 319.7 |
+| 1.45 | 1.57 | 225.7 / 199.6 | 212.6 | 430.1 / 394.4 | 412.2 |
+| 1.45 | 1.67 | 188.4 / 132.4 | 160.4 | 353.7 / 306.7 | 330.2 |
 
 The supply sensitivity is the mean delay at 1.57 V minus that at 1.67 V, divided by 100 mV. The rx_outbuf column is the difference of the other two.
 
 | vcm (V) | rx_stage2 (ps/mV) | rx_outbuf (ps/mV) | Both (ps/mV) |
 |---|---|---|---|
-| 0.25 | 0.649 | 0.310 | 0.959 |
-| 0.85 | 0.477 | 0.267 | 0.744 |
-| 1.45 | 0.279 | 0.260 | 0.539 |
+| 0.25 | 0.789 | 0.307 | 1.097 |
+| 0.85 | 0.598 | 0.279 | 0.877 |
+| 1.45 | 0.522 | 0.298 | 0.820 |
 | Budget at ss_cold | 0.3 | 0.15 | |
 
-The first design, with a p-pair of 64 µm, fold sinks of 30 µm, no rx_rail and the NAND gate at 0.84 µm, gave 1.148, 0.486 and 0.416 ps/mV for rx_stage2 and 0.456, 0.319 and 0.312 ps/mV for rx_outbuf in the same run.
+The first cut gave 0.649, 0.477 and 0.279 ps/mV for rx_stage2 and 0.310, 0.267 and 0.260 ps/mV for rx_outbuf. Its preamplifier also delivered more drive, 0.63 to 1.35 V of amplitude at 3.7 to 7.4 V/ns, and its delays at 1.57 V were 198 to 237 ps to S2 and 379 to 430 ps to OUT. The first design, with a p-pair of 64 µm, fold sinks of 30 µm, no rx_rail and the NAND gate at 0.84 µm, gave 1.148, 0.486 and 0.416 ps/mV for rx_stage2 and 0.456, 0.319 and 0.312 ps/mV for rx_outbuf in the same run.
 
-rx_stage2 meets its budget only at 1.45 V (0.28 ps/mV) and misses it at 0.25 and 0.85 V (0.65 and 0.48 ps/mV). rx_outbuf at 0.26 to 0.31 ps/mV misses its budget at every common mode. The two blocks together exceed the 0.5 ps/mV that the ripple share allows for the whole chain. At 1.57 V the rx_stage2 delay of 198 to 237 ps is also above its slow budget of 150 ps, while rx_outbuf (181 to 193 ps) is inside its 300 ps.
+rx_stage2 misses its budget at every common mode, with 0.52 ps/mV at 1.45 V and 0.79 ps/mV at 0.25 V. rx_outbuf at 0.28 to 0.31 ps/mV also misses its budget at every common mode. The two blocks together (0.82 to 1.10 ps/mV) exceed the 0.5 ps/mV that the ripple share allows for the whole chain. At 1.57 V the rx_stage2 delay of 213 to 242 ps is also above its slow budget of 150 ps, while rx_outbuf (185 to 200 ps) is inside its 300 ps.
 
 The DC sensitivity is a property of the self-biased stage and the rail does not change it. What the rail changes is how much of the 50 MHz ripple reaches the stage, which the next run measures.
 
@@ -144,11 +144,11 @@ The DC sensitivity is a property of the self-biased stage and the rail does not 
 
 | vcm (V) | VDD peak to peak (mV) | VDDL peak to peak (mV) | Attenuation | Mean VDDL (V) | Mean drop across the rail (mV) | Macro supply current (mA) |
 |---|---|---|---|---|---|---|
-| 0.25 | 99.4 | 21.0 | 4.7 | 1.617 | 2.4 | 1.03 |
-| 0.85 | 99.6 | 21.1 | 4.7 | 1.617 | 2.5 | 0.94 |
-| 1.45 | 99.5 | 21.0 | 4.7 | 1.617 | 2.5 | 0.75 |
+| 0.25 | 99.3 | 21.0 | 4.7 | 1.614 | 4.8 | 1.65 |
+| 0.85 | 99.5 | 21.0 | 4.7 | 1.614 | 4.6 | 1.57 |
+| 1.45 | 99.4 | 21.0 | 4.7 | 1.613 | 5.1 | 1.38 |
 
-The 21 mV on VDDL include the switching current of rx_stage2 and the NAND gate. With the 0.96 ps/mV of rx_stage2 and rx_outbuf at 0.25 V, the remaining ripple is worth about 20 ps of edge movement, against the 50 ps ripple share of the jitter budget.
+The 21 mV on VDDL include the switching current of rx_stage2 and the NAND gate. With the 1.10 ps/mV of rx_stage2 and rx_outbuf at 0.25 V, the remaining ripple is worth about 23 ps of edge movement, against the 50 ps ripple share of the jitter budget. The first cut passed the same 21 mV, with a drop of 2.4 to 2.5 mV across the rail and a macro supply current of 0.75 to 1.03 mA.
 
 ## Loop steps
 
@@ -169,11 +169,11 @@ The deck drives the whole `lvds_rx` macro as the `stability` bench does: the pin
 
 The first cut rang at 1.60 GHz with 52.8 % overshoot at ff_cold (damping 0.16 to 0.20, AC margin 21.7°). With the fold current at 800 µA and the feed-forward capacitors across the loads, the CMFB step now overshoots by 11 to 20 % and damps at 0.46 to 0.57, which a two-pole loop of 50 to 64° would give. The self-bias loop overshoots by 13 to 26 %. At ss_cold and ss_hot neither loop shows a second peak within the 7 ns window. Both are read here on the schematic; the AC margins of the extracted core are in the README.
 
-The deck ran with
+The step figures are from `make design-runs` at commit b3dad3e, which runs the deck at the four corners on the schematic netlists and gave the same figures as the earlier runs. To run one corner:
 
 ```
 make netlists
 ngspice -b -D corner=ff_cold benches/design/loop_steps.sp
 ```
 
-and once more with `-D corner=tt`, `ss_cold` and `ss_hot`. Each run took 3.5 to 4.3 s of CPU on one thread. The AC margins in the table are from `signoff sim signoff/lvds_rx.toml stability --corner CORNER --samples 0 --schematic --at vcm=0.85`, on the schematic netlists at the corner's own supply.
+Each run takes 3.5 to 4.3 s of CPU on one thread. The AC margins in the table are from `signoff sim signoff/lvds_rx.toml stability --corner CORNER --samples 0 --schematic --at vcm=0.85`, on the schematic netlists at the corner's own supply.

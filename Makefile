@@ -54,7 +54,7 @@ layout:
 
 # pictures of the drawn cells for doc/
 layout-images: layout
-	$${PYTHON_EXE:-python3} tools/plot_layout.py $(LAYOUT_CELLS)
+	PDK_ROOT=$(PDK_ROOT) $${PYTHON_EXE:-python3} tools/plot_layout.py $(LAYOUT_CELLS)
 
 unit:
 	python3 -m pytest -q tests

@@ -13,7 +13,7 @@ import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["rx_stage2", "rx_preamp"]
-LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+LAYERS = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 # longer side of the picture in pixels
 SIZE = 900
@@ -24,6 +24,8 @@ def render(cell):
     png = ROOT / "doc" / f"layout_{cell}.png"
     if not gds.is_file():
         sys.exit(f"plot_layout: {gds} is missing, run make layout first")
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("plot_layout: PDK_ROOT is not set")
     if not LAYERS.is_file():
         sys.exit(f"plot_layout: the kit's layer colours {LAYERS} are missing")
 

@@ -58,7 +58,7 @@ The bias voltages and the supply current agree before and after the change to th
 
 A settling time is the last time after the trigger at which the output lies outside 1 % (or 5 %) of its value at the end of the run. The time step is at most 1 ns, which sets the resolution. The drift over the last microsecond is printed to show that the final value has settled (below 0.11 mV in every case). The wake time of a case is the longest of the four outputs.
 
-The corner files are `benches/design/corner_<name>.inc` (models and temperature), and the deck sets the supply (1.62 V, or 1.8 V at tt and 1.98 V at ff_cold). Run from the repository root after `make netlists`:
+The deck takes the kit's models and temperature from the sections of `benches/design/kit_corners.lib`, whose paths go through `$PDK_ROOT`, and sets the supply (1.62 V, or 1.8 V at tt and 1.98 V at ff_cold). Run it from the repository root after `make netlists`, or with the other design decks by `make design-runs`:
 
 ```
 ngspice -b benches/design/bias_wake.sp
@@ -70,6 +70,15 @@ The first command runs ss_cold and tt in 10 to 13 s of CPU time (5 to 7 s for ea
 ## Results
 
 All figures come from the schematic netlists in `build/cells/`, without layout parasitics.
+
+The present design, with the replica bias of the cascode gates VCN and VCP, gives the figures below (`make design-runs` at commit b3dad3e). The tables after it are from the design at the time the wake pulse was added.
+
+| Corner | EN late, 1 % (ns) | Drained, 1 % (ns) | EN high, 1 % (ns) | Short disable, 1 % (ns) | Wake pulse (ns) | VCN (V) | VCP (V) | Supply current (µA) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | 393.9 | 396.9 | 236.5 | 317.9 | 346.1 | 1.185 | 0.289 | 1557 |
+| tt | 122.3 | 123.3 | 118.5 | 51.6 | 293.2 | 1.154 | 0.631 | 1797 |
+
+VCP settles last. At ss_cold it is still inside its 5 % band but outside its 1 % band (2.9 mV) for about 50 ns after the wake pulse ends, and it drifts by up to 5.4 mV over the last microsecond of the run. The startup bench shows that the output edges are already within 1.2 ns of their timing when the pulse ends (wake_ns at most 365 ns on the extracted core), so the remaining drift of VCP costs no bit. The statement below that the pulse ends at least 140 ns after every output has settled to 1 % holds for the earlier design only.
 
 Wake times in ns, before and after the wake pulse was added:
 

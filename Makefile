@@ -7,14 +7,9 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUT_CELLS := rx_stage2 rx_preamp
 LINK_RUN := tt_rate_mbps_600.0_vcm_0.85_vid_mv_200.0
 
-.PHONY: all netlists schematics svg schematic-images layout layout-images test unit signoff link crossings design-runs clean
+.PHONY: all netlists svg schematic-images layout layout-images test unit signoff link crossings design-runs clean
 
 all: netlists
-
-# regenerate the schematics that are still typed out from device tables
-TABLE_CELLS := rx_term rx_bias rx_rail
-schematics:
-	python3 cells/make_schematics.py $(TABLE_CELLS)
 
 # netlist every leaf cell with the kit's xschemrc
 netlists: $(NETLISTS)

@@ -98,7 +98,7 @@ The present verdict is SIGNOFF OPEN. Every item that fails stands in `signoff/pe
 
 ## Blocks
 
-Each leaf cell is an xschem schematic under `cells/`. rx_preamp, rx_stage2 and rx_outbuf are drawn with their wiring, while rx_term, rx_bias and rx_rail are written by `cells/make_schematics.py` from their device tables (`make schematics`). The reason for each size stands beside the device in the schematic. `make netlists` turns the schematics into SPICE, `make svg` renders them into `build/svg/`, and `make schematic-images` makes the pictures of rx_preamp and rx_stage2 in `doc/images/`.
+Each leaf cell is an xschem schematic under `cells/`, drawn with its wiring: rails at the top and bottom, pairs and mirrors mirrored about the centre, and pins at the edges. The reason for each size stands beside the device. The device tables of rx_preamp and rx_stage2 in `layout/core.tcl` must follow their schematics, which LVS checks. `make netlists` turns the schematics into SPICE, `make svg` renders them into `build/svg/`, and `make schematic-images` makes the pictures of rx_preamp and rx_stage2 in `doc/images/`.
 
 | Cell | Function | Area |
 |---|---|---|

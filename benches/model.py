@@ -33,7 +33,7 @@ COMMON_MODES = (0.25, 0.35, 0.45, 0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15, 1.25
 DRIVES_MV = (100, 200, 400)
 SUPPLY_STEP_MV = -50
 CHECK_MODES = (0.25, 0.85, 1.45)
-SEEDS = (11, 12, 13, 14, 15)
+SEEDS = (11, 12, 13)
 
 FAILED = re.compile(
     r"^[ \t]*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
@@ -169,7 +169,7 @@ echo "wake $&wake_ns"
 """
 
 OFFSET = """\
-* model offset: input offset against common mode{sample}
+* model offset: input offset at the link common modes{sample}
 {head}
 VDIF vd 0 0
 VCMS cm 0 {first}
@@ -182,14 +182,19 @@ XDUT RXP RXN IBIAS EN OUT VDDP 0 lvds_rx
 COUT OUT 0 20f
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
-dc VDIF -30m 30m 0.5m VCMS {first} {last} {step}
-let vcm = v(cm)
-let vid = v(vd)
-let out = v(out)
-let vdd = v(vddp)
-wrdata {name}.dat vcm vid out vdd
+foreach vcm {modes}
+  alter VCMS dc = $vcm
+  dc VDIF -24m 24m 2m
+  let half = v(vddp)[0] / 2
+  meas dc coarse find v(vd) when v(out)=$&half cross=1
+  let low = coarse - 2m
+  let high = coarse + 2m
+  dc VDIF $&low $&high 0.2m
+  let half = v(vddp)[0] / 2
+  meas dc fine find v(vd) when v(out)=$&half cross=1
+  let offset_mv = fine * 1000
+  echo "offset $vcm $&offset_mv"
+end
 .endc
 .end
 """
@@ -340,29 +345,27 @@ def run_wake(folder, head):
     return echoed(output, "wake", "wake")
 
 
-def offset_deck(name, head, modes, sample=""):
-    step = modes[1] - modes[0]
-    return OFFSET.format(sample=sample, head=head, first=modes[0], last=f"{modes[-1] + step / 2:.4g}",
-                         step=f"{step:.4g}", name=name)
-
-
 def run_offsets(folder, netlist, header):
+    modes = " ".join(str(vcm) for vcm in CHECK_MODES)
     log("running offset")
     head = HEAD.format(header=header, netlist=netlist, line=LINE, top=TOP)
-    simulate(folder, "offset", offset_deck("offset", head, COMMON_MODES))
-    nominal = modelfit.sweep_offsets(folder / "offset.dat", COMMON_MODES)
+    output = simulate(folder, "offset", OFFSET.format(sample="", head=head, first=CHECK_MODES[0],
+                                                      modes=modes))
+    nominal = modelfit.read_offsets(output, CHECK_MODES, "offset")
     samples = []
     for seed in SEEDS:
         name = f"offset_seed{seed}"
         log(f"running {name}")
         head = HEAD.format(header=mismatch_header(header, folder, seed), netlist=netlist,
                            line=LINE, top=TOP)
-        simulate(folder, name, offset_deck(name, head, CHECK_MODES, f", mismatch seed {seed}"))
-        samples.append(modelfit.sweep_offsets(folder / f"{name}.dat", CHECK_MODES))
+        output = simulate(folder, name, OFFSET.format(sample=f", mismatch seed {seed}", head=head,
+                                                      first=CHECK_MODES[0], modes=modes))
+        samples.append(modelfit.read_offsets(output, CHECK_MODES, name))
 
-    # Spread the sigma of the link common modes over the table
+    # Spread the link common modes over the table
     sigma = np.std(np.array(samples), axis=0, ddof=1)
-    return nominal, np.interp(COMMON_MODES, CHECK_MODES, sigma)
+    return (np.interp(COMMON_MODES, CHECK_MODES, nominal),
+            np.interp(COMMON_MODES, CHECK_MODES, sigma))
 
 
 def check_stimulus():

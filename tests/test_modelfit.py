@@ -110,56 +110,22 @@ def test_fit_points_garbled_data_fails(tmp_path):
 
 # Offsets and sensitivity
 
-def offset_sweep(path, offsets_mv, gain=2000.0):
-    """A DC sweep of vid at each common mode, OUT a clipped ramp about each offset."""
-    vid = np.arange(-30e-3, 30.25e-3, 0.5e-3)
-    columns = {"vcm": [], "vid": [], "out": [], "vdd": []}
-    for vcm, offset in offsets_mv.items():
-        columns["vcm"] += [vcm] * vid.size
-        columns["vid"] += vid.tolist()
-        columns["out"] += np.clip(VDD / 2 + gain * (vid - offset * 1e-3), 0, VDD).tolist()
-        columns["vdd"] += [VDD] * vid.size
-    write_table(path, {name: np.array(values) for name, values in columns.items()})
+def test_read_offsets():
+    output = "noise\noffset 0.25 1.5\ncoarse = 1\noffset 1.45 -2.25\n"
+    assert modelfit.read_offsets(output, [1.45, 0.25], "offset").tolist() == [-2.25, 1.5]
+    assert modelfit.read_offsets(output, [0.25, 1.45], "offset").tolist() == [1.5, -2.25]
 
 
-def test_sweep_offsets_known_answer(tmp_path):
-    path = tmp_path / "offset.dat"
-    offset_sweep(path, {0.25: 1.5, 0.85: -2.25, 1.45: 7.1})
-    found = modelfit.sweep_offsets(path, [0.25, 0.85, 1.45])
-    assert found == pytest.approx([1.5, -2.25, 7.1], abs=0.01)
-    assert modelfit.sweep_offsets(path, [1.45, 0.25]) == pytest.approx([7.1, 1.5], abs=0.01)
+def test_read_offsets_missing_point_fails():
+    with pytest.raises(MeasureError, match="no offset at vcm 1.45"):
+        modelfit.read_offsets("offset 0.25 1.5\n", [0.25, 1.45], "offset")
 
 
-def test_sweep_offsets_missing_mode_fails(tmp_path):
-    path = tmp_path / "offset.dat"
-    offset_sweep(path, {0.25: 1.5})
-    with pytest.raises(MeasureError, match="no sweep at vcm 1.45"):
-        modelfit.sweep_offsets(path, [0.25, 1.45])
-
-
-def test_sweep_offsets_inverted_output_fails(tmp_path):
-    # an OUT that falls as vid rises has its sign swapped
-    path = tmp_path / "offset.dat"
-    offset_sweep(path, {0.25: 1.5}, gain=-2000.0)
-    with pytest.raises(MeasureError, match="expected one rising crossing"):
-        modelfit.sweep_offsets(path, [0.25])
-
-
-def test_sweep_offsets_no_crossing_fails(tmp_path):
-    path = tmp_path / "offset.dat"
-    offset_sweep(path, {0.25: 45.0})
-    with pytest.raises(MeasureError, match="0 times"):
-        modelfit.sweep_offsets(path, [0.25])
-
-
-def test_sweep_offsets_garbled_fails(tmp_path):
-    path = tmp_path / "offset.dat"
-    offset_sweep(path, {0.25: 1.5})
-    lines = path.read_text().splitlines()
-    lines[10] = lines[10] + " 1.0"
-    path.write_text("\n".join(lines) + "\n")
+def test_read_offsets_garbled_fails():
     with pytest.raises(MeasureError):
-        modelfit.sweep_offsets(path, [0.25])
+        modelfit.read_offsets("offset 0.25 1.5\noffset 1.45 nan\n", [0.25, 1.45], "offset")
+    with pytest.raises(MeasureError, match="garbled"):
+        modelfit.read_offsets("offset 0.25\n", [0.25], "offset")
 
 
 def point(vcm, rise, fall):

@@ -83,27 +83,21 @@ def fit_points(folder, name):
 
 # Offset runs
 
-def sweep_offsets(path, levels):
-    """Offset in mV at each common mode of a DC sweep of vid nested in vcm."""
-    table = read_data(path)
-    vcm = table.column("vcm")
-    vid = table.column("vid")
-    out = table.column("out")
-    vdd = table.column("vdd")
-    offsets = []
-    for level in levels:
-        rows = np.flatnonzero(np.abs(vcm - level) < 1e-6)
-        if rows.size < 2:
-            raise MeasureError(f"{Path(path).name}: no sweep at vcm {level:g} V")
-        if np.any(np.diff(vid[rows]) <= 0):
-            raise MeasureError(f"{Path(path).name}: vid does not rise along the sweep at vcm {level:g} V")
-        times, directions = crossings(vid[rows], out[rows], float(np.mean(vdd[rows])) / 2)
-        if times.size != 1 or directions[0] < 0:
-            raise MeasureError(
-                f"{Path(path).name}: OUT crosses half of VDD {times.size} times at vcm {level:g} V, "
-                f"expected one rising crossing")
-        offsets.append(times[0] * 1e3)
-    return np.array(offsets)
+def read_offsets(output, levels, name):
+    """Offset in mV at each common mode, from a run's lines 'offset VCM VOS_MV'."""
+    found = {}
+    for number, line in enumerate(output.splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0] != "offset":
+            continue
+        if len(fields) != 3:
+            raise MeasureError(f"{name}: line {number} is garbled")
+        vcm = rxmeasure.parse_number(fields[1], f"{name}: line {number}")
+        found[round(vcm, 4)] = rxmeasure.parse_number(fields[2], f"{name}: line {number}")
+    missing = [vcm for vcm in levels if round(vcm, 4) not in found]
+    if missing:
+        raise MeasureError(f"{name}: no offset at vcm {missing[0]:g} V")
+    return np.array([found[round(vcm, 4)] for vcm in levels])
 
 
 # Table

@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUT_CELLS := rx_stage2 rx_preamp
 LINK_RUN := tt_rate_mbps_600.0_vcm_0.85_vid_mv_200.0
 
-.PHONY: all netlists schematics layout layout-images test unit signoff link crossings clean
+.PHONY: all netlists schematics layout layout-images test unit model-test signoff link crossings eyes clean
 
 all: netlists
 
@@ -36,11 +36,17 @@ layout-images: layout
 unit:
 	python3 -m pytest -q tests
 
+# model testbench on its table of known answers
+model-test:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/tb_lvds_rx_model.vvp model/lvds_rx_model.sv model/tb_lvds_rx_model.sv
+	vvp -n build/model/tb_lvds_rx_model.vvp +table=tests/cases/model_table.txt
+
 signoff: netlists layout
 	signoff run signoff/lvds_rx_core.toml
 	signoff run signoff/lvds_rx.toml
 
-test: netlists layout unit signoff
+test: netlists layout unit model-test signoff
 
 # main job: link bench at typical with its plot
 link: netlists
@@ -76,6 +82,31 @@ build/crossings/ss_cold_trough/done: netlists
 	signoff sim $(CROSSINGS) cmsweep --corner ss_cold_trough --samples 0 --out $(@D)/cmsweep > $(@D)/cmsweep.txt 2>&1 \
 	  || echo "crossings: cmsweep exited with $$?" >> $(@D)/cmsweep.txt
 	touch $@
+
+# long PRBS eyes of the model outside CI, on the tables of the model bench
+EYE_TABLES ?= build/model
+EYE_CORNERS := tt ss_cold ss_hot ff_cold
+EYE_PATTERNS := 7 15
+EYE_BITS ?= 100000
+EYE_VCM ?= 0.85
+EYE_RUNS := $(foreach corner,$(EYE_CORNERS),$(EYE_PATTERNS:%=build/eyes/$(corner)_prbs%.txt))
+
+eyes: $(EYE_RUNS)
+	python3 tools/eye.py report $(EYE_RUNS) --markdown doc/eyes.md --image doc/images/model_eye.png \
+	  --command "make eyes EYE_TABLES=$(EYE_TABLES) EYE_BITS=$(EYE_BITS) EYE_VCM=$(EYE_VCM)"
+
+build/model/tb_eye.vvp: model/lvds_rx_model.sv model/tb_eye.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+define EYE_RUN
+build/eyes/$(1)_prbs$(2).txt: build/model/tb_eye.vvp $(EYE_TABLES)/$(1)/model_table.txt $(EYE_TABLES)/$(1)/line_step.txt
+	@mkdir -p build/eyes
+	vvp -n build/model/tb_eye.vvp +table=$(EYE_TABLES)/$(1)/model_table.txt +line=$(EYE_TABLES)/$(1)/line_step.txt \
+	  +prbs=$(2) +bits=$(EYE_BITS) +vcm=$(EYE_VCM) +out=$$@.part
+	mv $$@.part $$@
+endef
+$(foreach corner,$(EYE_CORNERS),$(foreach prbs,$(EYE_PATTERNS),$(eval $(call EYE_RUN,$(corner),$(prbs)))))
 
 clean:
 	rm -rf build

@@ -142,6 +142,8 @@ module tb_lvds_rx_model;
     check_delay("fall between overdrive levels", 0.85, 55.0, -55.0, 0.0, 600.0);
     check_delay("rise above the largest overdrive", 0.85, -200.0, 200.0, 0.0, 600.0);
     check_delay("rise below the smallest overdrive", 0.85, -5.0, 5.0, 0.0, 800.0 + 5.0 * 200.0 / 90.0);
+    check_delay("rise held at twice the smallest level's delay", 0.25, -50.0, 50.0, 0.0, 1400.0);
+    check_delay("fall held at the smallest level's delay", 0.25, 5.0, -5.0, 0.0, 300.0);
     check_delay("rise beyond the last column", 1.6, -97.0, 103.0, 3.0, 700.0);
 
     // Supply sensitivity

@@ -61,9 +61,10 @@ def garble(text, old, new):
 
 BROKEN = {
     "value missing": ("offset_mv 0 0 3", "offset_mv 0 0", "offset_mv has 2 values"),
-    "value extra": ("fall_ps 1      600 700 800", "fall_ps 1      600 700 800 900", "fall_ps 1 has 4 values"),
+    "value extra": ("fall_ps 1      300 700 800", "fall_ps 1      300 700 800 900", "fall_ps 1 has 4 values"),
     "key missing": ("wake_ns 300.0\n", "", "wake_ns is missing"),
     "level line missing": ("od_fall_mv 1   10 10 10\n", "", "od_fall_mv 1 is missing"),
+    "levels share an overdrive": ("od_rise_mv 1   90 10 10", "od_rise_mv 1   100 10 10", "share the overdrive"),
     "unknown key": ("vdd_v 1.8", "vdd_volts 1.8", "unknown key 'vdd_volts'"),
     "not a number": ("rise_ps 1      700 800 900", "rise_ps 1      700 8o0 900", "'8o0' is not a number"),
     "key twice": ("lookahead_ps 200", "lookahead_ps 200\nlookahead_ps 100", "given twice"),

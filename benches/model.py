@@ -184,12 +184,12 @@ COUT OUT 0 20f
 set num_threads=1
 foreach vcm {modes}
   alter VCMS dc = $vcm
-  dc VDIF -24m 24m 2m
+  dc VDIF -20m 20m 4m
   let half = v(vddp)[0] / 2
   meas dc coarse find v(vd) when v(out)=$&half cross=1
-  let low = coarse - 2m
-  let high = coarse + 2m
-  dc VDIF $&low $&high 0.2m
+  let low = coarse - 4m
+  let high = coarse + 4m
+  dc VDIF $&low $&high 0.4m
   let half = v(vddp)[0] / 2
   meas dc fine find v(vd) when v(out)=$&half cross=1
   let offset_mv = fine * 1000

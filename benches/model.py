@@ -296,7 +296,7 @@ def echoed(output, key, name):
     return rxmeasure.parse_number(lines[0][0], name)
 
 
-def run_fits(folder, head, vdd):
+def run_fits(folder, head, offsets):
     bit, cm = fit_stimulus()
     stop = T0 + len(COMMON_MODES) * SEGMENT + 1e-9
     runs = [(vid_mv, 0) for vid_mv in DRIVES_MV] + [(200, SUPPLY_STEP_MV)]
@@ -313,7 +313,7 @@ def run_fits(folder, head, vdd):
         (folder / f"{name}.par").write_text(
             f"t0 {T0:.6e}\nsegment {SEGMENT:.6e}\nsettle {SETTLE:.6e}\nrun {RUN:.6e}\n"
             + "".join(f"vcm {vcm}\n" for vcm in COMMON_MODES))
-        points[(vid_mv, step_mv)] = modelfit.fit_points(folder, name)
+        points[(vid_mv, step_mv)] = modelfit.fit_points(folder, name, offsets)
     return points
 
 
@@ -441,10 +441,10 @@ def main():
         head = HEAD.format(header=header, netlist=netlist, line=LINE, top=TOP)
 
         # Fit the table from block runs
-        points = run_fits(folder, head, vdd)
+        offset, sigma = run_offsets(folder, netlist, header)
+        points = run_fits(folder, head, offset)
         run_step(folder, head)
         wake_ns = run_wake(folder, head)
-        offset, sigma = run_offsets(folder, netlist, header)
         sens_rise, sens_fall = modelfit.sensitivity(points[(200, 0)], points[(200, SUPPLY_STEP_MV)],
                                                    SUPPLY_STEP_MV)
         levels = [points[(vid_mv, 0)] for vid_mv in DRIVES_MV]

@@ -6,8 +6,8 @@ concrete cases through it at the worst corner. The table keeps each finding
 with its failing case, its severity, the fix that the design carries, and the
 test or run that covers it today. A run named here is one of the benches under
 ``benches/`` or a design deck under ``benches/design/``, on the schematic
-netlists. Nothing in this table comes from an extracted layout, because the
-core is not drawn yet.
+netlists. The plan's findings were closed before the core was drawn, so this
+first table holds no figure of the extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ core is not drawn yet.
      - major
      - Tail Vdsat kept low, p-pair well on its source, handover computed at
        the 1.57 V trough, ``cmsweep`` in 50 mV steps.
-     - ``benches/design/preamp_gain_cm.sp`` (ss_cold, 1.57 V, 10 mV steps):
+     - ``benches/design/preamp_sweep.sp`` (ss_cold, 1.57 V, 10 mV steps):
        both tails conduct from 0.58 to 1.15 V and the gain is 4.96 to 13.4.
        The least gain is 4.13 at ss_hot, so the budget of 4 holds at all
        four corners. ``cmsweep`` spread 57 to 68 ps over the four corners.
@@ -140,7 +140,7 @@ A later reading of the plan found three more cases.
      - ``cmsweep`` steps by 50 mV from 0.55 V up to 1.45 V (21 points).
        The p-tail current falls to half at 0.99 V (ss_cold, 1.57 V), 1.28 V
        (ss_hot) and 1.41 V (tt), and stays above half at ff_cold, by
-       ``benches/design/tail_handover_*.sp``.
+       ``benches/design/preamp_sweep.sp`` at each corner (``make design-runs``).
 
 Review of the first cut
 -----------------------
@@ -216,6 +216,38 @@ with the drawn rx_preamp and rx_stage2 in place of their schematics.
        The first edge stays inside the delay limit.
      - The fourth case of ``startup`` and the row ``first_edge_delay``
        (at most 1200 ps) at every corner.
+   * - V6
+     - Rendered, each leaf schematic was a grid of unconnected devices with a
+       net label on every pin, typed out from a device table by a script. The
+       folded cascode, the mirrors and the CMFB loop could not be seen.
+     - major
+     - Every leaf cell redrawn by hand as a wired xschem schematic, with
+       rails at the top and bottom, pairs and mirrors mirrored about the
+       centre, pins at the edges, 3-terminal symbols where the bulk is a
+       rail and the reason for each size beside the device. The generator is
+       gone, and both planted circuit faults are cut against the drawn
+       rx_preamp.
+     - Each redrawn cell netlisted to the same devices, models, parameters,
+       terminal nets and port order as the generated one (a comparison of
+       ``make netlists`` before and after, run once for all six cells: the
+       netlists came out equal, and byte for byte equal for rx_preamp,
+       rx_stage2 and rx_outbuf). LVS of the core still matches.
+       ``make svg`` renders every cell, and ``make schematic-images`` makes
+       the pictures of rx_preamp and rx_stage2 in the datasheet.
+   * - V7
+     - The design decks loaded the kit through copies of its model lists
+       with the install path written out, while the Makefile honours
+       ``PDK_ROOT``, and four near-copies of one sweep differed only in
+       corner and supply.
+     - minor
+     - Every design deck takes its corner from ``benches/design/kit_corners.lib``,
+       whose paths go through ``$PDK_ROOT``, by ``-D corner=NAME``. One
+       deck, ``preamp_sweep.sp``, replaces the four sweeps. ``make
+       design-runs`` runs every deck at its corners and fails on any
+       error in a log.
+     - ``make -j2 design-runs`` at commit b3dad3e: every preamplifier, fold
+       and loop figure came out equal to the old decks' on the same
+       netlists (design runs document).
    * - V8
      - One of ten mismatch samples at ss_cold and vcm 0.35 V reached
        152.3 ps of jitter, with 92 ps of pulse-width distortion.

@@ -75,6 +75,23 @@ def test_fit_points_known_delays(tmp_path, rise, fall):
         assert point.fall_overdrive == pytest.approx(VID, rel=1e-3)
 
 
+def test_fit_points_from_offset_crossing(tmp_path):
+    # 20 mV of offset on a 4 mV/ps edge moves the rising crossing 5 ps later and the falling one earlier
+    fit_run(tmp_path, 500 * PS, 600 * PS)
+    points = modelfit.fit_points(tmp_path, "fit", [20.0, 20.0])
+    for point in points:
+        assert point.rise_delay == pytest.approx(495 * PS, abs=0.5 * PS)
+        assert point.fall_delay == pytest.approx(605 * PS, abs=0.5 * PS)
+        assert point.rise_overdrive == pytest.approx(0.18, rel=1e-3)
+        assert point.fall_overdrive == pytest.approx(0.22, rel=1e-3)
+
+
+def test_fit_points_offset_count_fails(tmp_path):
+    fit_run(tmp_path, 500 * PS, 600 * PS)
+    with pytest.raises(MeasureError, match="offsets for"):
+        modelfit.fit_points(tmp_path, "fit", [1.0])
+
+
 def test_fit_points_overdrive_on_slow_edge(tmp_path, monkeypatch):
     # 100 ps into a 400 ps ramp from the crossing, the input is at half its amplitude
     monkeypatch.setattr(modelfit, "LOOKAHEAD", 100 * PS)

@@ -35,8 +35,13 @@ def overdrive_after(time, vid, times, lookahead=None):
     return np.abs(np.interp(times + lookahead, time, vid))
 
 
-def fit_points(folder, name):
-    """Mean delay and overdrive of each common-mode step of one fit run."""
+def fit_points(folder, name, offsets_mv=None):
+    """Mean delay and overdrive of each common-mode step of one fit run.
+
+    Each edge is timed from the crossing of vid through the input offset of
+    its common mode, where the model places it, and its overdrive is taken
+    from that offset.
+    """
     folder = Path(folder)
     table = read_data(folder / f"{name}.dat")
     par = read_par(folder / f"{name}.par", repeated=("vcm",))
@@ -48,32 +53,41 @@ def fit_points(folder, name):
               for _, fields in par.lists.get("vcm", [])]
     if len(levels) < 2:
         raise MeasureError(f"{par.path.name}: {len(levels)} common modes, need at least two")
+    if offsets_mv is None:
+        offsets_mv = np.zeros(len(levels))
+    if len(offsets_mv) != len(levels):
+        raise MeasureError(f"{name}: {len(offsets_mv)} offsets for {len(levels)} common modes")
 
     time = table.time()
     vid = table.column("vid")
     out = table.column("out")
     vdd = table.column("vdd")
     rxmeasure.require_cover(time, t0, t0 + len(levels) * segment, name)
-
-    # Pair every pin crossing with one output edge
-    input_times, input_directions = crossings(time, vid, 0.0)
     output_times, output_directions = crossings(time, out, output_level(time, vdd))
-    matched = match_edges(input_times, input_directions, output_times, output_directions,
-                          run, time[-1])
-    overdrive = overdrive_after(time, vid, input_times)
 
-    # Average the edges of each step
+    # Pair the pin crossings of each step with one output edge each
     points = []
     for index, vcm in enumerate(levels):
-        start = t0 + index * segment + settle
-        inside = (input_times >= start) & (input_times < t0 + (index + 1) * segment)
-        directions = input_directions[inside]
+        start = t0 + index * segment
+        stop = start + segment
+        shifted = vid - offsets_mv[index] * 1e-3
+        input_times, directions = crossings(time, shifted, 0.0)
+        inside = (input_times >= start + settle) & (input_times < stop)
+        input_times = input_times[inside]
+        directions = directions[inside]
         if directions.size != EDGES_PER_POINT or np.any(directions[::2] < 0) or np.any(directions[1::2] > 0):
             raise MeasureError(
                 f"{name}: vcm {vcm:g} V has pin edges {directions.tolist()}, "
                 f"expected {EDGES_PER_POINT} alternating from rising")
-        delays = (matched - input_times)[inside]
-        drive = overdrive[inside]
+        window = (output_times >= start) & (output_times < stop)
+        stray = np.flatnonzero(window & ~((output_times > input_times[0])))
+        if stray.size:
+            raise MeasureError(f"{name}: output edge at {ns(output_times[stray[0]])} before the "
+                               f"first pin edge of vcm {vcm:g} V")
+        matched = match_edges(input_times, directions, output_times[window],
+                              output_directions[window], run, time[-1])
+        delays = matched - input_times
+        drive = overdrive_after(time, shifted, input_times)
         points.append(FitPoint(vcm, float(np.mean(delays[directions > 0])),
                                float(np.mean(delays[directions < 0])),
                                float(np.mean(drive[directions > 0])),

@@ -267,3 +267,64 @@ with the drawn rx_preamp and rx_stage2 in place of their schematics.
        the NAND of rx_outbuf in place of EN.
      - ``startup``: OUT is correct data or a steady low in every case, and
        ``wake_ns`` is 245 to 365 ns.
+
+Review of the extracted core
+----------------------------
+
+The extracted netlists of rx_preamp and rx_stage2, as the sign-off tool writes
+them for the benches (capacitance only), were read against their schematics.
+The capacitances below are the sums of the extracted capacitors on each net
+of one cell, taken from the netlist of the model bench at tt (commit
+418ef74). The offsets come from that bench's DC sweeps at tt, without
+mismatch, on the extracted core and on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 28 34
+
+   * - #
+     - Finding
+     - Severity
+     - Fix
+     - Covering test or run
+   * - X1
+     - Device sizes. Every drawn finger is one device of the kit's width and
+       length, and the fingers of each device add up to its schematic W and
+       nf.
+     - none
+     - None needed.
+     - LVS of ``signoff run signoff/lvds_rx_core.toml``: 18 devices of
+       rx_preamp and 7 of rx_stage2 match, with their sizes.
+   * - X2
+     - PP and PN carry 21.3 and 21.2 fF inside rx_preamp, and the inputs of
+       rx_stage2 add 9.2 fF to PP and 8.3 fF to PN, so with the 8 fF wire
+       estimate of each net PP is 0.9 fF (2.4 %) heavier than PN. FP1 and
+       FP2 carry 85.6 and 85.3 fF, FN1 and FN2 74.7 and 73.2 fF, INP and
+       INN 59.2 and 57.2 fF.
+     - minor
+     - None. The 0.9 fF on PP is worth well under 1 ps of skew at the
+       preamplifier's output slope, against 43 to 59 ps of pulse-width
+       distortion.
+     - ``link`` pulse-width distortion on the extracted core at every
+       corner.
+   * - X3
+     - The tail node PT of the p-pair carries 241 fF, most of it the
+       junction of the pair's own n-well, which sits on PT to remove the
+       body effect. The bias nets carry 133 fF (VBP, the gates of MTP and
+       the folding sources), 27 fF (VBN), 12 fF (VCP) and 6 fF (VCN).
+     - minor
+     - None. The well capacitance is the price of the well on its source,
+       and the bias nets sit behind the 1.3 pF filter of rx_bias.
+     - ``stability`` (self-bias and CMFB margins) and ``link`` with ripple
+       on the extracted core.
+   * - X4
+     - With no mismatch the receiver has an input offset of −2.2 to
+       −3.1 mV at 0.25, 0.85 and 1.45 V (extracted), against −1.8 to
+       −2.7 mV on the schematic. The layout adds about 0.4 mV. The rest is
+       the threshold of the single-ended rx_stage2 against the output common
+       mode of the preamplifier, divided by the preamplifier's gain.
+     - minor
+     - None. It is inside the specification's offset and shows as part of
+       the pulse-width distortion. The model carries it in its table.
+     - The ``model`` bench prints it into the model's table at every
+       corner.

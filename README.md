@@ -185,6 +185,20 @@ The folder `doc/` holds the design documents:
 
 A testbench of the macro needs the kit's ngspice behaviour, `set ngbehavior=hsa` as the kit's `spinit` sets it. Without it ngspice finds no model bin for the 64-finger p-pair and the 625-finger rail capacitor, and the kit's multi-finger devices give other currents. The source of IBIAS must keep its 20 µA up to the pin voltage with EN high, which is 1.45 V at tt and 1.56 V at ss_cold, only 63 mV below VDD there (a pending item); with EN low the pin sits near 0.75 V. OUT is low while EN is low and until the wake pulse of rx_bias has ended, 245 to 365 ns after EN rises.
 
+## Model
+
+`model/lvds_rx_model.sv` is a timed real-number SystemVerilog model of the macro with its pins (RXP, RXN, VDD, VSS and IBIAS as `real`, EN and OUT as logic), for the integrator's digital simulation. Its delay is a function of the overdrive, the common mode and the supply, it carries the input offset against common mode and the wake time, and OUT is low while EN is low. `doc/model.md` gives its equations, pins and table format.
+
+The model reads its parameters from a table that the `model` bench writes at each corner from simulations of the receiver, with the drawn core extracted. To run the bench at one corner and keep its table in `build/model/CORNER/`:
+
+```
+make build/model/tt/model_table.txt
+```
+
+`make model-test` runs the model's self-checking testbench in Icarus on a table of known answers, and `make test` runs it too. `make eyes` runs the model on PRBS7 and PRBS15 for 100,000 bits at each corner, with the line's step response and the supply ripple of the `link` bench, and writes `doc/eyes.md` and `doc/images/model_eye.png`. The eyes take about 30 minutes on one core and are not part of CI.
+
+The macro has no synthesised logic. Its only gates are the NAND and inverter of rx_outbuf and the READY gate of rx_bias, built from transistors in their schematics and simulated in every bench, so there is no logic bench, no Icarus reset test of logic and no OpenROAD flow to judge.
+
 ## Not built yet
 
-The SystemVerilog model with its bench and the model fault come with the next release, and the rows that are still missed stand in `signoff/pending`.
+Nothing of the plan is left unbuilt. The rows that are still missed stand in `signoff/pending`.

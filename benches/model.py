@@ -27,8 +27,7 @@ UI = 1 / 600e6
 T0 = 2e-9
 EDGE = 150e-12
 SETTLE = 2.5e-9
-RUN = 2 * UI
-SEGMENT = SETTLE + modelfit.EDGES_PER_POINT * RUN
+TAIL_BITS = {modelfit.SIMPLE_GAPS: 2, modelfit.MEMORY_GAPS: 3}
 COMMON_MODES = (0.25, 0.35, 0.45, 0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15, 1.25, 1.35, 1.45)
 DRIVES_MV = (100, 200, 400)
 SUPPLY_STEP_MV = -50
@@ -253,17 +252,24 @@ def pwl(points):
     return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
 
 
-def fit_stimulus():
-    """Bit and common-mode sources of a fit run: four edges at each common mode."""
+def segment(gaps):
+    return SETTLE + (sum(gaps[1:]) + TAIL_BITS[gaps]) * UI
+
+
+def fit_stimulus(gaps):
+    """Bit and common-mode sources of a fit run: the edges of gaps at each common mode."""
+    length = segment(gaps)
     bit = [(0.0, -0.5)]
     cm = [(0.0, COMMON_MODES[0])]
     for index, vcm in enumerate(COMMON_MODES):
-        start = T0 + index * SEGMENT
+        start = T0 + index * length
         if index:
             cm += [(start, COMMON_MODES[index - 1]), (start + SETTLE / 2, vcm)]
         level = -0.5
-        for edge in range(modelfit.EDGES_PER_POINT):
-            centre = start + SETTLE + edge * RUN
+        centre = start + SETTLE
+        for position, bits in enumerate(gaps):
+            if position:
+                centre += bits * UI
             bit += [(centre - EDGE / 2, level), (centre + EDGE / 2, -level)]
             level = -level
     return pwl(bit), pwl(cm)
@@ -296,25 +302,40 @@ def echoed(output, key, name):
     return rxmeasure.parse_number(lines[0][0], name)
 
 
+def run_fit(folder, head, offsets, vid_mv, step_mv, gaps):
+    bit, cm = fit_stimulus(gaps)
+    length = segment(gaps)
+    stop = T0 + len(COMMON_MODES) * length + 1e-9
+    kind = "memory" if gaps == modelfit.MEMORY_GAPS else "fit"
+    name = f"{kind}_{vid_mv}mv" + (f"_{abs(step_mv)}mv_low" if step_mv < 0 else "")
+    amp = 2 * vid_mv * 1e-3
+    log(f"running {name}")
+    simulate(folder, name, FIT.format(
+        vid_mv=vid_mv, step_mv=step_mv, head=head, amp=amp, bit=bit, cm=cm,
+        step=step_mv * 1e-3, link=LINK.format(),
+        amplitude=AMPLITUDE.format(amp=amp, vid=vid_mv * 1e-3), stop=f"{stop:.6e}", name=name))
+    (folder / f"{name}.par").write_text(
+        f"t0 {T0:.6e}\nsegment {length:.6e}\nsettle {SETTLE:.6e}\nrun {UI:.6e}\n"
+        + "".join(f"vcm {vcm}\n" for vcm in COMMON_MODES))
+    return modelfit.step_edges(folder, name, len(gaps), offsets)
+
+
 def run_fits(folder, head, offsets):
-    bit, cm = fit_stimulus()
-    stop = T0 + len(COMMON_MODES) * SEGMENT + 1e-9
-    runs = [(vid_mv, 0) for vid_mv in DRIVES_MV] + [(200, SUPPLY_STEP_MV)]
-    points = {}
-    for vid_mv, step_mv in runs:
-        name = f"fit_{vid_mv}mv" + (f"_{abs(step_mv)}mv_low" if step_mv < 0 else "")
-        amp = 2 * vid_mv * 1e-3
-        log(f"running {name}")
-        simulate(folder, name, FIT.format(
-            vid_mv=vid_mv, step_mv=step_mv, head=head, amp=amp, bit=bit, cm=cm,
-            step=step_mv * 1e-3, link=LINK.format(),
-            amplitude=AMPLITUDE.format(amp=amp, vid=vid_mv * 1e-3), stop=f"{stop:.6e}",
-            name=name))
-        (folder / f"{name}.par").write_text(
-            f"t0 {T0:.6e}\nsegment {SEGMENT:.6e}\nsettle {SETTLE:.6e}\nrun {RUN:.6e}\n"
-            + "".join(f"vcm {vcm}\n" for vcm in COMMON_MODES))
-        points[(vid_mv, step_mv)] = modelfit.fit_points(folder, name, offsets)
-    return points
+    """Settled points at each drive, the memory, and the supply sensitivity."""
+    simple = modelfit.SIMPLE_GAPS
+    nominal, memory = modelfit.memory_points(
+        run_fit(folder, head, offsets, 200, 0, modelfit.MEMORY_GAPS), UI)
+    levels = []
+    for vid_mv in DRIVES_MV:
+        if vid_mv == 200:
+            levels.append(nominal)
+            continue
+        points = modelfit.simple_points(run_fit(folder, head, offsets, vid_mv, 0, simple))
+        levels.append(modelfit.settle_falls(points, memory))
+    low = modelfit.settle_falls(
+        modelfit.simple_points(run_fit(folder, head, offsets, 200, SUPPLY_STEP_MV, simple)), memory)
+    sens_rise, sens_fall = modelfit.sensitivity(nominal, low, SUPPLY_STEP_MV)
+    return levels, memory, sens_rise, sens_fall
 
 
 def run_step(folder, head):
@@ -442,21 +463,18 @@ def main():
 
         # Fit the table from block runs
         offset, sigma = run_offsets(folder, netlist, header)
-        points = run_fits(folder, head, offset)
+        levels, memory, sens_rise, sens_fall = run_fits(folder, head, offset)
         run_step(folder, head)
         wake_ns = run_wake(folder, head)
-        sens_rise, sens_fall = modelfit.sensitivity(points[(200, 0)], points[(200, SUPPLY_STEP_MV)],
-                                                   SUPPLY_STEP_MV)
-        levels = [points[(vid_mv, 0)] for vid_mv in DRIVES_MV]
         table = folder / "model_table.txt"
         table.write_text(modelfit.table_text(corner, vdd, wake_ns, levels, sens_rise, sens_fall,
-                                             offset, sigma))
+                                             offset, sigma, memory))
         log(f"wrote {table.name}")
 
         # Check the model against runs not used for the fit
         pairs = run_checks(folder, head, table.name)
         error = modelfit.delay_error(pairs)
-        worst = modelfit.worst_delay(points[(200, 0)])
+        worst = modelfit.worst_delay(levels[DRIVES_MV.index(200)])
     except (BenchError, rxmeasure.MeasureError, OSError) as error:
         log(f"FAIL {error}")
         return 1

@@ -39,19 +39,26 @@ def write_table(path, columns):
 # Fit runs: 2 steps of common mode, one rising and one falling edge in each
 
 T0 = 2 * NS
-SEGMENT = 8 * NS
+BIT = 1.5 * NS
 SETTLE = 2 * NS
-RUN = 3 * NS
 VID = 0.2
 
 
-def fit_run(folder, rise_delay, fall_delay, name="fit", edge=EDGE):
-    time = np.arange(0, T0 + 2 * SEGMENT + NS, STEP)
+def fit_run(folder, rise_delay, fall_delay, name="fit", edge=EDGE, gaps=(None, 2)):
+    """Two steps of common mode; the delays are numbers, or lists in edge order."""
+    segment = SETTLE + 0.5 * NS + sum(gaps[1:]) * BIT + 2 * NS
+    time = np.arange(0, T0 + 2 * segment + NS, STEP)
     inputs = []
     for index in range(2):
-        start = T0 + index * SEGMENT + SETTLE + 0.5 * NS
-        inputs += [(start, 1), (start + RUN, -1)]
-    outputs = [(t + (rise_delay if d > 0 else fall_delay), d) for t, d in inputs]
+        start = T0 + index * segment + SETTLE + 0.5 * NS
+        for position, bits in enumerate(gaps):
+            start += bits * BIT if position else 0
+            inputs.append((start, 1 if position % 2 == 0 else -1))
+    delays = []
+    for position, (_, direction) in enumerate(inputs):
+        chosen = rise_delay if direction > 0 else fall_delay
+        delays.append(chosen[position % len(gaps)] if isinstance(chosen, list) else chosen)
+    outputs = [(t + delay, d) for (t, d), delay in zip(inputs, delays)]
     write_table(folder / f"{name}.dat", {
         "time": time,
         "vid": ramp_wave(time, inputs, -VID, VID, edge),
@@ -59,13 +66,13 @@ def fit_run(folder, rise_delay, fall_delay, name="fit", edge=EDGE):
         "vdd": np.full(time.size, VDD),
     })
     (folder / f"{name}.par").write_text(
-        f"t0 {T0}\nsegment {SEGMENT}\nsettle {SETTLE}\nrun {RUN}\nvcm 0.25\nvcm 1.45\n")
+        f"t0 {T0}\nsegment {segment}\nsettle {SETTLE}\nrun {BIT}\nvcm 0.25\nvcm 1.45\n")
 
 
 @pytest.mark.parametrize("rise, fall", [(500 * PS, 650 * PS), (650 * PS, 500 * PS)])
 def test_fit_points_known_delays(tmp_path, rise, fall):
     fit_run(tmp_path, rise, fall)
-    points = modelfit.fit_points(tmp_path, "fit")
+    points = modelfit.simple_points(modelfit.step_edges(tmp_path, "fit", 2))
     assert [point.vcm for point in points] == [0.25, 1.45]
     for point in points:
         assert point.rise_delay == pytest.approx(rise, abs=1 * PS)
@@ -78,7 +85,7 @@ def test_fit_points_known_delays(tmp_path, rise, fall):
 def test_fit_points_from_offset_crossing(tmp_path):
     # 20 mV of offset on a 4 mV/ps edge moves the rising crossing 5 ps later and the falling one earlier
     fit_run(tmp_path, 500 * PS, 600 * PS)
-    points = modelfit.fit_points(tmp_path, "fit", [20.0, 20.0])
+    points = modelfit.simple_points(modelfit.step_edges(tmp_path, "fit", 2, [20.0, 20.0]))
     for point in points:
         assert point.rise_delay == pytest.approx(495 * PS, abs=0.5 * PS)
         assert point.fall_delay == pytest.approx(605 * PS, abs=0.5 * PS)
@@ -89,31 +96,38 @@ def test_fit_points_from_offset_crossing(tmp_path):
 def test_fit_points_offset_count_fails(tmp_path):
     fit_run(tmp_path, 500 * PS, 600 * PS)
     with pytest.raises(MeasureError, match="offsets for"):
-        modelfit.fit_points(tmp_path, "fit", [1.0])
+        modelfit.step_edges(tmp_path, "fit", 2, [1.0])
 
 
 def test_fit_points_overdrive_on_slow_edge(tmp_path, monkeypatch):
     # 100 ps into a 400 ps ramp from the crossing, the input is at half its amplitude
     monkeypatch.setattr(modelfit, "LOOKAHEAD", 100 * PS)
     fit_run(tmp_path, 500 * PS, 500 * PS, edge=400 * PS)
-    points = modelfit.fit_points(tmp_path, "fit")
+    points = modelfit.simple_points(modelfit.step_edges(tmp_path, "fit", 2))
     assert points[0].rise_overdrive == pytest.approx(0.5 * VID, rel=0.02)
     assert points[0].fall_overdrive == pytest.approx(0.5 * VID, rel=0.02)
 
 
 def test_fit_points_missing_edge_fails(tmp_path):
+    # a third common mode that the data do not hold
     fit_run(tmp_path, 500 * PS, 500 * PS)
-    (tmp_path / "fit.par").write_text(
-        f"t0 {T0}\nsegment {SEGMENT}\nsettle {SETTLE}\nrun {RUN}\nvcm 0.25\nvcm 0.85\nvcm 1.45\n")
+    par = tmp_path / "fit.par"
+    par.write_text(par.read_text() + "vcm 1.85\n")
     with pytest.raises(MeasureError):
-        modelfit.fit_points(tmp_path, "fit")
+        modelfit.step_edges(tmp_path, "fit", 2)
+
+
+def test_fit_points_wrong_edge_count_fails(tmp_path):
+    fit_run(tmp_path, 500 * PS, 500 * PS)
+    with pytest.raises(MeasureError, match="expected 6"):
+        modelfit.step_edges(tmp_path, "fit", 6)
 
 
 def test_fit_points_missing_file_fails(tmp_path):
     fit_run(tmp_path, 500 * PS, 500 * PS)
     (tmp_path / "fit.dat").unlink()
     with pytest.raises(MeasureError, match="missing"):
-        modelfit.fit_points(tmp_path, "fit")
+        modelfit.step_edges(tmp_path, "fit", 2)
 
 
 def test_fit_points_garbled_data_fails(tmp_path):
@@ -122,7 +136,48 @@ def test_fit_points_garbled_data_fails(tmp_path):
     lines[40] = lines[40].replace("e", "x", 1)
     (tmp_path / "fit.dat").write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
-        modelfit.fit_points(tmp_path, "fit")
+        modelfit.step_edges(tmp_path, "fit", 2)
+
+
+# Memory: a rise after one bit is 40 ps faster than a settled one and after two bits 15 ps faster;
+# a fall after one bit is 20 ps slower and after two bits 5 ps slower
+RISES = [600 * PS, 0, 560 * PS, 0, 585 * PS, 0]
+FALLS = [0, 670 * PS, 0, 655 * PS, 0, 650 * PS]
+
+
+def test_memory_points_known_answer(tmp_path):
+    fit_run(tmp_path, RISES, FALLS, gaps=modelfit.MEMORY_GAPS)
+    steps = modelfit.step_edges(tmp_path, "fit", len(modelfit.MEMORY_GAPS))
+    points, memory = modelfit.memory_points(steps, BIT)
+    assert points[0].rise_delay == pytest.approx(600 * PS, abs=0.5 * PS)
+    assert points[0].fall_delay == pytest.approx(650 * PS, abs=0.5 * PS)
+    assert memory.rise1 == pytest.approx([-40 * PS] * 2, abs=0.5 * PS)
+    assert memory.rise2 == pytest.approx([-15 * PS] * 2, abs=0.5 * PS)
+    assert memory.fall1 == pytest.approx([20 * PS] * 2, abs=0.5 * PS)
+    assert memory.fall2 == pytest.approx([5 * PS] * 2, abs=0.5 * PS)
+
+    # the median of the ratios 0.375 and 0.25 sets the decay
+    ratio = (0.375 + 0.25) / 2
+    assert memory.tau == pytest.approx(-BIT / np.log(ratio), rel=0.02)
+    assert memory.factor(2) == pytest.approx(ratio, rel=0.02)
+
+
+def test_settle_falls_moves_fall_only():
+    memory = modelfit.Memory(1 * NS, [-40 * PS], [-10 * PS], [20 * PS], [5 * PS])
+    settled = modelfit.settle_falls([modelfit.FitPoint(0.25, 600 * PS, 660 * PS, 0.1, 0.1)], memory)
+    assert settled[0].rise_delay == pytest.approx(600 * PS)
+    assert settled[0].fall_delay == pytest.approx(655 * PS, rel=1e-3)
+
+
+def test_memory_without_change_decays_in_one_bit():
+    memory = modelfit.Memory(1 * NS, [1 * PS], [0.5 * PS], [-2 * PS], [0.0])
+    assert memory.tau == pytest.approx(1 * NS)
+
+
+def test_memory_points_wrong_step_fails(tmp_path):
+    fit_run(tmp_path, 500 * PS, 500 * PS)
+    with pytest.raises(MeasureError, match="memory step"):
+        modelfit.memory_points(modelfit.step_edges(tmp_path, "fit", 2), BIT)
 
 
 # Offsets and sensitivity
@@ -166,8 +221,9 @@ def test_worst_delay_both_orders():
 def test_table_text_rows():
     levels = [[point(0.25, 500, 600), point(1.45, 510, 610)],
               [point(0.25, 400, 450), point(1.45, 410, 460)]]
+    memory = modelfit.Memory(UI, [-40 * PS, -30 * PS], [-10 * PS, -8 * PS], [20 * PS, 10 * PS], [5 * PS, 2 * PS])
     text = modelfit.table_text("tt", 1.8, 150.0, levels, [-0.4, -0.3], [-0.1, -0.2],
-                               [0.5, -0.5], [2.0, 3.0])
+                               [0.5, -0.5], [2.0, 3.0], memory)
     rows = {" ".join(line.split()[:2]) if line.split()[0] in ("rise_ps", "fall_ps") else line.split()[0]:
             line.split() for line in text.splitlines() if line and not line.startswith("#")}
     assert rows["rise_ps 0"][2:] == ["500", "510"]
@@ -175,12 +231,15 @@ def test_table_text_rows():
     assert rows["vcm_v"][1:] == ["0.25", "1.45"]
     assert rows["sens_rise_ps_per_mv"][1:] == ["-0.4", "-0.3"]
     assert rows["wake_ns"][1:] == ["150"]
+    assert rows["mem_rise_ps"][1:] == ["-40", "-30"]
+    assert rows["mem_fall_ps"][1:] == ["20", "10"]
+    assert rows["mem_ui_ps"][1:] == ["1000"]
 
 
 def test_table_text_mixed_modes_fail():
     with pytest.raises(MeasureError):
         modelfit.table_text("tt", 1.8, 150.0, [[point(0.25, 1, 1)], [point(0.35, 1, 1)]],
-                            [0], [0], [0], [0])
+                            [0], [0], [0], [0], modelfit.Memory(UI, [0], [0], [0], [0]))
 
 
 # Model against transistors

@@ -10,7 +10,12 @@ import rxmeasure
 from rxmeasure import MeasureError, crossings, match_edges, ns, read_data, read_par
 
 LOOKAHEAD = 200e-12
-EDGES_PER_POINT = 2
+
+# bit runs before each edge of a step: a simple step has a rising edge after
+# the settling time and a falling edge two bits later; a memory step has edges
+# after runs of 1, 1, 2, 2 and 4 bits, the first two after a long run
+SIMPLE_GAPS = (None, 2)
+MEMORY_GAPS = (None, 1, 1, 2, 2, 4)
 
 
 # Fit runs
@@ -24,6 +29,16 @@ class FitPoint:
         self.fall_overdrive = fall_overdrive
 
 
+class StepEdges:
+    """The edges of one common-mode step, in order: directions, delays, overdrives."""
+
+    def __init__(self, vcm, directions, delays, overdrives):
+        self.vcm = vcm
+        self.directions = directions
+        self.delays = delays
+        self.overdrives = overdrives
+
+
 def output_level(time, vdd):
     return rxmeasure.window_mean(time, vdd, time[0], time[-1]) / 2
 
@@ -35,12 +50,12 @@ def overdrive_after(time, vid, times, lookahead=None):
     return np.abs(np.interp(times + lookahead, time, vid))
 
 
-def fit_points(folder, name, offsets_mv=None):
-    """Mean delay and overdrive of each common-mode step of one fit run.
+def step_edges(folder, name, count, offsets_mv=None):
+    """Delay and overdrive of every edge of each common-mode step of one fit run.
 
     Each edge is timed from the crossing of vid through the input offset of
     its common mode, where the model places it, and its overdrive is taken
-    from that offset.
+    from that offset. A step must hold count edges, alternating from rising.
     """
     folder = Path(folder)
     table = read_data(folder / f"{name}.dat")
@@ -66,7 +81,7 @@ def fit_points(folder, name, offsets_mv=None):
     output_times, output_directions = crossings(time, out, output_level(time, vdd))
 
     # Pair the pin crossings of each step with one output edge each
-    points = []
+    steps = []
     for index, vcm in enumerate(levels):
         start = t0 + index * segment
         stop = start + segment
@@ -75,24 +90,87 @@ def fit_points(folder, name, offsets_mv=None):
         inside = (input_times >= start + settle) & (input_times < stop)
         input_times = input_times[inside]
         directions = directions[inside]
-        if directions.size != EDGES_PER_POINT or np.any(directions[::2] < 0) or np.any(directions[1::2] > 0):
+        if directions.size != count or np.any(directions[::2] < 0) or np.any(directions[1::2] > 0):
             raise MeasureError(
                 f"{name}: vcm {vcm:g} V has pin edges {directions.tolist()}, "
-                f"expected {EDGES_PER_POINT} alternating from rising")
+                f"expected {count} alternating from rising")
         window = (output_times >= start) & (output_times < stop)
-        stray = np.flatnonzero(window & ~((output_times > input_times[0])))
+        stray = np.flatnonzero(window & (output_times <= input_times[0]))
         if stray.size:
             raise MeasureError(f"{name}: output edge at {ns(output_times[stray[0]])} before the "
                                f"first pin edge of vcm {vcm:g} V")
         matched = match_edges(input_times, directions, output_times[window],
                               output_directions[window], run, time[-1])
-        delays = matched - input_times
-        drive = overdrive_after(time, shifted, input_times)
-        points.append(FitPoint(vcm, float(np.mean(delays[directions > 0])),
-                               float(np.mean(delays[directions < 0])),
-                               float(np.mean(drive[directions > 0])),
-                               float(np.mean(drive[directions < 0]))))
-    return points
+        steps.append(StepEdges(vcm, directions, matched - input_times,
+                               overdrive_after(time, shifted, input_times)))
+    return steps
+
+
+def simple_points(steps):
+    """One point per step of a simple run: the rising and the falling edge."""
+    for step in steps:
+        if step.delays.size != len(SIMPLE_GAPS):
+            raise MeasureError(f"vcm {step.vcm:g} V: {step.delays.size} edges in a simple step")
+    return [FitPoint(step.vcm, float(step.delays[0]), float(step.delays[1]),
+                     float(step.overdrives[0]), float(step.overdrives[1])) for step in steps]
+
+
+class Memory:
+    """Delay change after runs of one and two bits, against a settled edge, per common mode."""
+
+    def __init__(self, ui, rise1, rise2, fall1, fall2):
+        self.ui = ui
+        self.rise1 = np.asarray(rise1)
+        self.rise2 = np.asarray(rise2)
+        self.fall1 = np.asarray(fall1)
+        self.fall2 = np.asarray(fall2)
+
+    @property
+    def tau(self):
+        """Decay time from the ratio of the two-bit to the one-bit change.
+
+        Only changes of more than 5 ps and of one sign give a ratio. With none,
+        the memory is too small to matter and the decay is one bit.
+        """
+        ratios = []
+        for one, two in ((self.rise1, self.rise2), (self.fall1, self.fall2)):
+            usable = (np.abs(one) > 5e-12) & (one * two > 0)
+            ratios += (two[usable] / one[usable]).tolist()
+        if not ratios:
+            return self.ui
+        ratio = float(np.clip(np.median(ratios), 0.05, 0.9))
+        return -self.ui / math.log(ratio)
+
+    def factor(self, bits):
+        """Share of the one-bit change left after a run of so many bits."""
+        return math.exp(-(bits - 1) * self.ui / self.tau)
+
+
+def memory_points(steps, ui):
+    """Settled points and the memory of a memory run."""
+    for step in steps:
+        if step.delays.size != len(MEMORY_GAPS):
+            raise MeasureError(f"vcm {step.vcm:g} V: {step.delays.size} edges in a memory step")
+    points = []
+    rise1, rise2, fall1, fall2 = [], [], [], []
+    for step in steps:
+        d = step.delays
+        # edges: rise settled, fall after 1, rise after 1, fall after 2, rise after 2, fall after 4
+        points.append(FitPoint(step.vcm, float(d[0]), float(d[5]),
+                               float(step.overdrives[0]), float(step.overdrives[5])))
+        rise1.append(d[2] - d[0])
+        rise2.append(d[4] - d[0])
+        fall1.append(d[1] - d[5])
+        fall2.append(d[3] - d[5])
+    return points, Memory(ui, rise1, rise2, fall1, fall2)
+
+
+def settle_falls(points, memory):
+    """Simple points with the falling edge, two bits after the rise, moved to a settled edge."""
+    share = memory.factor(2)
+    return [FitPoint(point.vcm, point.rise_delay, point.fall_delay - memory.fall1[index] * share,
+                     point.rise_overdrive, point.fall_overdrive)
+            for index, point in enumerate(points)]
 
 
 # Offset runs
@@ -132,7 +210,7 @@ def sensitivity(nominal, shifted, step_mv):
     return rise, fall
 
 
-def table_text(corner, vdd, wake_ns, levels, sens_rise, sens_fall, offset, sigma):
+def table_text(corner, vdd, wake_ns, levels, sens_rise, sens_fall, offset, sigma, memory):
     """The model's parameter file; levels is a list of FitPoint lists, one per drive."""
     vcm = [point.vcm for point in levels[0]]
     for points in levels:
@@ -158,6 +236,10 @@ def table_text(corner, vdd, wake_ns, levels, sens_rise, sens_fall, offset, sigma
         row("sens_fall_ps_per_mv", sens_fall),
         row("offset_mv", offset),
         row("offset_sigma_mv", sigma),
+        f"mem_ui_ps {memory.ui * 1e12:.6g}",
+        f"mem_tau_ps {memory.tau * 1e12:.6g}",
+        row("mem_rise_ps", memory.rise1 * 1e12),
+        row("mem_fall_ps", memory.fall1 * 1e12),
     ]
     return "\n".join(lines) + "\n"
 

@@ -153,6 +153,7 @@ The pictures below are made by `make layout-images` (`tools/plot_layout.py`, KLa
 | `benches/startup.sp` | 50 Mb/s toggle of 200 mV from two 50 Ω sources with 150 ps edges, flip-flop load, 20 µA into IBIAS rising with its own supply, EN from a 200 Ω driver with 1 ns edges. Four cases each end 1.2 µs after their trigger: a 1 µs supply ramp with EN high, EN low for 200 ns, a ramp with EN low and EN raised 1 µs later, and 500 ns of static input at +100 mV before the data resume | wake_ns, the wake of each case, first_edge_ps, ibias_off_v, ibias_off_margin_mv, ibias_on_v, idd_off_ua, vbn_off_mv, vid_pin_mv |
 | `benches/stability.py` | Command bench. It copies the netlist that signoff supplies, moves the gates on CMS (the fold sinks) or on VB (the tails of rx_stage2) to a new port, feeds that port from its sense net through 1 GH and from an AC source through 1 F, and keeps a replica of the gate load on the sense net. The macro sits at vcm through 50 Ω with vid = 0 | phase_margin_deg, and each loop's margin and unity-gain frequency |
 | `benches/preamp_gain.sp` | rx_preamp biased by rx_bias and loaded by rx_stage2, a DC sweep of the common mode in 10 mV steps at ±5 mV of vid | gain_min, gain_max |
+| `benches/model.py` | Command bench. At each corner it measures the input offset at 0.25, 0.85 and 1.45 V (and its sigma from three fixed-seed mismatch samples), the delay over the line at 200 mV for runs of one, two and four bits at the 13 common modes from 0.25 to 1.45 V, the delay at 100 and 400 mV and at a supply 50 mV low, the line's step response and the wake time, and writes the model's table. It then runs one PRBS7 period of the `link` pattern with the ripple at the three link common modes on transistors, plays the same pin voltages into the model in Icarus, and compares the mean rising and falling delays | delay_error_ps, model_tpd_ps, offset_sigma_mv, wake_ns |
 | `benches/stage2_delay.sp` | rx_preamp driven by a 600 Mb/s 1010 pattern through 50 Ω, rx_stage2 on rx_rail and loaded by rx_outbuf and the flip-flop; mean delay over eight rising and eight falling edges | stage2_tpd_ps, stage2_rise_ps, stage2_fall_ps |
 
 The line model `benches/line10cm.sp` (200 pF/m, 500 nH/m, 10 cm, skin loss reaching −3 dB at 1 GHz) is written by `benches/make_line10cm.py`, and `tests/test_line.py` checks its impedance, delay and loss against these values. The PRBS7 stimulus files are written by `benches/make_patterns.py`. `tools/rxmeasure.py` runs after each `link`, `cmsweep` and `startup` run and turns the waveforms into figures, and `benches/stability.py` calls it for the phase margins. When an input edge has no matching output edge it prints no delay or jitter figure, and when the data are missing or garbled it fails.

@@ -18,6 +18,8 @@ module lvds_rx #(
   localparam int MAX_WORDS = 2 + MAX_COLUMNS + 1;
   localparam int RISE = 0;
   localparam int FALL = 1;
+  localparam int SCALARS = 6;
+  localparam int COLUMN_KEYS = 7;
   localparam real POWER_GOOD_V = 1.0;
 
   // Table
@@ -25,12 +27,15 @@ module lvds_rx #(
   real vdd_v;
   real wake_ns;
   real lookahead_ps;
+  real mem_ui_ps;
+  real mem_tau_ps;
   int columns;
   int levels;
   real vcm_v [0:MAX_COLUMNS-1];
   real od_mv [0:1][0:MAX_LEVELS-1][0:MAX_COLUMNS-1];
   real delay_ps [0:1][0:MAX_LEVELS-1][0:MAX_COLUMNS-1];
   real sens_ps_per_mv [0:1][0:MAX_COLUMNS-1];
+  real mem_ps [0:1][0:MAX_COLUMNS-1];
   real offset_mv [0:MAX_COLUMNS-1];
   real offset_sigma_mv [0:MAX_COLUMNS-1];
   logic loaded = 1'b0;
@@ -50,6 +55,11 @@ module lvds_rx #(
   real previous_vd;
   logic side;
   logic saved_side;
+  logic decided_side;
+  logic crossed = 1'b0;
+  real crossed_at;
+  real gap_ps;
+  real memory;
   int settle_count = 0;
   int tag_count = 0;
   int pending_tag = 0;
@@ -81,10 +91,10 @@ module lvds_rx #(
   int word_start [0:MAX_WORDS-1];
   int word_end [0:MAX_WORDS-1];
   int word_count;
-  logic seen_scalar [0:3];
-  logic seen_column [0:4];
+  logic seen_scalar [0:SCALARS-1];
+  logic seen_column [0:COLUMN_KEYS-1];
   logic seen_level [0:3][0:MAX_LEVELS-1];
-  int column_count [0:4];
+  int column_count [0:COLUMN_KEYS-1];
   int level_count [0:3][0:MAX_LEVELS-1];
 
   function automatic logic is_space(byte c);
@@ -149,7 +159,7 @@ module lvds_rx #(
     expect_words(2);
   endfunction
 
-  // Per-column row: vcm_v, sens_rise, sens_fall, offset, offset_sigma
+  // Per-column row: vcm_v, sens_rise, sens_fall, offset, offset_sigma, mem_rise, mem_fall
   function automatic void read_columns(int key);
     repeated(seen_column[key]);
     seen_column[key] = 1'b1;
@@ -166,6 +176,8 @@ module lvds_rx #(
         2: sens_ps_per_mv[FALL][j] = value;
         3: offset_mv[j] = value;
         4: offset_sigma_mv[j] = value;
+        5: mem_ps[RISE][j] = value;
+        6: mem_ps[FALL][j] = value;
       endcase
     end
   endfunction
@@ -208,11 +220,15 @@ module lvds_rx #(
     else if (key == "vdd_v") begin read_scalar(1); vdd_v = number(word(1)); end
     else if (key == "wake_ns") begin read_scalar(2); wake_ns = number(word(1)); end
     else if (key == "lookahead_ps") begin read_scalar(3); lookahead_ps = number(word(1)); end
+    else if (key == "mem_ui_ps") begin read_scalar(4); mem_ui_ps = number(word(1)); end
+    else if (key == "mem_tau_ps") begin read_scalar(5); mem_tau_ps = number(word(1)); end
     else if (key == "vcm_v") read_columns(0);
     else if (key == "sens_rise_ps_per_mv") read_columns(1);
     else if (key == "sens_fall_ps_per_mv") read_columns(2);
     else if (key == "offset_mv") read_columns(3);
     else if (key == "offset_sigma_mv") read_columns(4);
+    else if (key == "mem_rise_ps") read_columns(5);
+    else if (key == "mem_fall_ps") read_columns(6);
     else if (key == "od_rise_mv") read_level(0);
     else if (key == "rise_ps") read_level(1);
     else if (key == "od_fall_mv") read_level(2);
@@ -225,7 +241,9 @@ module lvds_rx #(
       0: return "corner";
       1: return "vdd_v";
       2: return "wake_ns";
-      default: return "lookahead_ps";
+      3: return "lookahead_ps";
+      4: return "mem_ui_ps";
+      default: return "mem_tau_ps";
     endcase
   endfunction
 
@@ -235,7 +253,9 @@ module lvds_rx #(
       1: return "sens_rise_ps_per_mv";
       2: return "sens_fall_ps_per_mv";
       3: return "offset_mv";
-      default: return "offset_sigma_mv";
+      4: return "offset_sigma_mv";
+      5: return "mem_rise_ps";
+      default: return "mem_fall_ps";
     endcase
   endfunction
 
@@ -250,15 +270,15 @@ module lvds_rx #(
 
   // Check the table for completeness and order
   function automatic void check_table();
-    for (int k = 0; k < 4; k++)
+    for (int k = 0; k < SCALARS; k++)
       if (!seen_scalar[k]) $fatal(1, "lvds_rx: %s: key %s is missing", table_path, scalar_name(k));
-    for (int k = 0; k < 5; k++)
+    for (int k = 0; k < COLUMN_KEYS; k++)
       if (!seen_column[k]) $fatal(1, "lvds_rx: %s: key %s is missing", table_path, column_name(k));
 
     columns = column_count[0];
     if (columns < 2)
       $fatal(1, "lvds_rx: %s: vcm_v has %0d values, at least 2", table_path, columns);
-    for (int k = 1; k < 5; k++)
+    for (int k = 1; k < COLUMN_KEYS; k++)
       if (column_count[k] != columns)
         $fatal(1, "lvds_rx: %s: %s has %0d values, vcm_v has %0d",
                table_path, column_name(k), column_count[k], columns);
@@ -283,6 +303,8 @@ module lvds_rx #(
     if (vdd_v <= POWER_GOOD_V) $fatal(1, "lvds_rx: %s: vdd_v %g V is too low", table_path, vdd_v);
     if (wake_ns < 0.0) $fatal(1, "lvds_rx: %s: wake_ns is negative", table_path);
     if (lookahead_ps <= 0.0) $fatal(1, "lvds_rx: %s: lookahead_ps must be positive", table_path);
+    if (mem_ui_ps <= 0.0) $fatal(1, "lvds_rx: %s: mem_ui_ps must be positive", table_path);
+    if (mem_tau_ps <= 0.0) $fatal(1, "lvds_rx: %s: mem_tau_ps must be positive", table_path);
     for (int e = RISE; e <= FALL; e++)
       for (int l = 0; l < levels; l++)
         for (int j = 0; j < columns; j++) begin
@@ -320,8 +342,8 @@ module lvds_rx #(
     table_path = TABLE;
     if ($value$plusargs("table=%s", table_path))
       ;
-    for (int k = 0; k < 4; k++) seen_scalar[k] = 1'b0;
-    for (int k = 0; k < 5; k++) seen_column[k] = 1'b0;
+    for (int k = 0; k < SCALARS; k++) seen_scalar[k] = 1'b0;
+    for (int k = 0; k < COLUMN_KEYS; k++) seen_column[k] = 1'b0;
     for (int k = 0; k < 4; k++)
       for (int l = 0; l < MAX_LEVELS; l++) seen_level[k][l] = 1'b0;
 
@@ -369,6 +391,20 @@ module lvds_rx #(
     p = column_position(cm);
     j = column_below(p);
     return sens_ps_per_mv[direction][j] + (p - j) * (sens_ps_per_mv[direction][j + 1] - sens_ps_per_mv[direction][j]);
+  endfunction
+
+  function automatic real memory_at(int direction, real cm);
+    real p;
+    int j;
+    p = column_position(cm);
+    j = column_below(p);
+    return mem_ps[direction][j] + (p - j) * (mem_ps[direction][j + 1] - mem_ps[direction][j]);
+  endfunction
+
+  // Weight m(gap) of the memory term
+  function automatic real memory_weight(real gap);
+    if (gap <= mem_ui_ps) return 1.0;
+    return $exp(-(gap - mem_ui_ps) / mem_tau_ps);
   endfunction
 
   // Delay of one column at an overdrive. Above the largest overdrive the
@@ -434,6 +470,7 @@ module lvds_rx #(
       // Start settled on the first input
       side = positive;
       level = positive;
+      decided_side = positive;
       previous_time = now;
       previous_vd = vd_mv;
       saved_side = side;
@@ -475,14 +512,25 @@ module lvds_rx #(
 
   // Decide a crossing at the end of its lookahead. A crossing that the input
   // undid within the lookahead has lost its tag by now, so pulses shorter
-  // than the lookahead never reach OUT.
+  // than the lookahead never reach OUT. The crossing that undid it comes back
+  // to the decided side and is dropped as well, so neither half of such a
+  // pulse counts as the previous crossing of the memory term.
   always @(check_tag) begin
-    if (check_tag == pending_tag) begin
+    if (check_tag == pending_tag && side != decided_side) begin
       decided_at = $realtime;
+      decided_side = side;
       od = (vd_mv < 0.0) ? -vd_mv : vd_mv;
       direction = side ? RISE : FALL;
+
+      // Gap to the previous accepted crossing, infinite before the first
+      gap_ps = (pending_time - crossed_at) * 1000.0;
+      memory = crossed ? memory_weight(gap_ps) : 0.0;
+      crossed = 1'b1;
+      crossed_at = pending_time;
+
       tpd_ps = edge_delay(direction, od, vcm)
-               + sensitivity_at(direction, vcm) * (pending_supply - vdd_v) * 1000.0;
+               + sensitivity_at(direction, vcm) * (pending_supply - vdd_v) * 1000.0
+               + memory_at(direction, vcm) * memory;
 
       // Keep edges in time order and never in the past. An edge that the
       // delays would place before the previous one is moved onto it, so the

@@ -7,6 +7,11 @@ module tb_lvds_rx_model;
   localparam real RAMP_NS = 0.04;
   localparam real TOLERANCE_PS = 1.0;
   localparam real WAKE_NS = 300.0;
+  localparam real MEM_UI_PS = 1666.67;
+  localparam real MEM_TAU_PS = 1500.0;
+  // Settle longer than 20 memory time constants before a timed edge, so the
+  // memory term stays below 1 fs unless a check asks for it.
+  localparam real SETTLE_NS = 40.0;
 
   real rxp;
   real rxn;
@@ -79,7 +84,7 @@ module tb_lvds_rx_model;
     string detail;
     set_pins(vcm, diff_now);
     ramp(from_mv, 1.0);
-    #(5.0);
+    #(SETTLE_NS);
     start = $realtime;
     changes = out_changes;
     ramp(to_mv, RAMP_NS);
@@ -90,6 +95,34 @@ module tb_lvds_rx_model;
     $sformat(detail, "%0d edge, OUT %b, delay %.3f ps, expected %.3f ps",
              out_changes - changes, out, delay_ps, expected_ps);
     report(name, out_changes - changes == 1 && out === target
+                 && delay_ps > expected_ps - TOLERANCE_PS && delay_ps < expected_ps + TOLERANCE_PS,
+           detail);
+  endtask
+
+  // Cross between -100 and +100 mV, cross back a gap later and time the
+  // second OUT edge
+  task automatic check_memory(string name, real vcm, logic rising, real gap_ps, real expected_ps);
+    real start;
+    real crossing;
+    real delay_ps;
+    real swing_mv;
+    int changes;
+    string detail;
+    swing_mv = rising ? 100.0 : -100.0;
+    set_pins(vcm, diff_now);
+    ramp(swing_mv, 1.0);
+    #(SETTLE_NS);
+    start = $realtime;
+    changes = out_changes;
+    ramp(-swing_mv, RAMP_NS);
+    #(gap_ps / 1000.0 - RAMP_NS);
+    ramp(swing_mv, RAMP_NS);
+    #(3.0);
+    crossing = start + gap_ps / 1000.0 + RAMP_NS / 2.0;
+    delay_ps = (out_time - crossing) * 1000.0;
+    $sformat(detail, "%0d edges, OUT %b, delay %.3f ps, expected %.3f ps",
+             out_changes - changes, out, delay_ps, expected_ps);
+    report(name, out_changes - changes == 2 && out === rising
                  && delay_ps > expected_ps - TOLERANCE_PS && delay_ps < expected_ps + TOLERANCE_PS,
            detail);
   endtask
@@ -109,6 +142,8 @@ module tb_lvds_rx_model;
 
   initial begin
     real start;
+    int changes;
+    real delay_ps;
     string detail;
     set_pins(0.85, 100.0);
     en = 1'b0;
@@ -159,7 +194,7 @@ module tb_lvds_rx_model;
     // Pulses shorter than the lookahead
     set_pins(0.85, diff_now);
     ramp(-100.0, 1.0);
-    #(5.0);
+    #(SETTLE_NS);
     start = out_changes;
     ramp(100.0, RAMP_NS);
     #(0.1);
@@ -167,6 +202,40 @@ module tb_lvds_rx_model;
     #(3.0);
     report("140 ps pulse is filtered", out_changes == start && out === 1'b0,
            $sformatf("%0d changes", out_changes - start));
+
+    // Memory of the previous crossing at vcm 0.85 V
+    check_memory("rise one memory UI after a fall", 0.85, 1'b1, MEM_UI_PS, 600.0 - 40.0);
+    check_memory("rise 0.6 memory UI after a fall", 0.85, 1'b1, 0.6 * MEM_UI_PS, 600.0 - 40.0);
+    check_memory("rise one memory UI plus tau after a fall", 0.85, 1'b1, MEM_UI_PS + MEM_TAU_PS,
+                 600.0 - 40.0 / $exp(1.0));
+    check_memory("rise after a settled run", 0.85, 1'b1, 1000.0 * SETTLE_NS, 600.0);
+    check_memory("fall one memory UI after a rise", 0.85, 1'b0, MEM_UI_PS, 500.0 - 16.0);
+    check_memory("fall one memory UI plus tau after a rise", 0.85, 1'b0, MEM_UI_PS + MEM_TAU_PS,
+                 500.0 - 16.0 / $exp(1.0));
+
+    // Memory between and beyond the common-mode columns
+    check_memory("rise memory between common-mode columns", 0.55, 1'b1, MEM_UI_PS, 550.0 - 30.0);
+    check_memory("fall memory between common-mode columns", 0.55, 1'b0, MEM_UI_PS, 450.0 - 13.0);
+    check_memory("rise memory below the first column", 0.1, 1'b1, MEM_UI_PS, 500.0 - 20.0);
+
+    // A filtered pulse is no previous crossing
+    set_pins(0.85, diff_now);
+    ramp(-100.0, 1.0);
+    #(SETTLE_NS);
+    start = $realtime;
+    changes = out_changes;
+    ramp(100.0, RAMP_NS);
+    #(0.1);
+    ramp(-100.0, RAMP_NS);
+    #(MEM_UI_PS / 1000.0 - RAMP_NS);
+    ramp(100.0, RAMP_NS);
+    #(3.0);
+    // The pulse falls back through zero 160 ps after the start
+    delay_ps = (out_time - (start + 0.16 + MEM_UI_PS / 1000.0)) * 1000.0;
+    report("rise one memory UI after a filtered pulse has no memory",
+           out_changes - changes == 1 && out === 1'b1 && delay_ps > 600.0 - TOLERANCE_PS
+           && delay_ps < 600.0 + TOLERANCE_PS,
+           $sformatf("%0d edges, delay %.3f ps, expected 600.000 ps", out_changes - changes, delay_ps));
 
     // EN low and unknown
     ramp(100.0, RAMP_NS);

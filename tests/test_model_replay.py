@@ -1,5 +1,6 @@
 """Model replay bench tests"""
 
+import math
 import shutil
 import subprocess
 from pathlib import Path
@@ -17,6 +18,11 @@ PS = 1e-12
 LEAD = 320 * NS
 RAMP = 40 * PS
 TOLERANCE = 1 * PS
+# Memory term of the test table at vcm 0.85 V
+MEM_UI = 1666.67 * PS
+MEM_TAU = 1500 * PS
+MEM_RISE = -40 * PS
+MEM_FALL = -16 * PS
 
 
 @pytest.fixture(scope="module")
@@ -68,13 +74,21 @@ CLEAN = [
     (40 * NS, 0.055, 1.8),
 ]
 
-# Crossing at the ramp centre plus the table delay at vcm 0.85 V:
-# 600 ps at 100 mV, 500 ps + 0.6 ps/mV * 50 mV falling with the supply 50 mV
-# high, and 700 ps halfway between the 10 mV and 100 mV levels
+
+def memory(gap, term):
+    """Memory term of an edge whose previous crossing came gap earlier."""
+    return term * (1.0 if gap <= MEM_UI else math.exp(-(gap - MEM_UI) / MEM_TAU))
+
+
+# Crossing plus the table delay at vcm 0.85 V: 600 ps at 100 mV,
+# 500 ps + 0.6 ps/mV * 50 mV falling with the supply 50 mV high, and 700 ps
+# halfway between the 10 mV and 100 mV levels. The first edge has no previous
+# crossing, and the memory of the others has decayed over 10 ns to under 1 ps.
+CROSSINGS = [10 * NS + RAMP / 2, 20 * NS + RAMP / 2, 30 * NS + RAMP * 0.1 / 0.155]
 EXPECTED = [
-    (10 * NS + RAMP / 2 + 600 * PS, 1),
-    (20 * NS + RAMP / 2 + 530 * PS, 0),
-    (30 * NS + RAMP * 0.1 / 0.155 + 700 * PS, 1),
+    (CROSSINGS[0] + 600 * PS, 1),
+    (CROSSINGS[1] + 530 * PS + memory(CROSSINGS[1] - CROSSINGS[0], MEM_FALL), 0),
+    (CROSSINGS[2] + 700 * PS + memory(CROSSINGS[2] - CROSSINGS[1], MEM_RISE), 1),
 ]
 
 
@@ -87,6 +101,24 @@ def test_clean_steps(bench, tmp_path):
     assert abs(lead - LEAD) < TOLERANCE
     assert len(found) == len(EXPECTED)
     for (time, level), (expected_time, expected_level) in zip(found, EXPECTED):
+        print(f"replay bench: edge {level} at {time / NS:.4f} ns, expected {expected_time / NS:.4f} ns")
+        assert level == expected_level
+        assert abs(time - expected_time) < TOLERANCE
+
+
+def test_rise_after_a_one_bit_run(bench, tmp_path):
+    print("replay bench: a rise one memory UI after a fall")
+    points = [(0.0, 0.1, 1.8), (10 * NS, 0.1, 1.8), (10 * NS + RAMP, -0.1, 1.8),
+              (10 * NS + MEM_UI, -0.1, 1.8), (10 * NS + MEM_UI + RAMP, 0.1, 1.8), (20 * NS, 0.1, 1.8)]
+    expected = [(10 * NS + RAMP / 2 + 500 * PS, 0),
+                (10 * NS + MEM_UI + RAMP / 2 + 600 * PS + MEM_RISE, 1)]
+    code, output, edges = replay(bench, tmp_path, steps(points))
+    assert code == 0
+    # OUT rises at the end of the wake, 20 ns before the first sample
+    wake, *found = read_edges(edges)[1]
+    assert wake[1] == 1 and abs(wake[0] + 20 * NS) < TOLERANCE
+    assert len(found) == len(expected)
+    for (time, level), (expected_time, expected_level) in zip(found, expected):
         print(f"replay bench: edge {level} at {time / NS:.4f} ns, expected {expected_time / NS:.4f} ns")
         assert level == expected_level
         assert abs(time - expected_time) < TOLERANCE

@@ -40,7 +40,7 @@ def test_known_answers(bench):
     checks = CHECK.findall(output)
     assert code == 0
     assert checks and set(checks) == {"PASS"}
-    assert len(checks) >= 20
+    assert len(checks) >= 38
     assert re.search(r"^\d+ passed, 0 failed$", output, re.MULTILINE)
 
 
@@ -52,6 +52,28 @@ def test_wrong_table_fails_the_checks(bench, tmp_path):
     code, output = run(bench, table)
     assert code != 0
     assert "FAIL rise at a table point" in output
+
+
+def test_memory_sign_flipped_fails_the_checks(bench, tmp_path):
+    print("model bench: memory rows of the wrong sign must fail")
+    table = tmp_path / "table.txt"
+    text = garble(TABLE.read_text(), "mem_rise_ps -20 -40 -40", "mem_rise_ps 20 40 40")
+    table.write_text(garble(text, "mem_fall_ps -10 -16 -16", "mem_fall_ps 10 16 16"))
+    code, output = run(bench, table)
+    assert code != 0
+    assert "FAIL rise one memory UI after a fall" in output
+    assert "FAIL fall one memory UI after a rise" in output
+
+
+def test_memory_rows_swapped_fail_the_checks(bench, tmp_path):
+    print("model bench: rise and fall memory rows swapped must fail")
+    table = tmp_path / "table.txt"
+    text = garble(TABLE.read_text(), "mem_rise_ps -20 -40 -40", "mem_fall_ps -20 -40 -40")
+    table.write_text(garble(text, "mem_fall_ps -10 -16 -16", "mem_rise_ps -10 -16 -16"))
+    code, output = run(bench, table)
+    assert code != 0
+    assert "FAIL rise one memory UI after a fall" in output
+    assert "FAIL fall one memory UI after a rise" in output
 
 
 def garble(text, old, new):
@@ -69,6 +91,13 @@ BROKEN = {
     "not a number": ("rise_ps 1      700 800 900", "rise_ps 1      700 8o0 900", "'8o0' is not a number"),
     "key twice": ("lookahead_ps 200", "lookahead_ps 200\nlookahead_ps 100", "given twice"),
     "common mode descending": ("vcm_v 0.25 0.85 1.45", "vcm_v 0.25 1.45 0.85", "not ascending"),
+    "memory time missing": ("mem_tau_ps 1500\n", "", "mem_tau_ps is missing"),
+    "memory time zero": ("mem_tau_ps 1500", "mem_tau_ps 0", "mem_tau_ps must be positive"),
+    "memory time negative": ("mem_tau_ps 1500", "mem_tau_ps -1500", "mem_tau_ps must be positive"),
+    "memory UI missing": ("mem_ui_ps 1666.67\n", "", "mem_ui_ps is missing"),
+    "memory UI zero": ("mem_ui_ps 1666.67", "mem_ui_ps 0", "mem_ui_ps must be positive"),
+    "memory row missing": ("mem_fall_ps -10 -16 -16\n", "", "mem_fall_ps is missing"),
+    "memory value missing": ("mem_rise_ps -20 -40 -40", "mem_rise_ps -20 -40", "mem_rise_ps has 2 values"),
 }
 
 

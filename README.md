@@ -187,7 +187,7 @@ A testbench of the macro needs the kit's ngspice behaviour, `set ngbehavior=hsa`
 
 ## Model
 
-`model/lvds_rx_model.sv` is a timed real-number SystemVerilog model of the macro with its pins (RXP, RXN, VDD, VSS and IBIAS as `real`, EN and OUT as logic), for the integrator's digital simulation. Its delay is a function of the overdrive, the common mode and the supply, it carries the input offset against common mode and the wake time, and OUT is low while EN is low. `doc/model.md` gives its equations, pins and table format.
+`model/lvds_rx_model.sv` is a timed real-number SystemVerilog model of the macro with its pins (RXP, RXN, VDD, VSS and IBIAS as `real`, EN and OUT as logic), for the integrator's digital simulation. Its delay is a function of the overdrive, the common mode, the supply and the time since the previous input crossing, it carries the input offset against common mode and the wake time, and OUT is low while EN is low. `doc/model.md` gives its equations, pins and table format.
 
 The model reads its parameters from a table that the `model` bench writes at each corner from simulations of the receiver, with the drawn core extracted. To run the bench at one corner and keep its table in `build/model/CORNER/`:
 

@@ -21,11 +21,17 @@ The model works on the differential input in millivolts, less the input offset a
 
 When vd changes sign, the crossing time tc is interpolated linearly between the previous and the present input value. One lookahead later (tc + lookahead_ps) the model reads the overdrive od = |vd| and places the OUT edge at tc + tpd, with
 
-    tpd = D(od, vcm) + S(vcm) * (VDD - VSS - vdd_v) * 1000
+    tpd = D(od, vcm) + S(vcm) * (VDD - VSS - vdd_v) * 1000 + M(vcm) * m(gap)
 
-D comes from the rise table when vd goes positive (OUT rising) and from the fall table otherwise. S is in ps/mV, and the supply is read at the first input update after tc. A crossing that vd undoes within the lookahead is dropped, so pulses shorter than the lookahead are filtered. OUT edges stay in time order. An edge that its delay would place before the previous edge is moved onto that edge, and the pulse between the two vanishes.
+    gap = tc - tc_prev
+    m(gap) = 1                                      for gap <= mem_ui_ps
+    m(gap) = exp(-(gap - mem_ui_ps) / mem_tau_ps)   for gap > mem_ui_ps
 
-D is interpolated linearly in vcm between neighbouring columns and held at the first or last column outside the table. Within a column the levels are sorted by overdrive and D is interpolated linearly between them. Above the largest overdrive D is held. Below the smallest overdrive D follows the straight line through the two smallest levels, but never drops below the delay of the smallest level and never rises above twice that delay. With one level D does not depend on the overdrive. The offset and S are interpolated in vcm in the same way.
+D and M come from the rise rows when vd goes positive (OUT rising) and from the fall rows otherwise. S is in ps/mV, and the supply is read at the first input update after tc. A crossing that vd undoes within the lookahead is dropped together with the crossing that undoes it, so pulses shorter than the lookahead are filtered. OUT edges stay in time order. An edge that its delay would place before the previous edge is moved onto that edge, and the pulse between the two vanishes.
+
+The memory term M(vcm) * m(gap) stands for the receiver's internal nodes, which have not fully swung after a short run, so an edge that follows it closely is faster (M is usually negative). Here tc_prev is the previous crossing that was not dropped, of either direction. Before the first such crossing the gap is infinite and the term is zero.
+
+D is interpolated linearly in vcm between neighbouring columns and held at the first or last column outside the table. Within a column the levels are sorted by overdrive and D is interpolated linearly between them. Above the largest overdrive D is held. Below the smallest overdrive D follows the straight line through the two smallest levels, but never drops below the delay of the smallest level and never rises above twice that delay. With one level D does not depend on the overdrive. The offset, S and M are interpolated in vcm in the same way.
 
 OUT is low while EN is low and while VDD − VSS is below 1.0 V. After EN rises with the supply up, OUT stays low for wake_ns and then takes the level of the input, which it follows one delay later from then on. The model starts settled on its first input value.
 
@@ -41,6 +47,8 @@ The model reads the file named by its parameter `TABLE` at time 0, or the file g
 | vdd_v | 1 | supply at which the delays were measured (V) |
 | wake_ns | 1 | time from EN rising to OUT following |
 | lookahead_ps | 1 | time from the crossing to the overdrive reading |
+| mem_ui_ps | 1, above 0 | gap at which the memory rows hold, usually one UI |
+| mem_tau_ps | 1, above 0 | decay time of the memory beyond mem_ui_ps |
 | vcm_v | N, ascending, N from 2 to 16 | common mode of each column (V) |
 | od_rise_mv L | N | overdrive of level L of the rising delays |
 | rise_ps L | N | rising delay at that overdrive |
@@ -50,6 +58,8 @@ The model reads the file named by its parameter `TABLE` at time 0, or the file g
 | sens_fall_ps_per_mv | N | the same for the falling delay |
 | offset_mv | N | input offset used by the model |
 | offset_sigma_mv | N | offset spread, carried for the datasheet |
+| mem_rise_ps | N | change of a rising delay whose previous crossing came mem_ui_ps earlier, against a settled edge |
+| mem_fall_ps | N | the same for the falling delay |
 
 The level L runs from 0 to 3. The number of levels is one more than the largest L present, and every level below it must have all four of its lines. Two levels of a column must not share an overdrive.
 
@@ -57,7 +67,7 @@ The level L runs from 0 to 3. The number of levels is one more than the largest 
 
 | file | use | run |
 | --- | --- | --- |
-| `model/tb_lvds_rx_model.sv` | known answers on `tests/cases/model_table.txt`: wake, delays at and between table points, supply sensitivity, offset, filter, EN and power | `make model-test`, part of `make test` |
+| `model/tb_lvds_rx_model.sv` | known answers on `tests/cases/model_table.txt`: wake, delays at and between table points, supply sensitivity, offset, filter, memory, EN and power | `make model-test`, part of `make test` |
 | `model/tb_replay.sv` | plays the pins of a transistor run into the model and writes its OUT edges | see below |
 | `model/tb_eye.sv` | long PRBS through the line's step response, for `tools/eye.py` | `make eyes` |
 

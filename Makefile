@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUT_CELLS := rx_stage2 rx_preamp
 LINK_RUN := tt_rate_mbps_600.0_vcm_0.85_vid_mv_200.0
 
-.PHONY: all netlists svg schematic-images layout layout-images test unit model-test signoff link crossings design-runs eyes clean
+.PHONY: all netlists svg schematic-images layout layout-images test unit model-test signoff link crossings design-runs eyes datasheet-plots clean
 
 all: netlists
 
@@ -149,6 +149,17 @@ build/model/%/model_table.txt build/model/%/line_step.txt: netlists layout
 	signoff sim signoff/lvds_rx.toml model --corner $* --samples 0 --out build/model-sim/$* \
 	  > build/model-sim/$*.log 2>&1 || { echo "eyes: the model bench failed at $*, see build/model-sim/$*.log"; exit 1; }
 	cp build/model-sim/$*/spec/model/$*/model_table.txt build/model-sim/$*/spec/model/$*/line_step.txt build/model/$*/
+
+# datasheet plots from a finished sign-off run
+SIGNOFF_RUN ?= build/signoff/lvds_rx/spec
+EYE_CORNER ?= ss_hot_vcm_1.45
+datasheet-plots:
+	@mkdir -p doc/images
+	python3 tools/plot_datasheet.py delay $(SIGNOFF_RUN) doc/images/delay_cm.png
+	python3 tools/plot_datasheet.py offset $(SIGNOFF_RUN) doc/images/offset_histogram.png
+	python3 tools/plot_datasheet.py eye $(SIGNOFF_RUN)/link/$(EYE_CORNER) doc/images/link_eye.png \
+	  --title "link at $(EYE_CORNER), extracted core"
+	python3 tools/datasheet_tables.py $(SIGNOFF_RUN)/values.csv > build/datasheet_tables.md
 
 # long PRBS eyes of the model outside CI, on the tables of the model bench
 EYE_TABLES ?= build/model

@@ -20,6 +20,7 @@ ROWS = (
     ("startup", "Wake time", "supply ramp, EN toggles, idle input", "ns", 0),
     ("first_edge_delay", "First-edge delay after 500 ns of static input", "+100 mV static", "ps", 0),
     ("stability", "Least phase margin of the CMFB and self-bias loops", "vid = 0", "°", 1),
+    ("power", "Power with EN high", "600 Mb/s PRBS7, tt only", "mW", 2),
     ("idd_disabled", "Supply current with EN low", "", "µA", 2),
     ("ibias_disabled_margin", "VDD less the IBIAS pin voltage with EN low", "", "mV", 0),
     ("model_delay", "Model against transistors, largest mean-delay difference", "link pattern, 3 common modes", "ps", 1),

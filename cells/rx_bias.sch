@@ -16,10 +16,13 @@ the pin a diode drop up} 210 520 0 0 0.2 0.2 {}
 T {closes the MD1 path when
 EN is low, at the VSS end
 for full overdrive} 210 680 0 0 0.2 0.2 {}
-T {opens the reference when EN
-is low, p to pass 1.4 V} 570 575 0 0 0.2 0.2 {}
-T {reference cascode, lvt keeps
-IBIAS below VDD at ss_cold} 610 635 0 0 0.2 0.2 {}
+T {opens the reference when EN is low,
+wide to drop under 80 mV at ss_cold} 690 360 0 0 0.2 0.2 {}
+T {15.6 kohm, the 20 uA lifts the
+cascode gate 0.26 to 0.37 V over NX,
+MR1's Vdsat plus 0.2 V or more} 720 470 0 0 0.2 0.2 {}
+T {low-voltage cascode, lvt keeps
+MR1's drain 0.1 V above MA1's} 700 610 0 0 0.2 0.2 {}
 T {reference unit,
 2 uA/um for low Vdsat} 440 880 0 0 0.2 0.2 {}
 T {bypass of MS2 and RF, lvt
@@ -100,18 +103,21 @@ N 160 400 200 400 {lab=IBIAS}
 N 200 510 200 610 {lab=ND}
 N 200 670 200 1000 {lab=VSS}
 N 120 640 160 640 {lab=ENB}
-N 560 300 560 510 {lab=IBIAS}
-N 480 540 520 540 {lab=ENB}
-N 560 570 560 620 {lab=NIN}
-N 560 620 560 650 {lab=NIN}
-N 600 680 600 620 {lab=NIN}
-N 600 620 560 620 {lab=NIN}
-N 560 710 560 770 {lab=NX}
-N 560 770 560 810 {lab=NX}
-N 600 840 600 770 {lab=NX}
-N 600 770 560 770 {lab=NX}
+N 560 300 560 350 {lab=IBIAS}
+N 480 380 520 380 {lab=ENB}
+N 560 410 560 440 {lab=NIN}
+N 560 440 560 470 {lab=NIN}
+N 560 440 1140 440 {lab=NIN}
+N 1140 440 1140 680 {lab=NIN}
+N 1140 680 1180 680 {lab=NIN}
+N 540 500 510 500 {lab=VSS}
+N 560 530 560 590 {lab=NX}
+N 560 590 560 650 {lab=NX}
+N 560 590 680 590 {lab=NX}
+N 680 590 680 720 {lab=NX}
+N 600 680 640 680 {lab=NIN}
+N 560 710 560 810 {lab=NR}
 N 560 870 560 1000 {lab=VSS}
-N 600 680 1180 680 {lab=NIN}
 N 600 840 680 840 {lab=NX}
 N 680 840 720 840 {lab=NX}
 N 750 880 750 920 {lab=EN}
@@ -259,7 +265,8 @@ C {devices/iopin.sym} 40 160 0 1 {name=p7 lab=VDD}
 C {devices/iopin.sym} 40 1000 0 1 {name=p8 lab=VSS}
 C {sky130_fd_pr/nfet3_01v8.sym} 180 480 0 0 {name=MD1 W=10 L=1 nf=2 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 180 640 0 0 {name=MS7 W=1 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 540 540 0 0 {name=MS1 W=2 L=0.15 nf=1 mult=1 body=VDD model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 540 380 0 0 {name=MS1 W=8 L=0.15 nf=2 mult=1 body=VDD model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 560 500 0 0 {name=RCB W=0.69 L=32 mult=1 model=res_high_po spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 580 680 0 1 {name=MR2 W=10 L=1 nf=2 mult=1 body=VSS model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 580 840 0 1 {name=MR1 W=10 L=1 nf=2 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 750 860 3 0 {name=MS2 W=1 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
@@ -299,8 +306,8 @@ C {sky130_fd_pr/nfet3_01v8.sym} 3740 840 0 0 {name=MY6 W=0.42 L=0.15 nf=1 mult=1
 C {sky130_fd_pr/nfet3_01v8.sym} 3960 840 0 0 {name=MY8 W=0.42 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 640 0 0 {name=l1 lab=ENB}
 C {devices/lab_wire.sym} 200 560 0 0 {name=l2 lab=ND}
-C {devices/lab_pin.sym} 480 540 0 0 {name=l3 lab=ENB}
-C {devices/lab_wire.sym} 1120 680 0 0 {name=l4 lab=NIN}
+C {devices/lab_pin.sym} 480 380 0 0 {name=l3 lab=ENB}
+C {devices/lab_wire.sym} 900 440 0 0 {name=l4 lab=NIN}
 C {devices/lab_wire.sym} 660 840 0 0 {name=l5 lab=NX}
 C {devices/lab_pin.sym} 710 920 0 0 {name=l6 lab=EN}
 C {devices/lab_pin.sym} 920 750 0 0 {name=l7 lab=WAKE}
@@ -339,3 +346,6 @@ C {devices/lab_pin.sym} 3780 240 0 0 {name=l39 lab=ENB}
 C {devices/lab_pin.sym} 3780 520 0 0 {name=l40 lab=WAKE}
 C {devices/lab_pin.sym} 3900 840 0 0 {name=l41 lab=WAKE}
 C {devices/lab_pin.sym} 4120 840 0 0 {name=l42 lab=ENB}
+C {devices/lab_pin.sym} 510 500 0 0 {name=l43 lab=VSS}
+C {devices/lab_pin.sym} 640 680 0 1 {name=l44 lab=NIN}
+C {devices/lab_wire.sym} 560 760 0 0 {name=l45 lab=NR}

@@ -107,7 +107,8 @@ PREAMP_SWEEP_LOGS := $(DESIGN_CORNERS:%=build/design/preamp_sweep_%.log)
 DESIGN_LOGS := $(PREAMP_SWEEP_LOGS) \
   $(DESIGN_CORNERS:%=build/design/loop_steps_%.log) \
   $(DESIGN_CORNERS:%=build/design/fold_margin_%.log) \
-  build/design/stage2_supply.log build/design/rail_ripple.log build/design/bias_wake.log
+  build/design/stage2_supply.log build/design/rail_ripple.log build/design/bias_wake.log \
+  build/design/bias_reference.log
 
 # ngspice often exits with 0 after an error in a control block, so every log
 # is searched for error text and must end with the deck's own done line.
@@ -140,7 +141,8 @@ build/design/loop_steps_%.log: netlists
 build/design/fold_margin_%.log: netlists
 	$(call design_run,fold_margin,-D corner=$*)
 
-build/design/stage2_supply.log build/design/rail_ripple.log build/design/bias_wake.log: build/design/%.log: netlists
+build/design/stage2_supply.log build/design/rail_ripple.log build/design/bias_wake.log \
+  build/design/bias_reference.log: build/design/%.log: netlists
 	$(call design_run,$*,)
 
 # model tables of each corner, from the model bench on the extracted core

@@ -30,8 +30,9 @@ The corners are tt (27 °C), ss_cold (ss, −40 °C, res and cap high), ss_hot (
 | `loop_steps.sp` | ff_cold | ff_cold, tt, ss_cold, ss_hot | 1.98 V at ff_cold, 1.8 V at tt, 1.62 V at ss_cold and ss_hot | 3.5 to 4.3 s |
 | `fold_margin.sp` | ss_hot | ss_cold, ss_hot, tt, ff_cold | 1.57 V at ss_cold and ss_hot, 1.8 V at tt, 1.98 V at ff_cold | 1 s |
 | `bias_wake.sp` | ss_cold and tt in one run | ss_cold and tt | 1.62 V, 1.8 V at tt, 1.98 V at ff_cold | 10 to 13 s |
+| `bias_reference.sp` | all four in one run | tt, ss_cold, ss_hot, ff_cold | 1.62 V, 1.8 V at tt, 1.98 V at ff_cold | 2 s |
 
-`kit_corners.lib` holds the kit model files of each corner as a `.lib` section, in the list that the sign-off tool writes, and the standard cells for the flip-flop load in its section `sc_hd`. Its paths go through `$PDK_ROOT`, which the Makefile passes to ngspice. A `.lib` section cannot be chosen by a variable, so each deck builds a small netlist with `circbyline` in its control block, from the section of its corner and its test circuit (`NAME.cir`). The preamplifier test circuit in `preamp_sweep.cir` powers the rx_stage2 load from VDD directly. In the macro rx_stage2 sits on the filtered rail of rx_rail, which drops about 5 mV (see the last run). `preamp_sweep.py` reads the sweep logs and prints the gain, tail and handover figures. The figures of `bias_wake.sp` are given in the rx_bias wake document, section Results.
+`kit_corners.lib` holds the kit model files of each corner as a `.lib` section, in the list that the sign-off tool writes, and the standard cells for the flip-flop load in its section `sc_hd`. Its paths go through `$PDK_ROOT`, which the Makefile passes to ngspice. A `.lib` section cannot be chosen by a variable, so each deck builds a small netlist with `circbyline` in its control block, from the section of its corner and its test circuit (`NAME.cir`). The preamplifier test circuit in `preamp_sweep.cir` powers the rx_stage2 load from VDD directly. In the macro rx_stage2 sits on the filtered rail of rx_rail, which drops about 5 mV (see the last run). `preamp_sweep.py` reads the sweep logs and prints the gain, tail and handover figures. The figures of `bias_wake.sp` are given in the rx_bias wake document, section Results. `bias_reference.sp` prints the operating point of the reference branch of rx_bias with EN high, its outputs and the tail currents of rx_preamp at vcm 0.85 V, and its figures are in the failure note on the IBIAS pin with EN high.
 
 Every deck turns on HSPICE compatibility (`set ngbehavior=hsa`) in its control block before it loads its circuit, as the sign-off tool does. Without it the kit models give multi-finger devices different currents (at ss_cold, 1.57 V and 0.85 V the n-tail of rx_preamp is 6 % lower). `benches/design/.spiceinit` sets the same options and ngspice 45 reads it from the folder of the deck, but the decks do not rely on it.
 

@@ -93,7 +93,6 @@ The present verdict is SIGNOFF OPEN. Every item that fails stands in `signoff/pe
 | jitter_mismatch | ten mismatch samples at ss_cold and 0.35 V reach over 150 ps, because the input offset becomes pulse-width distortion |
 | lvds_rx_core:spec:stage2_delay | the extracted rx_stage2 is slower than the plan's 150 ps at tt and ss_cold |
 | preamp_gain_ss_hot | the least preamplifier gain at ss_hot is 3.78, under the plan's 4 |
-| ibias_enabled_headroom | the IBIAS pin sits only 63 mV below VDD at ss_cold with EN high |
 | crossing_* | four misses at the corner crossings (see Corner crossings) |
 
 ## Blocks
@@ -103,7 +102,7 @@ Each leaf cell is an xschem schematic under `cells/`, drawn with its wiring: rai
 | Cell | Function | Area |
 |---|---|---|
 | rx_term | Two `res_generic_po` of 50 Ω to a centre tap, decoupled to VSS by a MIM capacitor | about 1,000 µm², estimated (900 µm² of MIM) |
-| rx_bias | Cascoded NMOS mirror of IBIAS with an RC-filtered gate node that EN low isolates, a wake pulse that bypasses the filter after EN rises, and the gate voltages VBN, VBP, VCN and VCP. A diode takes IBIAS to VSS while EN is low. READY rises when EN is high and the wake pulse has ended | about 2,000 µm², estimated (1,250 µm² of devices, mostly the filter and timer MIMs) |
+| rx_bias | NMOS mirror of IBIAS with a low-voltage cascode, an RC-filtered gate node that EN low isolates, a wake pulse that bypasses the filter after EN rises, and the gate voltages VBN, VBP, VCN and VCP. A diode takes IBIAS to VSS while EN is low. READY rises when EN is high and the wake pulse has ended. With EN high the pin sits at 1.07 to 1.16 V | about 2,000 µm², estimated (1,250 µm² of devices, mostly the filter and timer MIMs) |
 | rx_preamp | nfet_01v8_lvt pair on a 240 µA tail and pfet_01v8_lvt pair (256 µm by 0.35 µm, well on its source) on a 300 µA tail, folded into 800 µA folding sources and one cascoded load of 2.4 kΩ poly resistors. The midpoint of the loads drives the fold sinks as common-mode feedback, and 34 fF MIM capacitors across the loads keep that loop's margin. The cascode gates VCN and VCP come from replicas of the cascodes | 5,744 µm², drawn |
 | rx_stage2 | Self-biased complementary differential stage of lvt devices, single-ended output S2, about 100 µA at ss_cold | 377 µm², drawn |
 | rx_outbuf | NAND gate with READY and an inverter, both on VDDL, that drive the flip-flop | about 20 µm², estimated as two standard-cell gates |
@@ -184,7 +183,7 @@ The folder `doc/` holds the design documents:
 
 ## Integration
 
-A testbench of the macro needs the kit's ngspice behaviour, `set ngbehavior=hsa` as the kit's `spinit` sets it. Without it ngspice finds no model bin for the 64-finger p-pair and the 625-finger rail capacitor, and the kit's multi-finger devices give other currents. The source of IBIAS must keep its 20 µA up to the pin voltage with EN high, which is 1.45 V at tt and 1.56 V at ss_cold, only 63 mV below VDD there (a pending item); with EN low the pin sits near 0.75 V. OUT is low while EN is low and until the wake pulse of rx_bias has ended, 245 to 365 ns after EN rises.
+A testbench of the macro needs the kit's ngspice behaviour, `set ngbehavior=hsa` as the kit's `spinit` sets it. Without it ngspice finds no model bin for the 64-finger p-pair and the 625-finger rail capacitor, and the kit's multi-finger devices give other currents. The source of IBIAS must keep its 20 µA up to the pin voltage with EN high, which is 1.07 V at tt and 1.16 V at ss_cold, 457 mV below VDD there. With EN low the pin sits near 0.75 V. OUT is low while EN is low and until the wake pulse of rx_bias has ended, 245 to 365 ns after EN rises.
 
 ## Model
 

@@ -162,6 +162,7 @@ datasheet-plots:
 	python3 tools/plot_datasheet.py eye $(SIGNOFF_RUN)/link/$(EYE_CORNER) doc/images/link_eye.png \
 	  --title "link at $(EYE_CORNER), extracted core"
 	python3 tools/datasheet_tables.py $(SIGNOFF_RUN)/values.csv > build/datasheet_tables.md
+	python3 tools/datasheet_tables.py --by-corner $(SIGNOFF_RUN)/values.csv >> build/datasheet_tables.md
 
 # long PRBS eyes of the model outside CI, on the tables of the model bench
 EYE_TABLES ?= build/model

@@ -41,3 +41,12 @@ def test_missing_row_fails(tmp_path):
     values = datasheet_tables.read_values(tmp_path / "values.csv")
     with pytest.raises(datasheet_tables.TableError, match="no figure"):
         datasheet_tables.spread(values, "jitter")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_by_corner_ranges_both_orders(tmp_path, order):
+    rows = [("delay", "tt vcm=0.25", 500), ("delay", "tt vcm=1.45", 520),
+            ("delay", "ss_hot vcm=1.45", 915), ("delay", "ff_cold vcm=0.85", 410)]
+    write_values(tmp_path / "values.csv", rows[::order])
+    table = datasheet_tables.by_corner(datasheet_tables.read_values(tmp_path / "values.csv"))
+    assert "| ps | 500 to 520 |  | 915 | 410 |" in table

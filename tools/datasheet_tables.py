@@ -78,9 +78,28 @@ def markdown(values):
     return "\n".join(lines) + "\n"
 
 
+def by_corner(values):
+    """The range of each row at each corner, over its common modes."""
+    lines = ["| Parameter | Unit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    for row, label, _, unit, decimals in ROWS:
+        if row not in values:
+            continue
+        cells = []
+        for corner in CORNERS:
+            found = values[row].get(corner)
+            if not found:
+                cells.append("")
+                continue
+            low, high = (f"{value:.{decimals}f}" for value in (min(found), max(found)))
+            cells.append(low if low == high else f"{low} to {high}")
+        lines.append(f"| {label} | {unit} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the datasheet's characteristics from values.csv.")
     parser.add_argument("values", type=Path, nargs="+", help="spec/values.csv of sign-off runs")
+    parser.add_argument("--by-corner", action="store_true", help="print the range at each corner")
     args = parser.parse_args(argv)
     try:
         merged = {}
@@ -88,7 +107,7 @@ def main(argv=None):
             for row, corners in read_values(path).items():
                 for corner, found in corners.items():
                     merged.setdefault(row, {}).setdefault(corner, []).extend(found)
-        sys.stdout.write(markdown(merged))
+        sys.stdout.write(by_corner(merged) if args.by_corner else markdown(merged))
     except (TableError, OSError) as error:
         print(f"datasheet_tables: FAIL {error}", file=sys.stderr)
         return 1

@@ -61,7 +61,7 @@ XDUT RXP RXN IBIAS EN OUT VDDP 0 lvds_rx
 COUT OUT 0 20f
 VFF vff 0 {{vdd}}
 XFF 0 OUT 0 0 vff vff Q sky130_fd_sc_hd__dfxtp_1
-.options method=gear chgtol=1e-16
+.options method=gear chgtol=1e-17
 """
 
 # source amplitude from the DC pin VID, as in link

@@ -50,3 +50,12 @@ def test_by_corner_ranges_both_orders(tmp_path, order):
     write_values(tmp_path / "values.csv", rows[::order])
     table = datasheet_tables.by_corner(datasheet_tables.read_values(tmp_path / "values.csv"))
     assert "| ps | 500 to 520 |  | 915 | 410 |" in table
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_typical_margin_is_least_at_tt(tmp_path, order):
+    rows = [("stability", "tt vcm=0.25", 54.1), ("stability", "tt vcm=0.85", 51.7),
+            ("stability", "ff_cold vcm=0.85", 47.5), ("stability", "ss_hot vcm=0.25", 63.5)]
+    write_values(tmp_path / "values.csv", rows[::order])
+    values = datasheet_tables.read_values(tmp_path / "values.csv")
+    assert datasheet_tables.spread(values, "stability") == (47.5, 51.7, 63.5)

@@ -28,6 +28,10 @@ ROWS = (
 )
 
 
+# rows whose worst figure is the least
+LEAST_IS_WORST = {"stability", "ibias_disabled_margin"}
+
+
 class TableError(Exception):
     pass
 
@@ -64,7 +68,9 @@ def spread(values, row):
         raise TableError(f"row {row} has no figure")
     every = [value for corner in corners.values() for value in corner]
     typical = corners.get("tt")
-    return min(every), (max(typical) if typical else None), max(every)
+    if typical:
+        typical = min(typical) if row in LEAST_IS_WORST else max(typical)
+    return min(every), typical, max(every)
 
 
 def markdown(values):

@@ -65,7 +65,7 @@ def plot_delay(spec, image):
     axes.set_ylabel("delay (ps)")
     axes.set_title("Delay against common mode, 200 mV, extracted core")
     axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=6, ncol=4, loc="lower center")
+    axes.legend(fontsize=6, ncol=4, loc="upper left")
     figure.tight_layout()
     figure.savefig(image)
 

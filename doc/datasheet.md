@@ -56,11 +56,127 @@ The SPICE subcircuit is `.subckt lvds_rx RXP RXN IBIAS EN OUT VDD VSS` in `spice
 
 ## Characteristics
 
-CHARACTERISTICS
+The figures below are simulated on transistors at the four corners of the specification: tt (1.80 V, 27 °C), ss_cold (1.62 V, −40 °C), ss_hot (1.62 V, 105 °C) and ff_cold (1.98 V, −40 °C). rx_preamp and rx_stage2 are simulated from their drawn layout, extracted by Magic with capacitance only, and the other blocks from their schematics. Unless a figure names another run, it comes from the sign-off run (`signoff run signoff/lvds_rx.toml`) of the CI run of commit 95375ad on a clean clone, whose circuit and benches are those of this release except for the charge tolerance of the model bench. The two tables are printed by `tools/datasheet_tables.py` from that run's `values.csv` (`make datasheet-plots`).
+
+The link conditions are PRBS7 at 600 Mb/s from two 50 Ω sources with 150 ps edges, over the 10 cm line, 200 mV differential at the pins, input common modes of 0.25, 0.85 and 1.45 V, 100 mV peak to peak of 50 MHz ripple on VDD through 1 Ω, and one flip-flop D pin with 20 fF on OUT. Typ is the worst figure at tt over the three common modes.
+
+| Parameter | Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|---|
+| Propagation delay, larger of the mean rising and falling delays | link conditions | 499 | 667 | 918 | ps |
+| Pulse-width distortion | link conditions | 6 | 16 | 57 | ps |
+| Output jitter, peak to peak | link conditions, 127 bits | 71 | 92 | 148 | ps |
+| Delay variation over the common-mode range | 21 common modes from 0.25 to 1.45 V, clean supply | 24 | 37 | 88 | ps |
+| Bit errors at 600 Mb/s | link conditions | 0 | 0 | 0 | bits |
+| Bit errors at 800 Mb/s and 100 mV | link conditions otherwise | 0 | 0 | 0 | bits |
+| Input offset, standard deviation | 30 mismatch samples at each corner and common mode | 2.47 | 3.67 | 5.03 | mV |
+| Wake time | worst of four cases, see Wake time | 245 | 305 | 365 | ns |
+| First-edge delay after 500 ns of static input | +100 mV static, then data | 406 | 546 | 750 | ps |
+| Least phase margin of the feedback loops | vid = 0 | 47.5 | 51.7 | 63.5 | ° |
+| Power with EN high | link conditions, tt only | 3.24 | 3.58 | 3.58 | mW |
+| Supply current with EN low | input toggling, 20 µA into IBIAS | 0.01 | 0.04 | 0.22 | µA |
+| VDD less the IBIAS pin voltage with EN low | 20 µA into IBIAS | 845 | 1074 | 1245 | mV |
+
+The same figures at each corner, as the range over the common modes:
+
+| Parameter | Unit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| Propagation delay | ps | 644 to 667 | 786 to 867 | 848 to 918 | 499 to 510 |
+| Pulse-width distortion | ps | 6 to 16 | 10 to 57 | 10 to 41 | 16 to 37 |
+| Output jitter, peak to peak | ps | 89 to 92 | 112 to 143 | 99 to 148 | 71 to 93 |
+| Delay variation over the common-mode range | ps | 37 | 78 | 88 | 24 |
+| Input offset, standard deviation | mV | 2.54 to 3.67 | 2.86 to 5.03 | 2.61 to 4.22 | 2.47 to 3.47 |
+| Wake time | ns | 305 | 355 to 365 | 365 | 245 to 255 |
+| First-edge delay after static input | ps | 517 to 546 | 639 to 722 | 668 to 750 | 406 to 431 |
+| Least phase margin | ° | 51.7 to 54.1 | 60.5 to 62.8 | 61.6 to 63.5 | 47.5 to 49.4 |
+| Supply current with EN low | µA | 0.02 to 0.04 | 0.01 to 0.03 | 0.18 to 0.22 | 0.01 to 0.02 |
+
+### Limitations
+
+Two figures miss the specification's jitter limit of 150 ps at ss_cold, outside the three link common modes. Through the common-mode handover from 0.60 to 1.15 V the jitter is 137 to 157 ps, over 150 ps at 0.65, 0.70 and 1.15 V. With mismatch, ten fixed-seed samples at 0.35 V give 106 to 172 ps, three of them over 150 ps, because the input offset turns into pulse-width distortion through the slow edges at the pins. Neither case makes a bit error in these runs. Both are open in the project's pending list, and the failure notes "Handover jitter on the extracted core" and "Jitter under mismatch" give their causes and the attempts so far.
+
+### Power
+
+| Corner | VDD (V) | Power with EN high, 0.25 / 0.85 / 1.45 V (mW) | Supply current with EN low (µA) |
+|---|---|---|---|
+| tt | 1.80 | 3.58 / 3.41 / 3.24 | 0.02 to 0.04 |
+| ss_cold | 1.62 | 2.68 / 2.54 / 2.26 | 0.01 to 0.03 |
+| ss_hot | 1.62 | 3.16 / 3.02 / 2.77 | 0.18 to 0.22 |
+| ff_cold | 1.98 | 4.15 / 3.89 / 3.77 | 0.01 to 0.02 |
+
+The power with EN high is the mean over the measured PRBS7 period of the `link` bench, the flip-flop's supply excluded. The current with EN low is the mean over the last 200 ns before EN rises in the third case of the `startup` bench.
+
+### Wake time
+
+The `startup` bench runs four cases at each corner and link common mode, each with the input toggling at 50 Mb/s. A wake time runs from the trigger to the first output edge after which every input edge gets exactly one correct output edge within 1.2 ns. The table gives the range over the three common modes.
+
+| Case | Trigger | tt (ns) | ss_cold (ns) | ss_hot (ns) | ff_cold (ns) |
+|---|---|---|---|---|---|
+| Supply ramp over 1 µs with EN high | end of the ramp | 5.7 | 195.9 to 205.8 | 105.9 to 106.0 | 5.5 |
+| EN low for 200 ns, then high | EN rising | 235.2 | 275.3 to 285.3 | 285.7 to 295.4 | 185.0 to 185.1 |
+| Supply ramp with EN low, EN raised 1 µs later | EN rising | 305.2 | 355.4 to 365.3 | 365.4 to 365.5 | 245.0 to 255.0 |
+| 500 ns of static input at +100 mV, then data | first data edge | 0.52 to 0.55 | 0.64 to 0.72 | 0.67 to 0.75 | 0.41 to 0.43 |
+
+After EN rises, OUT stays low until the wake pulse of rx_bias has ended and then carries correct data. In the last case the wake time is the first-edge delay.
+
+### Loop margins
+
+The `stability` bench breaks each loop at the gates that it drives, with a replica of the gate load on the sense node, at vid = 0. The table gives the least margin over the three common modes and the unity-gain frequency at that point.
+
+| Corner | CMFB of rx_preamp | Self-bias of rx_stage2 |
+|---|---|---|
+| tt | 51.7° at 1.19 GHz | 64.7° at 0.94 GHz |
+| ss_cold | 60.5° at 1.20 GHz | 73.0° at 0.87 GHz |
+| ss_hot | 61.6° at 0.90 GHz | 71.0° at 0.59 GHz |
+| ff_cold | 47.5° at 1.48 GHz | 63.8° at 1.41 GHz |
+
+### Input offset
+
+The `offset` bench sweeps the differential input in DC and reads the input that puts OUT at half of VDD, in 30 fixed-seed mismatch samples at each corner and link common mode. The sigma is 2.5 to 5.0 mV, worst at ss_cold and 1.45 V. The mean of the samples is about −2 mV, the systematic offset that the extracted wiring adds (−2.2 to −3.1 mV at tt on the extracted core against −1.8 to −2.7 mV on the schematic, Design review, section "Review of the extracted core").
+
+### IBIAS pin
+
+| Corner | IBIAS with EN high (V) | Below VDD (mV) | IBIAS with EN low (V) |
+|---|---|---|---|
+| tt | 1.066 | 734 | 0.726 |
+| ss_cold | 1.163 | 457 | 0.775 |
+| ss_hot | 1.086 | 534 | 0.723 |
+| ff_cold | 1.077 | 903 | 0.735 |
+
+The pin voltages are means over the last 200 ns of the third `startup` case (EN high) and over the 200 ns before EN rises (EN low), the same at every common mode to within 1 mV.
+
+### Model
+
+MODEL
 
 ## Plots
 
-PLOTS
+Each plot below is drawn by a committed script from the run that its caption names.
+
+![link eye at ss_hot and 1.45 V](images/link_eye.png)
+
+The `link` bench at ss_hot and 1.45 V, the point of the largest jitter of the link grid (148 ps), with the extracted core: the differential input at the pins and OUT, folded over two unit intervals. From the CI run of commit 95375ad, drawn by `tools/plot_datasheet.py eye` (`make datasheet-plots`).
+
+![model eye](images/model_eye.png)
+
+The model's eye over 10^5 bits of PRBS15, with the line's intersymbol interference and the supply ripple of the `link` bench. EYE_CAPTION
+
+![delay against common mode](images/delay_cm.png)
+
+The mean rising and falling delays of the `cmsweep` bench at 21 common modes and the four corners, 200 mV at the pins, clean supply, extracted core. From the CI run of commit 95375ad, drawn by `tools/plot_datasheet.py delay`.
+
+![offset histogram](images/offset_histogram.png)
+
+The input offsets of the 360 mismatch samples of the `offset` bench (30 at each corner and link common mode), extracted core. From the CI run of commit 95375ad, drawn by `tools/plot_datasheet.py offset`.
+
+![rx_preamp layout](layout_rx_preamp.png) ![rx_stage2 layout](layout_rx_stage2.png)
+
+The drawn rx_preamp (5,744 µm²) and rx_stage2 (377 µm²), from `make layout` and drawn by `tools/plot_layout.py` (`make layout-images`).
+
+![rx_preamp schematic](images/rx_preamp_schematic.png)
+
+![rx_stage2 schematic](images/rx_stage2_schematic.png)
+
+The schematics of rx_preamp and rx_stage2, rendered by xschem (`make schematic-images`).
 
 ## Area
 

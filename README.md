@@ -88,11 +88,10 @@ The present verdict is SIGNOFF OPEN. Every item that fails stands in `signoff/pe
 
 | Item | Reason |
 |---|---|
-| model_delay, model, fault_model | the SystemVerilog model, its bench and the fault that must move one of its figures come with the next release |
-| jitter_handover | on the extracted core the ripple jitter at ss_cold and 1.15 V is over 150 ps |
-| jitter_mismatch | ten mismatch samples at ss_cold and 0.35 V reach over 150 ps, because the input offset becomes pulse-width distortion |
+| jitter_handover | on the extracted core the ripple jitter at ss_cold reaches 157 ps at 1.15 V and 153 ps at 0.65 and 0.70 V |
+| jitter_mismatch | ten mismatch samples at ss_cold and 0.35 V reach up to 172 ps, because the input offset becomes pulse-width distortion |
 | lvds_rx_core:spec:stage2_delay | the extracted rx_stage2 is slower than the plan's 150 ps at tt and ss_cold |
-| preamp_gain_ss_hot | the least preamplifier gain at ss_hot is 3.78, under the plan's 4 |
+| preamp_gain_ss_hot | the least preamplifier gain at ss_hot is 3.77, under the plan's 4 |
 | crossing_* | four misses at the corner crossings (see Corner crossings) |
 
 ## Blocks

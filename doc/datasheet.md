@@ -191,9 +191,9 @@ The schematics of rx_preamp and rx_stage2, rendered by xschem (`make schematic-i
 
 ## Integration
 
-Feed IBIAS from a current source that keeps its 20 µA up to the pin voltage with EN high, 1.45 V at tt and 1.56 V at ss_cold. That is only 63 mV below VDD at ss_cold, so a source with more compliance than a simple PMOS mirror is needed there. With EN low the pin is held near 0.75 V by a diode to VSS.
+Feed IBIAS from a current source that keeps its 20 µA up to the pin voltage with EN high, 1.07 V at tt and 1.16 V at ss_cold, which leaves 457 mV for the source at ss_cold and 1.62 V. The reference branch of rx_bias is a low-voltage cascode for that reason. With EN low the pin is held near 0.75 V by a diode to VSS.
 
-Raise EN after VDD is up. OUT stays low while EN is low and for the wake time after EN rises, so the flip-flop sees either correct data or a steady low. The receiver draws well under a microampere from VDD with EN low.
+EN can be high while VDD ramps, or rise later. OUT stays low while EN is low and for the wake time after EN rises, so the flip-flop sees either correct data or a steady low. The receiver draws at most 0.22 µA from VDD with EN low at the four corners, but more at high temperature and fast devices (3.2 to 5.7 µA at ff, 105 °C and 1.62 V in the crossing runs on the schematic of commit 9f1618a, see Corner crossings).
 
 Place the flip-flop next to the macro. OUT was characterised with one D pin and 20 fF of wire.
 

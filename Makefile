@@ -146,7 +146,7 @@ build/design/stage2_supply.log build/design/rail_ripple.log build/design/bias_wa
 	$(call design_run,$*,)
 
 # model tables of each corner, from the model bench on the extracted core
-build/model/%/model_table.txt build/model/%/line_step.txt: netlists layout
+build/model/%/model_table.txt build/model/%/line_step.txt: | netlists layout
 	@mkdir -p build/model-sim build/model/$*
 	signoff sim signoff/lvds_rx.toml model --corner $* --samples 0 --out build/model-sim/$* \
 	  > build/model-sim/$*.log 2>&1 || { echo "eyes: the model bench failed at $*, see build/model-sim/$*.log"; exit 1; }

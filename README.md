@@ -31,32 +31,35 @@ The subcircuit is `.subckt lvds_rx RXP RXN IBIAS EN OUT VDD VSS` in `spice/lvds_
 
 ## Results
 
-Two runs give the figures below, both on the specification's four corners: tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C), ss_hot (1.62 V, 105 °C) and ff_cold (1.98 V, −40 °C). The extracted column is from the whole `signoff run signoff/lvds_rx.toml` of the CI run of this release, which simulates the drawn rx_preamp and rx_stage2 from their capacitance extraction and the other blocks from their schematics. The schematic column is from `signoff sim signoff/lvds_rx.toml BENCH --corner CORNER --samples 0 --schematic` on the same commit, one bench and corner at a time, without the mismatch samples. `link` and `offset` run at input common modes of 0.25, 0.85 and 1.45 V, and `link` always carries the 100 mV supply ripple. No figure here comes from a model.
+The figures below are on the specification's four corners: tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C), ss_hot (1.62 V, 105 °C) and ff_cold (1.98 V, −40 °C). The extracted column is from the whole `signoff run signoff/lvds_rx.toml` of the CI run of commit 95375ad on a clean clone, which simulates the drawn rx_preamp and rx_stage2 from their capacitance extraction and the other blocks from their schematics. The circuit and these benches have not changed since. The schematic column is from `signoff sim signoff/lvds_rx.toml link cmsweep startup stability --schematic --samples 0 -j 4` on commit 1ca2bce, the same circuit, without the mismatch samples. The model column and the model rows are from the CI run of commit MODELCOMMIT, whose `model` bench compares the model with the extracted core, and from `make eyes`. `link` and `offset` run at input common modes of 0.25, 0.85 and 1.45 V, and `link` always carries the 100 mV supply ripple.
 
-| Row | Limit | Schematic | Extracted core | Worst point (extracted) | Status |
-| --- | --- | --- | --- | --- | --- |
-| receive_typical, PRBS7 at 600 Mb/s and 200 mV, tt | 0 bits | 0 bits | 0 bits | every common mode | met |
-| receive, the same at every corner | 0 bits | 0 bits | 0 bits | every corner and common mode | met |
-| delay | ≤ 1200 ps | 771 ps (ss_hot, 1.45 V) | 915 ps | ss_hot, 1.45 V | met |
-| delay_cm_variation, 21 common modes | ≤ 300 ps | 73 ps (ss_hot) | 90 ps | ss_hot | met |
-| pulse_width_distortion | ≤ 150 ps | 43 ps (ss_cold, 0.85 V) | 59 ps | ss_cold, 1.45 V | met |
-| jitter, with ripple | ≤ 150 ps | 132 ps (ss_cold, 0.85 V) | 146 ps | ss_hot, 1.45 V | met |
-| offset_sigma, 30 mismatch samples | ≤ 7 mV | not run | 5.27 mV | ss_cold, 0.25 V | met |
-| power at tt | ≤ 5.5 mW | 3.56 mW (0.25 V) | 3.60 mW | 0.25 V | met |
-| startup, worst of the four cases | ≤ 1000 ns | 365 ns (ss_hot) | 365 ns | ss_hot, 1.45 V | met |
-| stability, least loop margin | ≥ 45° | 50.7° (ff_cold, 0.85 V) | 47.6° | ff_cold, 0.85 V | met |
-| model_delay | ≤ 60 ps | | | | not built |
-| receive_800, 800 Mb/s and 100 mV (stretch) | 0 bits | 0 bits | 0 bits | every corner and common mode | met |
-| jitter_stretch (stretch) | ≤ 80 ps | 132 ps | 146 ps | ss_hot, 1.45 V | missed, gates nothing |
-| jitter_handover, ss_cold from 0.60 to 1.15 V (project row) | ≤ 150 ps | 145 ps (0.65 V) | 161 ps | ss_cold, 1.15 V | missed, pending |
-| jitter_mismatch, 10 samples at ss_cold and 0.35 V (project row) | ≤ 150 ps | not run | up to 184 ps in the 9 samples that ran | ss_cold, 0.35 V | missed, pending |
-| ibias_disabled_margin, VDD less IBIAS with EN low (project row) | ≥ 500 mV | 845 mV (ss_cold) | 845 mV | ss_cold | met |
-| idd_disabled, supply current with EN low (project row) | ≤ 2 µA | 0.23 µA (ss_hot) | 0.22 µA | ss_hot, 0.25 V | met |
-| first_edge_delay, after 500 ns of static input (project row) | ≤ 1200 ps | 645 ps (ss_hot, 1.45 V) | 749 ps | ss_hot, 1.45 V | met |
+| Row | Limit | Schematic | Extracted core | Worst point (extracted) | Model | Status |
+| --- | --- | --- | --- | --- | --- | --- |
+| receive_typical, PRBS7 at 600 Mb/s and 200 mV, tt | 0 bits | 0 bits | 0 bits | every common mode | | met |
+| receive, the same at every corner | 0 bits | 0 bits | 0 bits | every corner and common mode | 0 bits in 8 × 10^5 bits | met |
+| delay | ≤ 1200 ps | 773 ps (ss_hot, 1.45 V) | 918 ps | ss_hot, 1.45 V | 958 ps (ss_hot, 1.45 V) | met |
+| delay_cm_variation, 21 common modes | ≤ 300 ps | 72 ps (ss_hot) | 88 ps | ss_hot | | met |
+| pulse_width_distortion | ≤ 150 ps | 47 ps (ss_cold, 0.85 V) | 57 ps | ss_cold, 1.45 V | | met |
+| jitter, with ripple | ≤ 150 ps | 139 ps (ss_cold, 0.85 V) | 148 ps | ss_hot, 1.45 V | 64 to 133 ps, 239 ps at ss_cold (see below) | met |
+| offset_sigma, 30 mismatch samples | ≤ 7 mV | not run | 5.03 mV | ss_cold, 1.45 V | | met |
+| power at tt | ≤ 5.5 mW | 3.54 mW (0.25 V) | 3.58 mW | 0.25 V | | met |
+| startup, worst of the four cases | ≤ 1000 ns | 365 ns (ss_hot) | 365 ns | ss_hot, 1.45 V | | met |
+| stability, least loop margin | ≥ 45° | 50.6° (ff_cold, 0.85 V) | 47.5° | ff_cold, 0.85 V | | met |
+| model_delay, model against the extracted core | ≤ 60 ps | | | | 36.2 ps (ss_cold) | met |
+| receive_800, 800 Mb/s and 100 mV (stretch) | 0 bits | 0 bits | 0 bits | every corner and common mode | | met |
+| jitter_stretch (stretch) | ≤ 80 ps | 139 ps | 148 ps | ss_hot, 1.45 V | | missed, gates nothing |
+| jitter_handover, ss_cold from 0.60 to 1.15 V (project row) | ≤ 150 ps | 151 ps (0.65 V) | 157 ps | ss_cold, 1.15 V | | missed, pending |
+| jitter_mismatch, 10 samples at ss_cold and 0.35 V (project row) | ≤ 150 ps | not run | 172 ps | ss_cold, 0.35 V, sample 3 | | missed, pending |
+| ibias_disabled_margin, VDD less IBIAS with EN low (project row) | ≥ 500 mV | 845 mV (ss_cold) | 845 mV | ss_cold | | met |
+| idd_disabled, supply current with EN low (project row) | ≤ 2 µA | 0.23 µA (ss_hot) | 0.22 µA | ss_hot, 0.25 V | | met |
+| first_edge_delay, after 500 ns of static input (project row) | ≤ 1200 ps | 645 ps (ss_hot, 1.45 V) | 750 ps | ss_hot, 1.45 V | | met |
+| model_tpd, the model's largest table delay (project row) | ≤ 1200 ps | | | | 958 ps (ss_hot) | met |
 
-The block rows of the core configuration (`signoff run signoff/lvds_rx_core.toml`, extracted, at tt, ss_cold and ff_cold) give a least preamplifier gain of 4.54 to 4.79 (at least 4, met) and a delay of rx_stage2 of 92 to 271 ps (at most 150 ps, missed at tt and ss_cold and listed in `signoff/pending`).
+The block rows of the core configuration (`signoff run signoff/lvds_rx_core.toml`, extracted, at tt, ss_cold and ff_cold, same CI run) give a least preamplifier gain of 4.53 to 4.75 (at least 4, met) and a delay of rx_stage2 of 91 to 269 ps (at most 150 ps, missed at tt and ss_cold and listed in `signoff/pending`).
 
-The CI run of commit 7d79fae on a clean clone took 53 minutes of wall time on 8 cores. In that run the `link` transient stopped at ss_hot and 0.25 V and in mismatch sample 5 with a time step too small, so those runs gave no figure and the run failed. The extracted figures at ss_hot and 0.25 V in the table (844 ps, 9 ps of pulse-width distortion, 93 ps of jitter, no bit error) come from the same deck rerun with the charge tolerance that `link` now carries; the other eleven points are from the CI run. The whole sign-off has not been rerun with that tolerance in this release (see the failure note on the link time step).
+The model's jitter is from `make eyes` (10^5 bits of PRBS7 and of PRBS15 at 0.85 V at each corner). At ss_cold it is pessimistic by about 90 ps, because the model applies the supply sensitivity measured at DC to the 50 MHz ripple, which the rail of rx_stage2 filters. That item stands in `signoff/pending`.
+
+CITIME
 
 ## Running the receiver
 

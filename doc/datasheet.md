@@ -146,7 +146,27 @@ The pin voltages are means over the last 200 ns of the third `startup` case (EN 
 
 ### Model
 
-MODEL
+`model/lvds_rx_model.sv` is a timed real-number model for digital simulation. Its delay, offset, supply sensitivity, memory of the previous bit and wake time come from a table that the `model` bench writes at each corner from simulations of the receiver with the extracted core. The bench then plays one PRBS7 period of the `link` pattern with the ripple into both the transistors and the model at the three link common modes and compares their mean rising and falling delays. The figures below are from MODELRUN.
+
+| Corner | Model against transistors, largest mean-delay difference (ps) | Model's largest table delay at 200 mV (ps) | Offset in the table (mV) | Offset sigma, 3 samples (mV) | Supply sensitivity of the delay (ps/mV) | Wake time (ns) |
+|---|---|---|---|---|---|---|
+| tt | 24.8 | 688 | −3.0 to −2.2 | 2.8 to 3.5 | −0.38 to +0.04 | 298 |
+| ss_cold | 36.2 | 871 | −1.0 to −0.6 | 3.3 to 6.0 | −1.85 to −0.85 | 353 |
+| ss_hot | 31.3 | 958 | −2.6 to −1.4 | 3.1 to 5.0 | −0.40 to +0.14 | 358 |
+| ff_cold | 22.7 | 512 | −5.4 to −3.7 | 2.7 to 3.1 | −0.18 to +0.17 | 245 |
+
+The specification holds the model to 60 ps of the transistors at every corner. The offset sigma of the table comes from three fixed-seed samples only and is meant for the model's spread, not as the receiver's figure, which is the 30-sample figure above. The model's wake time is from EN rising to the first output edge with a static input, so it is 0.2 to 13 ns shorter than the `startup` figure of the same case.
+
+The model's long eyes, from `make eyes` on the same tables (PRBS7 and PRBS15, 10^5 bits each, common mode 0.85 V, the line's step response and the 100 mV ripple):
+
+| Corner | PRBS7 eye opening (ps) | PRBS7 jitter (ps) | PRBS15 eye opening (ps) | PRBS15 jitter (ps) | Bit errors | Transistors, `link` jitter at 0.85 V (ps) |
+|---|---|---|---|---|---|---|
+| tt | 1564 | 102 | 1561 | 105 | 0 | 89 |
+| ss_cold | 1434 | 233 | 1428 | 239 | 0 | 143 |
+| ss_hot | 1539 | 128 | 1533 | 133 | 0 | 133 |
+| ff_cold | 1602 | 64 | 1600 | 67 | 0 | 71 |
+
+The model's eyes agree with the transistors within 13 ps of jitter at tt, ss_hot and ff_cold. At ss_cold the model is pessimistic by about 90 ps, because it applies the supply sensitivity that the bench measures at DC to the 50 MHz ripple, which the filtered rail of rx_stage2 mostly removes (failure note "Model overstates the ripple jitter at ss_cold"). The model makes no bit error in any of the 800,000 bits. `doc/eyes.md` holds the full table of these runs.
 
 ## Plots
 
@@ -158,7 +178,7 @@ The `link` bench at ss_hot and 1.45 V, the point of the largest jitter of the li
 
 ![model eye](images/model_eye.png)
 
-The model's eye over 10^5 bits of PRBS15, with the line's intersymbol interference and the supply ripple of the `link` bench. EYE_CAPTION
+The model's eye at ss_cold, the corner of the smallest opening, over 10^5 bits of PRBS15 with the line's intersymbol interference and the supply ripple of the `link` bench. The model is pessimistic at this corner, as the Model section explains. From `make eyes` on the tables that the `model` bench wrote at commit 1ca2bce (`make build/model/CORNER/model_table.txt`), drawn by `tools/eye.py report`.
 
 ![delay against common mode](images/delay_cm.png)
 

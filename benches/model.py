@@ -183,7 +183,7 @@ COUT OUT 0 20f
 set num_threads=1
 foreach vcm {modes}
   alter VCMS dc = $vcm
-  dc VDIF -20m 20m 4m
+  dc VDIF -100m 100m 4m
   let half = v(vddp)[0] / 2
   meas dc coarse find v(vd) when v(out)=$&half cross=1
   let low = coarse - 4m

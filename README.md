@@ -31,7 +31,7 @@ The subcircuit is `.subckt lvds_rx RXP RXN IBIAS EN OUT VDD VSS` in `spice/lvds_
 
 ## Results
 
-The figures below are on the specification's four corners: tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C), ss_hot (1.62 V, 105 °C) and ff_cold (1.98 V, −40 °C). The extracted column is from the whole `signoff run signoff/lvds_rx.toml` of the CI run of commit 95375ad on a clean clone, which simulates the drawn rx_preamp and rx_stage2 from their capacitance extraction and the other blocks from their schematics. The circuit and these benches have not changed since. The schematic column is from `signoff sim signoff/lvds_rx.toml link cmsweep startup stability --schematic --samples 0 -j 4` on commit 1ca2bce, the same circuit, without the mismatch samples. The model column and the model rows are from the CI run of commit MODELCOMMIT, whose `model` bench compares the model with the extracted core, and from `make eyes`. `link` and `offset` run at input common modes of 0.25, 0.85 and 1.45 V, and `link` always carries the 100 mV supply ripple.
+The figures below are on the specification's four corners: tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C), ss_hot (1.62 V, 105 °C) and ff_cold (1.98 V, −40 °C). The extracted column is from the whole `signoff run signoff/lvds_rx.toml` of the CI run of commit 95375ad on a clean clone, which simulates the drawn rx_preamp and rx_stage2 from their capacitance extraction and the other blocks from their schematics. The circuit and these benches have not changed since, and the CI run of commit e54e13b gave the same figures to the last digit. The schematic column is from `signoff sim signoff/lvds_rx.toml link cmsweep startup stability --schematic --samples 0 -j 4` on commit 1ca2bce, the same circuit, without the mismatch samples. The model column and the model rows are from the CI run of commit e54e13b, whose `model` bench compares the model with the extracted core, and from `make eyes`. `link` and `offset` run at input common modes of 0.25, 0.85 and 1.45 V, and `link` always carries the 100 mV supply ripple.
 
 | Row | Limit | Schematic | Extracted core | Worst point (extracted) | Model | Status |
 | --- | --- | --- | --- | --- | --- | --- |

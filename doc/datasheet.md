@@ -56,7 +56,7 @@ The SPICE subcircuit is `.subckt lvds_rx RXP RXN IBIAS EN OUT VDD VSS` in `spice
 
 ## Characteristics
 
-The figures below are simulated on transistors at the four corners of the specification: tt (1.80 V, 27 °C), ss_cold (1.62 V, −40 °C), ss_hot (1.62 V, 105 °C) and ff_cold (1.98 V, −40 °C). rx_preamp and rx_stage2 are simulated from their drawn layout, extracted by Magic with capacitance only, and the other blocks from their schematics. Unless a figure names another run, it comes from the sign-off run (`signoff run signoff/lvds_rx.toml`) of the CI run of commit 95375ad on a clean clone, whose circuit and benches are those of this release except for the charge tolerance of the model bench. The two tables are printed by `tools/datasheet_tables.py` from that run's `values.csv` (`make datasheet-plots`).
+The figures below are simulated on transistors at the four corners of the specification: tt (1.80 V, 27 °C), ss_cold (1.62 V, −40 °C), ss_hot (1.62 V, 105 °C) and ff_cold (1.98 V, −40 °C). rx_preamp and rx_stage2 are simulated from their drawn layout, extracted by Magic with capacitance only, and the other blocks from their schematics. Unless a figure names another run, it comes from the sign-off run (`signoff run signoff/lvds_rx.toml`) of the CI run of commit 95375ad on a clean clone, whose circuit and benches are those of this release except for the charge tolerance of the model bench. The CI run of commit e54e13b gave the same figures to the last digit. The two tables are printed by `tools/datasheet_tables.py` from that run's `values.csv` (`make datasheet-plots`).
 
 The link conditions are PRBS7 at 600 Mb/s from two 50 Ω sources with 150 ps edges, over the 10 cm line, 200 mV differential at the pins, input common modes of 0.25, 0.85 and 1.45 V, 100 mV peak to peak of 50 MHz ripple on VDD through 1 Ω, and one flip-flop D pin with 20 fF on OUT. Typ is the worst figure at tt over the three common modes.
 
@@ -146,7 +146,7 @@ The pin voltages are means over the last 200 ns of the third `startup` case (EN 
 
 ### Model
 
-`model/lvds_rx_model.sv` is a timed real-number model for digital simulation. Its delay, offset, supply sensitivity, memory of the previous bit and wake time come from a table that the `model` bench writes at each corner from simulations of the receiver with the extracted core. The bench then plays one PRBS7 period of the `link` pattern with the ripple into both the transistors and the model at the three link common modes and compares their mean rising and falling delays. The figures below are from MODELRUN.
+`model/lvds_rx_model.sv` is a timed real-number model for digital simulation. Its delay, offset, supply sensitivity, memory of the previous bit and wake time come from a table that the `model` bench writes at each corner from simulations of the receiver with the extracted core. The bench then plays one PRBS7 period of the `link` pattern with the ripple into both the transistors and the model at the three link common modes and compares their mean rising and falling delays. The figures below are from the CI run of commit e54e13b on a clean clone, whose tables are identical to those of `make build/model/CORNER/model_table.txt` at commit 1ca2bce.
 
 | Corner | Model against transistors, largest mean-delay difference (ps) | Model's largest table delay at 200 mV (ps) | Offset in the table (mV) | Offset sigma, 3 samples (mV) | Supply sensitivity of the delay (ps/mV) | Wake time (ns) |
 |---|---|---|---|---|---|---|
@@ -178,7 +178,7 @@ The `link` bench at ss_hot and 1.45 V, the point of the largest jitter of the li
 
 ![model eye](images/model_eye.png)
 
-The model's eye at ss_cold, the corner of the smallest opening, over 10^5 bits of PRBS15 with the line's intersymbol interference and the supply ripple of the `link` bench. The model is pessimistic at this corner, as the Model section explains. From `make eyes` on the tables that the `model` bench wrote at commit 1ca2bce (`make build/model/CORNER/model_table.txt`), drawn by `tools/eye.py report`.
+The model's eye at ss_cold, the corner of the smallest opening, over 10^5 bits of PRBS15 with the line's intersymbol interference and the supply ripple of the `link` bench. The model is pessimistic at this corner, as the Model section explains. From `make eyes` on the tables that the `model` bench wrote at commit 1ca2bce (`make build/model/CORNER/model_table.txt`, identical to those of the CI run of commit e54e13b), drawn by `tools/eye.py report`.
 
 ![delay against common mode](images/delay_cm.png)
 

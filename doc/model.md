@@ -96,6 +96,6 @@ The pin differential is the superposition of the step response at every bit tran
 
 ## Accuracy
 
-The `model` bench holds the model's mean rising and falling delays to those of the transistors, with the drawn core extracted, on one PRBS7 period of the `link` pattern with the ripple at 0.25, 0.85 and 1.45 V. The largest difference is 24.8 ps at tt, 36.2 ps at ss_cold, 31.3 ps at ss_hot and 22.7 ps at ff_cold (`make build/model/CORNER/model_table.txt` at commit 1ca2bce), against the 60 ps of the `model_delay` row.
+The `model` bench holds the model's mean rising and falling delays to those of the transistors, with the drawn core extracted, on one PRBS7 period of the `link` pattern with the ripple at 0.25, 0.85 and 1.45 V. The largest difference is 24.8 ps at tt, 36.2 ps at ss_cold, 31.3 ps at ss_hot and 22.7 ps at ff_cold (`make build/model/CORNER/model_table.txt` at commit 1ca2bce, and the same in the CI run of commit e54e13b), against the 60 ps of the `model_delay` row.
 
 The model's peak-to-peak jitter under the 50 MHz ripple is close to that of the transistors at tt, ss_hot and ff_cold, but about 90 ps too large at ss_cold. The supply sensitivity in the table is measured with a DC supply, and the model applies it to the instantaneous supply, while the rail of rx_stage2 filters most of the ripple. Treat the model's eyes at ss_cold as a bound, not as an estimate.

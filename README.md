@@ -59,7 +59,7 @@ The block rows of the core configuration (`signoff run signoff/lvds_rx_core.toml
 
 The model's jitter is from `make eyes` (10^5 bits of PRBS7 and of PRBS15 at 0.85 V at each corner). At ss_cold it is pessimistic by about 90 ps, because the model applies the supply sensitivity measured at DC to the 50 MHz ripple, which the rail of rx_stage2 filters. That item stands in `signoff/pending`.
 
-CITIME
+The CI run of commit e54e13b on a clean clone took 67 minutes of wall time on 8 cores, 56 of them in the spec rows of `signoff run signoff/lvds_rx.toml`. It failed only because the planted fault `n_tail_narrow` stopped the `model` bench at two corners instead of failing its row (failure note: Model bench offset sweep too narrow for the planted tail fault).
 
 ## Running the receiver
 
@@ -81,7 +81,7 @@ To run the unit tests and then the whole sign-off:
 make test
 ```
 
-This netlists the leaf cells into `build/cells/`, draws the core into `build/layout/`, runs `python3 -m pytest -q tests` and then `signoff run` on `signoff/lvds_rx_core.toml` (about 15 s) and `signoff/lvds_rx.toml`. The whole of `make test` took 9 to 10 minutes of wall time on 8 cores in the CI runs of this release on a clean clone (8 to 9 minutes of it in the spec rows of `signoff run`).
+This netlists the leaf cells into `build/cells/`, draws the core into `build/layout/`, runs `python3 -m pytest -q tests` and the model's testbench, and then `signoff run` on `signoff/lvds_rx_core.toml` (about 2 minutes) and `signoff/lvds_rx.toml` (about an hour, see Results).
 
 ## Sign-off
 
@@ -161,7 +161,7 @@ The line model `benches/line10cm.sp` (200 pF/m, 500 nH/m, 10 cm, skin loss reach
 
 The wake time of a startup case runs from the end of the supply ramp, from EN crossing half of VDD, or from the first data edge after the idle input, to the first output edge after which every input edge up to the end of the case gets exactly one output edge of its own direction within 1.2 ns, with no other output edge between them. At least 20 such edges must follow, or the case and `wake_ns` print no figure. `wake_ns` is the largest wake time of the four cases. The readings with EN low are means over the last 200 ns before EN rises in the third case, and `ibias_on_v` is the mean over its last 200 ns. `tests/test_startup.py` checks the measurement on synthetic waveforms and runs the deck on the stand-in receiver `tests/cases/startup_stub.sp`.
 
-The CPU time of one run of each bench, on one thread of this machine (an 8-core x86-64 host), against the plan's table. The link, cmsweep and offset times were measured on the first cut's schematic; the extracted core runs somewhat longer.
+The CPU time of one run of each bench, on one thread of this machine (an 8-core x86-64 host), against the plan's table. The link, cmsweep and offset times were measured on the first cut's schematic; the extracted core runs somewhat longer. The model times are the wall times of its single-thread runs in the CI run of commit e54e13b.
 
 | Bench | tt | ss_cold | Plan at tt |
 |---|---|---|---|
@@ -170,8 +170,9 @@ The CPU time of one run of each bench, on one thread of this machine (an 8-core 
 | offset, one mismatch sample | 3.1 s | 3.4 s | ≤ 5 s |
 | startup | 56 s | 57 s | ≤ 300 s |
 | stability, both loops | 2 s | 2 s | ≤ 20 s |
+| model, one corner (extracted core) | 533 s | 508 s | not in the plan |
 
-A whole `signoff run signoff/lvds_rx.toml` is 32 link runs (the stretch rows and the handover row included) and 10 more for the mismatch row, 4 cmsweep runs, 360 offset samples, 12 startup runs, 12 stability runs and three `link` runs with the planted fault.
+A whole `signoff run signoff/lvds_rx.toml` is 32 link runs (the stretch rows and the handover row included) and 10 more for the mismatch row, 4 cmsweep runs, 360 offset samples, 12 startup runs, 12 stability runs, 4 model runs, and with the planted faults three `link` runs and 4 model runs.
 
 ## Design notes
 

@@ -85,7 +85,7 @@ This netlists the leaf cells into `build/cells/`, draws the core into `build/lay
 
 ## Sign-off
 
-`signoff` is a tool that the project needs and does not contain. It runs every bench of `signoff/lvds_rx.toml` at every corner of the specification, compares the figures with the specification's locked limits, applies the planted fault and prints a verdict on its last line. Only SIGNOFF PASS on that last line means that the receiver is signed off.
+`signoff` is a tool that the project needs and does not contain. It runs every bench of `signoff/lvds_rx.toml` at every corner of the specification, compares the figures with the specification's locked limits, applies the planted faults and prints a verdict on its last line. Only SIGNOFF PASS on that last line means that the receiver is signed off.
 
 The present verdict is SIGNOFF OPEN. Every item that fails stands in `signoff/pending`, with its reason, and CI prints that list. The open items are:
 
@@ -96,6 +96,8 @@ The present verdict is SIGNOFF OPEN. Every item that fails stands in `signoff/pe
 | lvds_rx_core:spec:stage2_delay | the extracted rx_stage2 is slower than the plan's 150 ps at tt and ss_cold |
 | preamp_gain_ss_hot | the least preamplifier gain at ss_hot is 3.77, under the plan's 4 |
 | crossing_* | four misses at the corner crossings (see Corner crossings) |
+| lvds_rx:faults:n_tail_narrow | the planted fault of a decade-narrow n tail stops the `model` bench at ss_cold, where an output edge comes more than one unit interval late, instead of failing `model_tpd` |
+| model_supply_filter | the model's jitter under the supply ripple is about 90 ps too large at ss_cold |
 
 ## Blocks
 

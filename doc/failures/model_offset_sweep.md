@@ -11,3 +11,7 @@ The bench found the offset from a coarse DC sweep of only ±20 mV in 4 mV steps.
 ## Fix
 
 The coarse sweep now spans ±100 mV in the same 4 mV steps, as the `offset` bench of the sign-off does. Its points within ±20 mV are the same as before, so the offsets of the good design do not change. An offset outside ±100 mV still stops the bench with an error.
+
+## After the fix
+
+With the wider sweep the faulted copy gets past its offsets, but the fault is still not caught. `signoff sim signoff/lvds_rx.toml model --corner ss_cold --samples 0 -j 1` on the faulted copy stops in the memory run: a falling input edge at 118.9 ns, at a common mode of 0.65 V, gets no falling output edge within one unit interval, so the bench fails without a table. The same command at ss_hot runs to the end with a `model_tpd` of 1076 ps, under the 1200 ps of the row, and the CI run of commit e54e13b had the faulted tt and ff_cold under it too. The fault therefore stands in `signoff/pending`. A fault that slows the receiver past 1.2 ns while each output edge still comes within one unit interval, or a bench that reports an edge later than one unit interval as a delay beyond the row, would close it.

@@ -59,7 +59,7 @@ The block rows of the core configuration (`signoff run signoff/lvds_rx_core.toml
 
 The model's jitter is from `make eyes` (10^5 bits of PRBS7 and of PRBS15 at 0.85 V at each corner). At ss_cold it is pessimistic by about 90 ps, because the model applies the supply sensitivity measured at DC to the 50 MHz ripple, which the rail of rx_stage2 filters. That item stands in `signoff/pending`.
 
-The CI run of commit e54e13b on a clean clone took 67 minutes of wall time on 8 cores, 56 of them in the spec rows of `signoff run signoff/lvds_rx.toml`. It failed only because the planted fault `n_tail_narrow` stopped the `model` bench at two corners instead of failing its row (failure note: Model bench offset sweep too narrow for the planted tail fault).
+The CI run of commit ab5f5f7 on a clean clone took 81 minutes of wall time on 8 cores, 65 of them in the spec rows of `signoff run signoff/lvds_rx.toml`, and ended SIGNOFF OPEN with every open item in `signoff/pending`. Single `model` bench runs on faulted copies shared the machine during part of it. The CI run of commit e54e13b took 67 minutes and failed only because the planted fault `n_tail_narrow` stopped the `model` bench at two corners instead of failing its row (failure note: Model bench offset sweep too narrow for the planted tail fault).
 
 ## Running the receiver
 

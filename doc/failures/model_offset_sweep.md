@@ -14,4 +14,14 @@ The coarse sweep now spans ±100 mV in the same 4 mV steps, as the `offset` benc
 
 ## After the fix
 
-With the wider sweep the faulted copy gets past its offsets, but the fault is still not caught. `signoff sim signoff/lvds_rx.toml model --corner ss_cold --samples 0 -j 1` on the faulted copy stops in the memory run: a falling input edge at 118.9 ns, at a common mode of 0.65 V, gets no falling output edge within one unit interval, so the bench fails without a table. The same command at ss_hot runs to the end with a `model_tpd` of 1076 ps, under the 1200 ps of the row, and the CI run of commit e54e13b had the faulted tt and ff_cold under it too. The fault therefore stands in `signoff/pending`. A fault that slows the receiver past 1.2 ns while each output edge still comes within one unit interval, or a bench that reports an edge later than one unit interval as a delay beyond the row, would close it.
+With the wider sweep the faulted copy gets past its offsets, but the fault is still not caught. `signoff sim signoff/lvds_rx.toml model --corner ss_cold --samples 0 -j 1` on the faulted copy stops in the memory run: a falling input edge at 118.9 ns, at a common mode of 0.65 V, gets no falling output edge within one unit interval, so the bench fails without a table. The same command at ss_hot runs to the end with a `model_tpd` of 1076 ps, under the 1200 ps of the row, and the CI run of commit e54e13b had the faulted tt and ff_cold under it too. The fault therefore stands in `signoff/pending`. A fault that slows the receiver past 1.2 ns while each output edge still comes within one unit interval would close it. The same command at ss_cold on copies with other tail widths gives:
+
+| MTN width | `model_tpd` at ss_cold |
+|---|---|
+| 120 µm (the design) | 871 ps |
+| 40 µm | 936 ps |
+| 20 µm | 1173 ps |
+| 16 µm | 1307 ps, the row fails |
+| 12 µm (the present fault) | no figure, the bench stops |
+
+A tail of 16 µm is the candidate for the fault. It has been run at ss_cold only, and the fault stays at 12 µm until a whole sign-off run shows the new one caught.

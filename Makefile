@@ -156,8 +156,7 @@ build/model/%/model_table.txt build/model/%/line_step.txt: | netlists layout
 SIGNOFF_RUN ?= build/signoff/lvds_rx/spec
 EYE_CORNER ?= ss_hot_vcm_1.45
 datasheet-plots:
-	@mkdir -p build
-	@mkdir -p doc/images
+	@mkdir -p build doc/images
 	python3 tools/plot_datasheet.py delay $(SIGNOFF_RUN) doc/images/delay_cm.png
 	python3 tools/plot_datasheet.py offset $(SIGNOFF_RUN) doc/images/offset_histogram.png
 	python3 tools/plot_datasheet.py eye $(SIGNOFF_RUN)/link/$(EYE_CORNER) doc/images/link_eye.png \

@@ -56,7 +56,7 @@ The SPICE subcircuit is `.subckt lvds_rx RXP RXN IBIAS EN OUT VDD VSS` in `spice
 
 ## Characteristics
 
-The figures below are simulated on transistors at the four corners of the specification: tt (1.80 V, 27 °C), ss_cold (1.62 V, −40 °C), ss_hot (1.62 V, 105 °C) and ff_cold (1.98 V, −40 °C). rx_preamp and rx_stage2 are simulated from their drawn layout, extracted by Magic with capacitance only, and the other blocks from their schematics. Unless a figure names another run, it comes from the sign-off run (`signoff run signoff/lvds_rx.toml`) of the CI run of commit 95375ad on a clean clone, whose circuit and benches are those of this release except for the charge tolerance of the model bench. The CI run of commit e54e13b gave the same figures to the last digit. The two tables are printed by `tools/datasheet_tables.py` from that run's `values.csv` (`make datasheet-plots`).
+The figures below are simulated on transistors at the four corners of the specification: tt (1.80 V, 27 °C), ss_cold (1.62 V, −40 °C), ss_hot (1.62 V, 105 °C) and ff_cold (1.98 V, −40 °C). rx_preamp and rx_stage2 are simulated from their drawn layout, extracted by Magic with capacitance only, and the other blocks from their schematics. Unless a figure names another run, it comes from the sign-off run (`signoff run signoff/lvds_rx.toml`) of the CI run of commit 95375ad on a clean clone, whose circuit and benches are those of this release except for the charge tolerance of the model bench. The CI run of commit e54e13b gave the same figures to the last digit. The figures of the two tables are those that `tools/datasheet_tables.py` prints from that run's `values.csv` (`make datasheet-plots`), with the row labels and conditions reworded here.
 
 The link conditions are PRBS7 at 600 Mb/s from two 50 Ω sources with 150 ps edges, over the 10 cm line, 200 mV differential at the pins, input common modes of 0.25, 0.85 and 1.45 V, 100 mV peak to peak of 50 MHz ripple on VDD through 1 Ω, and one flip-flop D pin with 20 fF on OUT. Typ is the worst figure at tt over the three common modes.
 

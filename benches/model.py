@@ -27,10 +27,15 @@ UI = 1 / 600e6
 T0 = 2e-9
 EDGE = 150e-12
 SETTLE = 2.5e-9
+STEPPED_SETTLE = 12e-9
 TAIL_BITS = {modelfit.SIMPLE_GAPS: 2, modelfit.MEMORY_GAPS: 3}
 COMMON_MODES = (0.25, 0.35, 0.45, 0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15, 1.25, 1.35, 1.45)
 DRIVES_MV = (100, 200, 400)
 SUPPLY_STEP_MV = -50
+# a link edge comes on average half the 10 ns ripple half-period after a supply change
+SUPPLY_LEAD = 5e-9
+SUPPLY_HOLD = 1.5e-9
+RAIL_STEP_AT = 1e-6
 CHECK_MODES = (0.25, 0.85, 1.45)
 SEEDS = (11, 12, 13)
 
@@ -74,12 +79,12 @@ reset
 """
 
 FIT = """\
-* model fit: {vid_mv} mV at the pins, common mode in steps, supply {step_mv} mV off
+* model fit: {vid_mv} mV at the pins, common mode in steps, supply {step_mv} mV off{stepped}
 {head}
 .param amp={amp}
 VBIT bit 0 PWL({bit})
 VCMS cm 0 PWL({cm})
-VSUP VDDP 0 {{vdd+{step}}}
+VSUP VDDP 0 {supply}
 VEN EN 0 {{vdd}}
 {link}
 .control
@@ -145,12 +150,12 @@ wrdata line_step.dat vid
 """
 
 WAKE = """\
-* model wake: EN rises with a static input of +200 mV
+* model wake: EN rises with a static input of +200 mV, later the supply steps
 {head}
 VRXP RXP 0 0.95
 VRXN RXN 0 0.75
-VSUP VDDP 0 {{vdd}}
-VEN EN 0 PWL(0 0 {start} 0 {end} {{vdd}})
+VSUP VDDP 0 PWL(0 {vdd} {rail_at} {vdd} {rail_end} {rail_low})
+VEN EN 0 PWL(0 0 {start} 0 {end} {vdd})
 IREF 0 IBIAS 20u
 XDUT RXP RXN IBIAS EN OUT VDDP 0 lvds_rx
 COUT OUT 0 20f
@@ -163,6 +168,12 @@ meas tran ten when v(en)=$&half rise=1
 meas tran tout when v(out)=$&half rise=1
 let wake_ns = (tout - ten) * 1e9
 echo "wake $&wake_ns"
+meas tran rail_before find v(xdut.vddl) at={rail_before}
+meas tran rail_after find v(xdut.vddl) at={rail_after}
+let rail_mark = rail_before + (1 - exp(-1)) * (rail_after - rail_before)
+meas tran trail when v(xdut.vddl)=$&rail_mark fall=1 td={rail_at}
+let rail_tau_ns = (trail - {rail_at}) * 1e9
+echo "rail_tau $&rail_tau_ns"
 .endc
 .end
 """
@@ -252,21 +263,21 @@ def pwl(points):
     return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
 
 
-def segment(gaps):
-    return SETTLE + (sum(gaps[1:]) + TAIL_BITS[gaps]) * UI
+def segment(gaps, settle=SETTLE):
+    return settle + (sum(gaps[1:]) + TAIL_BITS[gaps]) * UI
 
 
-def fit_stimulus(gaps):
+def fit_stimulus(gaps, settle=SETTLE):
     """Bit and common-mode sources of a fit run: the edges of gaps at each common mode."""
-    length = segment(gaps)
+    length = segment(gaps, settle)
     bit = [(0.0, -0.5)]
     cm = [(0.0, COMMON_MODES[0])]
     for index, vcm in enumerate(COMMON_MODES):
         start = T0 + index * length
         if index:
-            cm += [(start, COMMON_MODES[index - 1]), (start + SETTLE / 2, vcm)]
+            cm += [(start, COMMON_MODES[index - 1]), (start + settle / 2, vcm)]
         level = -0.5
-        centre = start + SETTLE
+        centre = start + settle
         for position, bits in enumerate(gaps):
             if position:
                 centre += bits * UI
@@ -302,26 +313,53 @@ def echoed(output, key, name):
     return rxmeasure.parse_number(lines[0][0], name)
 
 
-def run_fit(folder, head, offsets, vid_mv, step_mv, gaps):
-    bit, cm = fit_stimulus(gaps)
-    length = segment(gaps)
-    stop = T0 + len(COMMON_MODES) * length + 1e-9
+def stepped_supply(gaps, vdd, step_mv):
+    """Supply at the step from a lead before the first edge of each common mode
+    to a hold after its last, and at the opposite step between, so that the rail
+    stays near vdd while the edges see the step."""
+    length = segment(gaps, STEPPED_SETTLE)
+    at_step = vdd + step_mv * 1e-3
+    between = vdd - step_mv * 1e-3
+    points = [(0.0, between)]
+    for index in range(len(COMMON_MODES)):
+        first = T0 + index * length + STEPPED_SETTLE
+        last = first + sum(gaps[1:]) * UI
+        points += [(first - SUPPLY_LEAD, between), (first - SUPPLY_LEAD + EDGE, at_step),
+                   (last + SUPPLY_HOLD, at_step), (last + SUPPLY_HOLD + EDGE, between)]
+    return f"PWL({pwl(points)})"
+
+
+def fit_name(vid_mv, step_mv, gaps, stepped=False):
     kind = "memory" if gaps == modelfit.MEMORY_GAPS else "fit"
-    name = f"{kind}_{vid_mv}mv" + (f"_{abs(step_mv)}mv_low" if step_mv < 0 else "")
+    return (f"{kind}_{vid_mv}mv" + (f"_{abs(step_mv)}mv_low" if step_mv < 0 else "")
+            + ("_stepped" if stepped else ""))
+
+
+def run_fit(folder, head, offsets, vid_mv, step_mv, gaps, vdd=None):
+    """One fit run; with vdd given, the supply steps only around the edges."""
+    settle = SETTLE if vdd is None else STEPPED_SETTLE
+    bit, cm = fit_stimulus(gaps, settle)
+    length = segment(gaps, settle)
+    stop = T0 + len(COMMON_MODES) * length + 1e-9
+    name = fit_name(vid_mv, step_mv, gaps, vdd is not None)
+    if vdd is None:
+        supply = f"{{vdd+{step_mv * 1e-3}}}"
+    else:
+        supply = stepped_supply(gaps, vdd, step_mv)
     amp = 2 * vid_mv * 1e-3
     log(f"running {name}")
     simulate(folder, name, FIT.format(
-        vid_mv=vid_mv, step_mv=step_mv, head=head, amp=amp, bit=bit, cm=cm,
-        step=step_mv * 1e-3, link=LINK.format(),
+        vid_mv=vid_mv, step_mv=step_mv, head=head, amp=amp, bit=bit, cm=cm, supply=supply,
+        stepped="" if vdd is None else ", only around the edges", link=LINK.format(),
         amplitude=AMPLITUDE.format(amp=amp, vid=vid_mv * 1e-3), stop=f"{stop:.6e}", name=name))
     (folder / f"{name}.par").write_text(
-        f"t0 {T0:.6e}\nsegment {length:.6e}\nsettle {SETTLE:.6e}\nrun {UI:.6e}\n"
+        f"t0 {T0:.6e}\nsegment {length:.6e}\nsettle {settle:.6e}\nrun {UI:.6e}\n"
         + "".join(f"vcm {vcm}\n" for vcm in COMMON_MODES))
     return modelfit.step_edges(folder, name, len(gaps), offsets)
 
 
-def run_fits(folder, head, offsets):
-    """Settled points at each drive, the memory, and the supply sensitivity."""
+def run_fits(folder, head, offsets, vdd, rail_tau):
+    """Settled points at each drive, the memory, and the supply sensitivity with its rail part."""
     simple = modelfit.SIMPLE_GAPS
     nominal, memory = modelfit.memory_points(
         run_fit(folder, head, offsets, 200, 0, modelfit.MEMORY_GAPS), UI)
@@ -332,10 +370,17 @@ def run_fits(folder, head, offsets):
             continue
         points = modelfit.simple_points(run_fit(folder, head, offsets, vid_mv, 0, simple))
         levels.append(modelfit.settle_falls(points, memory))
-    low = modelfit.settle_falls(
-        modelfit.simple_points(run_fit(folder, head, offsets, 200, SUPPLY_STEP_MV, simple)), memory)
-    sens_rise, sens_fall = modelfit.sensitivity(nominal, low, SUPPLY_STEP_MV)
-    return levels, memory, sens_rise, sens_fall
+    held = modelfit.simple_points(run_fit(folder, head, offsets, 200, SUPPLY_STEP_MV, simple))
+    sens_rise, sens_fall = modelfit.sensitivity(nominal, modelfit.settle_falls(held, memory),
+                                                SUPPLY_STEP_MV)
+
+    # Edges that see the step before the rail follows it
+    edges = run_fit(folder, head, offsets, 200, SUPPLY_STEP_MV, simple, vdd)
+    direct, rail = modelfit.supply_at_edges(folder, fit_name(200, SUPPLY_STEP_MV, simple, True),
+                                            edges, rail_tau, vdd)
+    rail_rise, rail_fall = modelfit.rail_sensitivity(held, modelfit.simple_points(edges),
+                                                     SUPPLY_STEP_MV, direct, rail)
+    return levels, memory, (sens_rise, sens_fall), (rail_rise, rail_fall)
 
 
 def run_step(folder, head):
@@ -360,10 +405,19 @@ def run_step(folder, head):
     (folder / "line_step.txt").write_text("# pin response to a unit differential step at the sources\n" + lines)
 
 
-def run_wake(folder, head):
+def run_wake(folder, head, vdd):
+    """Wake time, and the time constant of the rail from a later supply step."""
     log("running wake")
-    output = simulate(folder, "wake", WAKE.format(head=head, start="10n", end="11n", stop="1.5u"))
-    return echoed(output, "wake", "wake")
+    output = simulate(folder, "wake", WAKE.format(
+        head=head, start="10n", end="11n", stop="1.5u", vdd=vdd, rail_before=f"{RAIL_STEP_AT - 1e-9:.6e}",
+        rail_after="1.49u",
+        rail_at=f"{RAIL_STEP_AT:.6e}", rail_end=f"{RAIL_STEP_AT + EDGE:.6e}",
+        rail_low=f"{vdd + SUPPLY_STEP_MV * 1e-3:.6g}"))
+    wake_ns = echoed(output, "wake", "wake")
+    rail_tau_ns = echoed(output, "rail_tau", "wake")
+    if not 0 < rail_tau_ns < 200:
+        raise BenchError(f"wake: rail time constant {rail_tau_ns:g} ns is out of range")
+    return wake_ns, rail_tau_ns
 
 
 def run_offsets(folder, netlist, header):
@@ -463,12 +517,12 @@ def main():
 
         # Fit the table from block runs
         offset, sigma = run_offsets(folder, netlist, header)
-        levels, memory, sens_rise, sens_fall = run_fits(folder, head, offset)
+        wake_ns, rail_tau_ns = run_wake(folder, head, vdd)
+        levels, memory, sens, rail = run_fits(folder, head, offset, vdd, rail_tau_ns * 1e-9)
         run_step(folder, head)
-        wake_ns = run_wake(folder, head)
         table = folder / "model_table.txt"
-        table.write_text(modelfit.table_text(corner, vdd, wake_ns, levels, sens_rise, sens_fall,
-                                             offset, sigma, memory))
+        table.write_text(modelfit.table_text(corner, vdd, wake_ns, levels, *sens,
+                                             offset, sigma, memory, rail_tau_ns, *rail))
         log(f"wrote {table.name}")
 
         # Check the model against runs not used for the fit

@@ -18,8 +18,8 @@ module lvds_rx #(
   localparam int MAX_WORDS = 2 + MAX_COLUMNS + 1;
   localparam int RISE = 0;
   localparam int FALL = 1;
-  localparam int SCALARS = 6;
-  localparam int COLUMN_KEYS = 7;
+  localparam int SCALARS = 7;
+  localparam int COLUMN_KEYS = 9;
   localparam real POWER_GOOD_V = 1.0;
 
   // Table
@@ -29,12 +29,14 @@ module lvds_rx #(
   real lookahead_ps;
   real mem_ui_ps;
   real mem_tau_ps;
+  real rail_tau_ns;
   int columns;
   int levels;
   real vcm_v [0:MAX_COLUMNS-1];
   real od_mv [0:1][0:MAX_LEVELS-1][0:MAX_COLUMNS-1];
   real delay_ps [0:1][0:MAX_LEVELS-1][0:MAX_COLUMNS-1];
   real sens_ps_per_mv [0:1][0:MAX_COLUMNS-1];
+  real rail_ps_per_mv [0:1][0:MAX_COLUMNS-1];
   real mem_ps [0:1][0:MAX_COLUMNS-1];
   real offset_mv [0:MAX_COLUMNS-1];
   real offset_sigma_mv [0:MAX_COLUMNS-1];
@@ -66,8 +68,10 @@ module lvds_rx #(
   int saved_tag;
   real pending_time;
   real pending_supply;
+  real pending_rail;
   real saved_time;
   real saved_supply;
+  real saved_rail;
   int check_tag = 0;
   real decided_at;
   real od;
@@ -79,6 +83,10 @@ module lvds_rx #(
 
   // Supply and enable state
   logic powered = 1'b0;
+  logic rail_started = 1'b0;
+  real rail_v;
+  real rail_time;
+  real rail_target;
   logic awake = 1'b0;
   int wake_count = 0;
   int wake_tag = 0;
@@ -159,7 +167,8 @@ module lvds_rx #(
     expect_words(2);
   endfunction
 
-  // Per-column row: vcm_v, sens_rise, sens_fall, offset, offset_sigma, mem_rise, mem_fall
+  // Per-column row: vcm_v, sens_rise, sens_fall, offset, offset_sigma, mem_rise, mem_fall,
+  // rail_rise, rail_fall
   function automatic void read_columns(int key);
     repeated(seen_column[key]);
     seen_column[key] = 1'b1;
@@ -178,6 +187,8 @@ module lvds_rx #(
         4: offset_sigma_mv[j] = value;
         5: mem_ps[RISE][j] = value;
         6: mem_ps[FALL][j] = value;
+        7: rail_ps_per_mv[RISE][j] = value;
+        8: rail_ps_per_mv[FALL][j] = value;
       endcase
     end
   endfunction
@@ -222,6 +233,7 @@ module lvds_rx #(
     else if (key == "lookahead_ps") begin read_scalar(3); lookahead_ps = number(word(1)); end
     else if (key == "mem_ui_ps") begin read_scalar(4); mem_ui_ps = number(word(1)); end
     else if (key == "mem_tau_ps") begin read_scalar(5); mem_tau_ps = number(word(1)); end
+    else if (key == "rail_tau_ns") begin read_scalar(6); rail_tau_ns = number(word(1)); end
     else if (key == "vcm_v") read_columns(0);
     else if (key == "sens_rise_ps_per_mv") read_columns(1);
     else if (key == "sens_fall_ps_per_mv") read_columns(2);
@@ -229,6 +241,8 @@ module lvds_rx #(
     else if (key == "offset_sigma_mv") read_columns(4);
     else if (key == "mem_rise_ps") read_columns(5);
     else if (key == "mem_fall_ps") read_columns(6);
+    else if (key == "rail_rise_ps_per_mv") read_columns(7);
+    else if (key == "rail_fall_ps_per_mv") read_columns(8);
     else if (key == "od_rise_mv") read_level(0);
     else if (key == "rise_ps") read_level(1);
     else if (key == "od_fall_mv") read_level(2);
@@ -243,7 +257,8 @@ module lvds_rx #(
       2: return "wake_ns";
       3: return "lookahead_ps";
       4: return "mem_ui_ps";
-      default: return "mem_tau_ps";
+      5: return "mem_tau_ps";
+      default: return "rail_tau_ns";
     endcase
   endfunction
 
@@ -255,7 +270,9 @@ module lvds_rx #(
       3: return "offset_mv";
       4: return "offset_sigma_mv";
       5: return "mem_rise_ps";
-      default: return "mem_fall_ps";
+      6: return "mem_fall_ps";
+      7: return "rail_rise_ps_per_mv";
+      default: return "rail_fall_ps_per_mv";
     endcase
   endfunction
 
@@ -305,6 +322,7 @@ module lvds_rx #(
     if (lookahead_ps <= 0.0) $fatal(1, "lvds_rx: %s: lookahead_ps must be positive", table_path);
     if (mem_ui_ps <= 0.0) $fatal(1, "lvds_rx: %s: mem_ui_ps must be positive", table_path);
     if (mem_tau_ps <= 0.0) $fatal(1, "lvds_rx: %s: mem_tau_ps must be positive", table_path);
+    if (rail_tau_ns <= 0.0) $fatal(1, "lvds_rx: %s: rail_tau_ns must be positive", table_path);
     for (int e = RISE; e <= FALL; e++)
       for (int l = 0; l < levels; l++)
         for (int j = 0; j < columns; j++) begin
@@ -391,6 +409,14 @@ module lvds_rx #(
     p = column_position(cm);
     j = column_below(p);
     return sens_ps_per_mv[direction][j] + (p - j) * (sens_ps_per_mv[direction][j + 1] - sens_ps_per_mv[direction][j]);
+  endfunction
+
+  function automatic real rail_sensitivity_at(int direction, real cm);
+    real p;
+    int j;
+    p = column_position(cm);
+    j = column_below(p);
+    return rail_ps_per_mv[direction][j] + (p - j) * (rail_ps_per_mv[direction][j + 1] - rail_ps_per_mv[direction][j]);
   endfunction
 
   function automatic real memory_at(int direction, real cm);
@@ -482,12 +508,14 @@ module lvds_rx #(
       saved_tag = pending_tag;
       saved_time = pending_time;
       saved_supply = pending_supply;
+      saved_rail = pending_rail;
     end else begin
       // A second update within one time step replaces the first
       side = saved_side;
       pending_tag = saved_tag;
       pending_time = saved_time;
       pending_supply = saved_supply;
+      pending_rail = saved_rail;
     end
     sample_time = now;
     sample_vd = vd_mv;
@@ -502,6 +530,7 @@ module lvds_rx #(
       pending_time = tc;
       // Read the supply at the first update after the crossing
       pending_supply = VDD - VSS;
+      pending_rail = rail_at(now);
       check_tag <= #(max_real(tc + lookahead_ps / 1000.0 - now, 0.0)) tag_count;
     end
   end
@@ -528,8 +557,11 @@ module lvds_rx #(
       crossed = 1'b1;
       crossed_at = pending_time;
 
+      // The rail share of the supply sensitivity sees the filtered supply
       tpd_ps = edge_delay(direction, od, vcm)
-               + sensitivity_at(direction, vcm) * (pending_supply - vdd_v) * 1000.0
+               + (sensitivity_at(direction, vcm) - rail_sensitivity_at(direction, vcm))
+                 * (pending_supply - vdd_v) * 1000.0
+               + rail_sensitivity_at(direction, vcm) * (pending_rail - vdd_v) * 1000.0
                + memory_at(direction, vcm) * memory;
 
       // Keep edges in time order and never in the past. An edge that the
@@ -544,7 +576,21 @@ module lvds_rx #(
 
   // Supply and enable
 
-  always @(VDD, VSS, loaded) powered = (VDD - VSS) >= POWER_GOOD_V;
+  // Filtered supply of the rail, exact for a supply held between its updates
+  function automatic real rail_at(real t);
+    if (!rail_started) return VDD - VSS;
+    return rail_target + (rail_v - rail_target) * $exp(-(t - rail_time) / rail_tau_ns);
+  endfunction
+
+  always @(VDD, VSS, loaded) begin
+    powered = (VDD - VSS) >= POWER_GOOD_V;
+    if (loaded) begin
+      rail_v = rail_started ? rail_at($realtime) : VDD - VSS;
+      rail_started = 1'b1;
+      rail_time = $realtime;
+      rail_target = VDD - VSS;
+    end
+  end
 
   always @(EN, powered, loaded) begin
     awake = 1'b0;

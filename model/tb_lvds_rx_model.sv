@@ -9,6 +9,7 @@ module tb_lvds_rx_model;
   localparam real WAKE_NS = 300.0;
   localparam real MEM_UI_PS = 1666.67;
   localparam real MEM_TAU_PS = 1500.0;
+  localparam real RAIL_TAU_NS = 5.0;
   // Settle longer than 20 memory time constants before a timed edge, so the
   // memory term stays below 1 fs unless a check asks for it.
   localparam real SETTLE_NS = 40.0;
@@ -127,6 +128,25 @@ module tb_lvds_rx_model;
            detail);
   endtask
 
+  // Step the supply a lead time before the crossing of a 0.85 V edge
+  task automatic check_supply_step(string name, logic rising, real step_mv, real lead_ns,
+                                   real expected_ps);
+    fork
+      check_delay(name, 0.85, rising ? -100.0 : 100.0, rising ? 100.0 : -100.0, 0.0, expected_ps);
+      begin
+        #(1.0 + SETTLE_NS + RAMP_NS / 2.0 - lead_ns);
+        vdd = 1.8 + step_mv / 1000.0;
+      end
+    join
+    vdd = 1.8;
+  endtask
+
+  // Share of a supply step that the rail has taken a time after it, read
+  // one sample step after the crossing
+  function automatic real rail_share(real after_ns);
+    return 1.0 - $exp(-(after_ns + STEP_NS) / RAIL_TAU_NS);
+  endfunction
+
   // Hold OUT and count its changes over a stretch of input
   task automatic expect_quiet(string name, logic level, real vcm, real from_mv, real to_mv, real hold_ns);
     int changes;
@@ -186,6 +206,14 @@ module tb_lvds_rx_model;
     check_delay("rise with the supply 50 mV high", 0.85, -100.0, 100.0, 0.0, 600.0 + 50.0 * 0.5);
     check_delay("fall with the supply 50 mV high", 0.85, 100.0, -100.0, 0.0, 500.0 + 50.0 * 0.6);
     vdd = 1.8;
+
+    // Supply steps that the rail has not yet followed
+    check_supply_step("rise just after a supply step sees the direct part", 1'b1, 50.0, 0.09,
+                      600.0 + 50.0 * (0.5 - 0.4) + 50.0 * 0.4 * rail_share(0.09));
+    check_supply_step("rise one rail time constant after a supply step", 1'b1, 50.0, 4.99,
+                      600.0 + 50.0 * (0.5 - 0.4) + 50.0 * 0.4 * rail_share(4.99));
+    check_supply_step("fall one rail time constant after a supply step", 1'b0, 50.0, 4.99,
+                      500.0 + 50.0 * (0.6 - 0.1) + 50.0 * 0.1 * rail_share(4.99));
 
     // Offset at 1.45 V is +3 mV
     expect_quiet("+2 mV stays below a +3 mV offset", 1'b0, 1.45, -20.0, 2.0, 5.0);

@@ -5,6 +5,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,6 +24,11 @@ MEM_UI = 1666.67 * PS
 MEM_TAU = 1500 * PS
 MEM_RISE = -40 * PS
 MEM_FALL = -16 * PS
+# Rail filter of the test table, with the supply sensitivity at vcm 0.85 V
+# and its rail share, in ps/mV
+RAIL_TAU = 5 * NS
+SENS = {1: 0.5, 0: 0.6}
+RAIL = {1: 0.4, 0: 0.1}
 
 
 @pytest.fixture(scope="module")
@@ -80,15 +86,41 @@ def memory(gap, term):
     return term * (1.0 if gap <= MEM_UI else math.exp(-(gap - MEM_UI) / MEM_TAU))
 
 
-# Crossing plus the table delay at vcm 0.85 V: 600 ps at 100 mV,
-# 500 ps + 0.6 ps/mV * 50 mV falling with the supply 50 mV high, and 700 ps
-# halfway between the 10 mV and 100 mV levels. The first edge has no previous
+def filtered(points, at):
+    """Rail filter's output at a time, for the supply of (time, supply) points, settled at the start."""
+    level = points[0][1]
+    for (start, low), (end, high) in zip(points, points[1:]):
+        stop = min(end, at)
+        if stop <= start:
+            break
+        slope = (high - low) / (end - start)
+        drive = low + slope * (stop - start)
+        level = drive - slope * RAIL_TAU + (level - low + slope * RAIL_TAU) * math.exp(-(stop - start) / RAIL_TAU)
+    return level
+
+
+def supply_term(direction, at):
+    """Delay change from the supply read at a time: the direct part on the supply, the rail part on its filtered value."""
+    points = [(t, vdd) for t, _, vdd in CLEAN]
+    supply = np.interp(at, [t for t, _ in points], [v for _, v in points])
+    return ((SENS[direction] - RAIL[direction]) * (supply - 1.8) * 1e3
+            + RAIL[direction] * (filtered(points, at) - 1.8) * 1e3) * PS
+
+
+# Crossing plus the table delay at vcm 0.85 V: 600 ps at 100 mV, 500 ps
+# falling, and 700 ps halfway between the 10 mV and 100 mV levels, plus the
+# supply term read at the first sample on the far side of the crossing. The
+# supply rises 50 mV before the falling edge and returns before the last
+# edge, whose rail has not yet followed. The first edge has no previous
 # crossing, and the memory of the others has decayed over 10 ns to under 1 ps.
 CROSSINGS = [10 * NS + RAMP / 2, 20 * NS + RAMP / 2, 30 * NS + RAMP * 0.1 / 0.155]
+READS = [10.02 * NS, 20.02 * NS, 30.03 * NS]
 EXPECTED = [
-    (CROSSINGS[0] + 600 * PS, 1),
-    (CROSSINGS[1] + 530 * PS + memory(CROSSINGS[1] - CROSSINGS[0], MEM_FALL), 0),
-    (CROSSINGS[2] + 700 * PS + memory(CROSSINGS[2] - CROSSINGS[1], MEM_RISE), 1),
+    (CROSSINGS[0] + 600 * PS + supply_term(1, READS[0]), 1),
+    (CROSSINGS[1] + 500 * PS + supply_term(0, READS[1])
+     + memory(CROSSINGS[1] - CROSSINGS[0], MEM_FALL), 0),
+    (CROSSINGS[2] + 700 * PS + supply_term(1, READS[2])
+     + memory(CROSSINGS[2] - CROSSINGS[1], MEM_RISE), 1),
 ]
 
 

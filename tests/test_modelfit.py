@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import modelfit  # noqa: E402
+import rxmeasure  # noqa: E402
 from rxmeasure import MeasureError  # noqa: E402
 
 PS = 1e-12
@@ -213,6 +214,80 @@ def test_sensitivity_sign():
     assert fall == [pytest.approx(-0.1)]
 
 
+# Rail filter
+
+def test_first_order_step_known_answer():
+    # 50 mV down at 10 ns through 5 ns: 1 - 1/e of the step one time constant later
+    time = np.arange(0, 40 * NS, 10 * PS)
+    supply = np.where(time < 10 * NS, 1.8, 1.75)
+    filtered = modelfit.first_order(time, supply, 5 * NS)
+    assert filtered[0] == pytest.approx(1.8)
+    assert np.interp(15 * NS, time, filtered) == pytest.approx(1.8 - 0.05 * (1 - np.exp(-1)), abs=2e-4)
+    assert filtered[-1] == pytest.approx(1.75, abs=1e-3)
+
+
+def test_first_order_bad_input_fails():
+    time = np.array([0.0, 1 * NS, 0.5 * NS])
+    with pytest.raises(MeasureError, match="time order"):
+        modelfit.first_order(time, np.full(3, 1.8), 5 * NS)
+    with pytest.raises(MeasureError, match="not positive"):
+        modelfit.first_order(np.array([0.0, 1 * NS]), np.full(2, 1.8), 0.0)
+
+
+def stepped_supply_run(folder):
+    """A fit run whose supply drops 50 mV 2 ns before the first step's rising edge."""
+    fit_run(folder, 500 * PS, 600 * PS)
+    table = rxmeasure.read_data(folder / "fit.dat")
+    time = table.time()
+    first = T0 + SETTLE + 0.5 * NS
+    write_table(folder / "fit.dat", {
+        "time": time, "vid": table.column("vid"), "out": table.column("out"),
+        "vdd": np.where(time < first - 2 * NS, VDD, VDD - 0.05),
+    })
+
+
+def test_supply_at_edges_known_answer(tmp_path):
+    # the rise comes 2 ns and the fall 5 ns after the drop, through a 5 ns rail
+    stepped_supply_run(tmp_path)
+    steps = modelfit.step_edges(tmp_path, "fit", 2)
+    direct, rail = modelfit.supply_at_edges(tmp_path, "fit", steps, 5 * NS, VDD)
+    assert direct[0] == (pytest.approx(-50, abs=0.01), pytest.approx(-50, abs=0.01))
+    assert rail[0][0] == pytest.approx(-50 * (1 - np.exp(-0.4)), abs=0.1)
+    assert rail[0][1] == pytest.approx(-50 * (1 - np.exp(-1.0)), abs=0.1)
+
+
+def test_supply_at_edges_without_times_fails(tmp_path):
+    stepped_supply_run(tmp_path)
+    steps = modelfit.step_edges(tmp_path, "fit", 2)
+    steps[1].times = None
+    with pytest.raises(MeasureError, match="no pin crossing times"):
+        modelfit.supply_at_edges(tmp_path, "fit", steps, 5 * NS, VDD)
+
+
+def test_rail_sensitivity_known_answer():
+    # held 50 mV low, the rise is 10 ps and the fall 5 ps slower than with the
+    # rail at 10 and 25 mV low: -0.25 and -0.2 ps/mV through the rail
+    held = [point(0.25, 520, 605)]
+    stepped = [point(0.25, 510, 600)]
+    rise, fall = modelfit.rail_sensitivity(held, stepped, -50, [(-50, -50)], [(-10, -25)])
+    assert rise == [pytest.approx(-0.25)]
+    assert fall == [pytest.approx(-0.2)]
+
+
+@pytest.mark.parametrize("direct, rail, message", [
+    ((-40, -50), (-10, -25), "supply at an edge"),
+    ((-50, -50), (-45, -25), "followed the step"),
+])
+def test_rail_sensitivity_bad_run_fails(direct, rail, message):
+    with pytest.raises(MeasureError, match=message):
+        modelfit.rail_sensitivity([point(0.25, 520, 605)], [point(0.25, 510, 600)], -50, [direct], [rail])
+
+
+def test_rail_sensitivity_mode_count_fails():
+    with pytest.raises(MeasureError, match="different common modes"):
+        modelfit.rail_sensitivity([point(0.25, 520, 605)], [], -50, [(-50, -50)], [(-10, -25)])
+
+
 def test_worst_delay_both_orders():
     assert modelfit.worst_delay([point(0.25, 500, 700), point(1.45, 600, 550)]) == pytest.approx(700)
     assert modelfit.worst_delay([point(0.25, 700, 500), point(1.45, 550, 600)]) == pytest.approx(700)
@@ -223,7 +298,7 @@ def test_table_text_rows():
               [point(0.25, 400, 450), point(1.45, 410, 460)]]
     memory = modelfit.Memory(UI, [-40 * PS, -30 * PS], [-10 * PS, -8 * PS], [20 * PS, 10 * PS], [5 * PS, 2 * PS])
     text = modelfit.table_text("tt", 1.8, 150.0, levels, [-0.4, -0.3], [-0.1, -0.2],
-                               [0.5, -0.5], [2.0, 3.0], memory)
+                               [0.5, -0.5], [2.0, 3.0], memory, 25.0, [-0.3, -0.2], [-0.05, -0.15])
     rows = {" ".join(line.split()[:2]) if line.split()[0] in ("rise_ps", "fall_ps") else line.split()[0]:
             line.split() for line in text.splitlines() if line and not line.startswith("#")}
     assert rows["rise_ps 0"][2:] == ["500", "510"]
@@ -234,12 +309,15 @@ def test_table_text_rows():
     assert rows["mem_rise_ps"][1:] == ["-40", "-30"]
     assert rows["mem_fall_ps"][1:] == ["20", "10"]
     assert rows["mem_ui_ps"][1:] == ["1000"]
+    assert rows["rail_tau_ns"][1:] == ["25"]
+    assert rows["rail_rise_ps_per_mv"][1:] == ["-0.3", "-0.2"]
+    assert rows["rail_fall_ps_per_mv"][1:] == ["-0.05", "-0.15"]
 
 
 def test_table_text_mixed_modes_fail():
     with pytest.raises(MeasureError):
         modelfit.table_text("tt", 1.8, 150.0, [[point(0.25, 1, 1)], [point(0.35, 1, 1)]],
-                            [0], [0], [0], [0], modelfit.Memory(UI, [0], [0], [0], [0]))
+                            [0], [0], [0], [0], modelfit.Memory(UI, [0], [0], [0], [0]), 25.0, [0], [0])
 
 
 # Model against transistors

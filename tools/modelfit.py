@@ -30,13 +30,14 @@ class FitPoint:
 
 
 class StepEdges:
-    """The edges of one common-mode step, in order: directions, delays, overdrives."""
+    """The edges of one common-mode step, in order: pin crossings, directions, delays, overdrives."""
 
-    def __init__(self, vcm, directions, delays, overdrives):
+    def __init__(self, vcm, directions, delays, overdrives, times=None):
         self.vcm = vcm
         self.directions = directions
         self.delays = delays
         self.overdrives = overdrives
+        self.times = times
 
 
 def output_level(time, vdd):
@@ -102,7 +103,7 @@ def step_edges(folder, name, count, offsets_mv=None):
         matched = match_edges(input_times, directions, output_times[window],
                               output_directions[window], run, time[-1])
         steps.append(StepEdges(vcm, directions, matched - input_times,
-                               overdrive_after(time, shifted, input_times)))
+                               overdrive_after(time, shifted, input_times), input_times))
     return steps
 
 
@@ -173,6 +174,66 @@ def settle_falls(points, memory):
             for index, point in enumerate(points)]
 
 
+# Supply through the rail filter
+
+def first_order(time, value, tau):
+    """Unity-gain first-order low-pass of a sampled input held between samples, settled at the start."""
+    if tau <= 0:
+        raise MeasureError(f"rail: time constant {tau:g} s is not positive")
+    if time.size < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError("rail: the supply samples are not in time order")
+    decay = np.exp(-np.diff(time) / tau)
+    filtered = np.empty(time.size)
+    filtered[0] = value[0]
+    for k in range(1, time.size):
+        filtered[k] = value[k - 1] + (filtered[k - 1] - value[k - 1]) * decay[k - 1]
+    return filtered
+
+
+def supply_at_edges(folder, name, steps, tau, vdd):
+    """Supply and filtered supply at each edge of a simple run, in mV from vdd.
+
+    Returns two lists of (rise, fall) pairs, one pair per common-mode step.
+    """
+    table = read_data(Path(folder) / f"{name}.dat")
+    time = table.time()
+    supply = table.column("vdd")
+    filtered = first_order(time, supply, tau)
+    direct, rail = [], []
+    for step in steps:
+        if step.times is None or step.times.size != len(SIMPLE_GAPS):
+            raise MeasureError(f"{name}: vcm {step.vcm:g} V has no pin crossing times of a simple step")
+        direct.append(tuple((np.interp(step.times, time, supply) - vdd) * 1e3))
+        rail.append(tuple((np.interp(step.times, time, filtered) - vdd) * 1e3))
+    return direct, rail
+
+
+def rail_sensitivity(held, stepped, step_mv, direct_mv, rail_mv):
+    """The part of the supply sensitivity that acts through the rail filter, in ps/mV.
+
+    held is a simple run with the supply step held from DC, stepped one whose
+    supply is at the same step at its edges but whose rail has not followed;
+    direct_mv and rail_mv are the stepped run's supply and filtered supply at
+    each edge. The direct part cancels between the two runs.
+    """
+    if not len(held) == len(stepped) == len(direct_mv) == len(rail_mv):
+        raise MeasureError("rail sensitivity: the runs have different common modes")
+    rise, fall = [], []
+    for a, b, direct, rail in zip(held, stepped, direct_mv, rail_mv):
+        if a.vcm != b.vcm:
+            raise MeasureError(f"rail sensitivity: vcm {a.vcm:g} V against {b.vcm:g} V")
+        for index, delays in enumerate(((a.rise_delay, b.rise_delay), (a.fall_delay, b.fall_delay))):
+            if abs(direct[index] - step_mv) > 1.0:
+                raise MeasureError(f"rail sensitivity: vcm {a.vcm:g} V, the supply at an edge is "
+                                   f"{direct[index]:.3g} mV from vdd, expected {step_mv:g}")
+            span = step_mv - rail[index]
+            if abs(span) < 0.25 * abs(step_mv):
+                raise MeasureError(f"rail sensitivity: vcm {a.vcm:g} V, the rail had followed the "
+                                   f"step to {rail[index]:.3g} mV at an edge")
+            (rise, fall)[index].append((delays[0] - delays[1]) * 1e12 / span)
+    return rise, fall
+
+
 # Offset runs
 
 def read_offsets(output, levels, name):
@@ -210,7 +271,8 @@ def sensitivity(nominal, shifted, step_mv):
     return rise, fall
 
 
-def table_text(corner, vdd, wake_ns, levels, sens_rise, sens_fall, offset, sigma, memory):
+def table_text(corner, vdd, wake_ns, levels, sens_rise, sens_fall, offset, sigma, memory,
+               rail_tau_ns, rail_rise, rail_fall):
     """The model's parameter file; levels is a list of FitPoint lists, one per drive."""
     vcm = [point.vcm for point in levels[0]]
     for points in levels:
@@ -234,6 +296,9 @@ def table_text(corner, vdd, wake_ns, levels, sens_rise, sens_fall, offset, sigma
     lines += [
         row("sens_rise_ps_per_mv", sens_rise),
         row("sens_fall_ps_per_mv", sens_fall),
+        f"rail_tau_ns {rail_tau_ns:.6g}",
+        row("rail_rise_ps_per_mv", rail_rise),
+        row("rail_fall_ps_per_mv", rail_fall),
         row("offset_mv", offset),
         row("offset_sigma_mv", sigma),
         f"mem_ui_ps {memory.ui * 1e12:.6g}",

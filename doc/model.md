@@ -21,17 +21,24 @@ The model works on the differential input in millivolts, less the input offset a
 
 When vd changes sign, the crossing time tc is interpolated linearly between the previous and the present input value. One lookahead later (tc + lookahead_ps) the model reads the overdrive od = |vd| and places the OUT edge at tc + tpd, with
 
-    tpd = D(od, vcm) + S(vcm) * (VDD - VSS - vdd_v) * 1000 + M(vcm) * m(gap)
+    tpd = D(od, vcm) + (S(vcm) - R(vcm)) * (VDD - VSS - vdd_v) * 1000
+                     + R(vcm) * (VF - vdd_v) * 1000 + M(vcm) * m(gap)
 
     gap = tc - tc_prev
     m(gap) = 1                                      for gap <= mem_ui_ps
     m(gap) = exp(-(gap - mem_ui_ps) / mem_tau_ps)   for gap > mem_ui_ps
 
-D and M come from the rise rows when vd goes positive (OUT rising) and from the fall rows otherwise. S is in ps/mV, and the supply is read at the first input update after tc. A crossing that vd undoes within the lookahead is dropped together with the crossing that undoes it, so pulses shorter than the lookahead are filtered. OUT edges stay in time order. An edge that its delay would place before the previous edge is moved onto that edge, and the pulse between the two vanishes.
+D, S, R and M come from the rise rows when vd goes positive (OUT rising) and from the fall rows otherwise. S and R are in ps/mV, and the supply is read at the first input update after tc. A crossing that vd undoes within the lookahead is dropped together with the crossing that undoes it, so pulses shorter than the lookahead are filtered. OUT edges stay in time order. An edge that its delay would place before the previous edge is moved onto that edge, and the pulse between the two vanishes.
+
+The supply term has two parts, because rx_stage2 and rx_outbuf run from a rail that an RC filter in rx_rail separates from VDD. S is the whole sensitivity to a DC change of the supply. R is the part that acts through the rail, and it sees VF, the supply through a first-order low-pass of time constant rail_tau_ns:
+
+    dVF/dt = (VDD - VSS - VF) / rail_tau_ns
+
+The rest, S − R, acts at once. The model holds the supply constant between its updates and advances VF exactly over each interval, so a supply that changes slowly against the sample step is followed closely. VF starts at the first supply value.
 
 The memory term M(vcm) * m(gap) stands for the receiver's internal nodes, which have not fully swung after a short run, so an edge that follows it closely is faster (M is usually negative). Here tc_prev is the previous crossing that was not dropped, of either direction. Before the first such crossing the gap is infinite and the term is zero.
 
-D is interpolated linearly in vcm between neighbouring columns and held at the first or last column outside the table. Within a column the levels are sorted by overdrive and D is interpolated linearly between them. Above the largest overdrive D is held. Below the smallest overdrive D follows the straight line through the two smallest levels, but never drops below the delay of the smallest level and never rises above twice that delay. With one level D does not depend on the overdrive. The offset, S and M are interpolated in vcm in the same way.
+D is interpolated linearly in vcm between neighbouring columns and held at the first or last column outside the table. Within a column the levels are sorted by overdrive and D is interpolated linearly between them. Above the largest overdrive D is held. Below the smallest overdrive D follows the straight line through the two smallest levels, but never drops below the delay of the smallest level and never rises above twice that delay. With one level D does not depend on the overdrive. The offset, S, R and M are interpolated in vcm in the same way.
 
 OUT is low while EN is low and while VDD − VSS is below 1.0 V. After EN rises with the supply up, OUT stays low for wake_ns and then takes the level of the input, which it follows one delay later from then on. The model starts settled on its first input value.
 
@@ -56,6 +63,9 @@ The model reads the file named by its parameter `TABLE` at time 0, or the file g
 | fall_ps L | N | falling delay at that overdrive |
 | sens_rise_ps_per_mv | N | change of the rising delay per mV of supply above vdd_v |
 | sens_fall_ps_per_mv | N | the same for the falling delay |
+| rail_tau_ns | 1, above 0 | time constant of the rail filter |
+| rail_rise_ps_per_mv | N | part of sens_rise_ps_per_mv that acts through the rail filter |
+| rail_fall_ps_per_mv | N | the same for the falling delay |
 | offset_mv | N | input offset used by the model |
 | offset_sigma_mv | N | offset spread, carried for the datasheet |
 | mem_rise_ps | N | change of a rising delay whose previous crossing came mem_ui_ps earlier, against a settled edge |
@@ -67,7 +77,7 @@ The level L runs from 0 to 3. The number of levels is one more than the largest 
 
 | file | use | run |
 | --- | --- | --- |
-| `model/tb_lvds_rx_model.sv` | known answers on `tests/cases/model_table.txt`: wake, delays at and between table points, supply sensitivity, offset, filter, memory, EN and power | `make model-test`, part of `make test` |
+| `model/tb_lvds_rx_model.sv` | known answers on `tests/cases/model_table.txt`: wake, delays at and between table points, supply sensitivity and its rail filter, offset, filter, memory, EN and power | `make model-test`, part of `make test` |
 | `model/tb_replay.sv` | plays the pins of a transistor run into the model and writes its OUT edges | see below |
 | `model/tb_eye.sv` | long PRBS through the line's step response, for `tools/eye.py` | `make eyes` |
 

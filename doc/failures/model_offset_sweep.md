@@ -21,7 +21,18 @@ With the wider sweep the faulted copy gets past its offsets, but the fault is st
 | 120 µm (the design) | 871 ps |
 | 40 µm | 936 ps |
 | 20 µm | 1173 ps |
-| 16 µm | 1307 ps, the row fails |
-| 12 µm (the present fault) | no figure, the bench stops |
+| 16 µm (the fault now) | 1307 ps, the row fails |
+| 12 µm (the first form of the fault) | no figure, the bench stops |
 
-A tail of 16 µm is the candidate for the fault. It has been run at ss_cold only, and the fault stays at 12 µm until a whole sign-off run shows the new one caught.
+## Second fix
+
+The planted fault now draws the tail 16 µm wide, in the schematic and in the layout table. `signoff sim signoff/lvds_rx.toml model --corner C --samples 0 -j 1` on a copy of commit d52c26c with the new patch applied and `make netlists layout` run gives:
+
+| Corner | `model_tpd` of the faulted copy | Run |
+|---|---|---|
+| tt | 699 ps | clean |
+| ss_cold | 1307 ps, the row fails | clean |
+| ss_hot | 1059 ps | clean |
+| ff_cold | 523 ps | clean |
+
+Every corner runs to its end, and ss_cold fails the row, so the `model_tpd` row catches the fault without a crash. The slowest delays of the faulted ss_cold table are at 1.35 and 1.45 V, where the n-pair works alone.

@@ -12,20 +12,20 @@ C {devices/iopin.sym} -440 -320 0 1 {name=p4 lab=VDD}
 C {devices/iopin.sym} -440 360 0 1 {name=p5 lab=VSS}
 N -440 -320 440 -320 {lab=VDD}
 N -440 360 440 360 {lab=VSS}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} -180 60 0 0 {name=MNA W=6 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} -180 60 0 0 {name=MNA W=6 L=0.15 nf=2 mult=1 body=VSS model=nfet_01v8_lvt spiceprefix=X}
 T {MNA: bias half, n side, 6 um for
 100 uA through S2's wiring at ss_cold} -430 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} -180 -100 0 0 {name=MPA W=18 L=0.35 nf=3 mult=1 body=VDD model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} -180 -100 0 0 {name=MPA W=18 L=0.35 nf=6 mult=1 body=VDD model=pfet_01v8_lvt spiceprefix=X}
 T {MPA: bias half, p side} -430 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 180 60 0 1 {name=MNB W=6 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 180 60 0 1 {name=MNB W=6 L=0.15 nf=2 mult=1 body=VSS model=nfet_01v8_lvt spiceprefix=X}
 T {MNB: output half, n side} 430 110 0 1 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 180 -100 0 1 {name=MPB W=18 L=0.35 nf=3 mult=1 body=VDD model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 180 -100 0 1 {name=MPB W=18 L=0.35 nf=6 mult=1 body=VDD model=pfet_01v8_lvt spiceprefix=X}
 T {MPB: output half, p side} 430 -170 0 1 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} -20 190 0 0 {name=MNT W=12 L=0.15 nf=3 mult=1 body=VSS model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} -20 190 0 0 {name=MNT W=12 L=0.15 nf=4 mult=1 body=VSS model=nfet_01v8_lvt spiceprefix=X}
 T {n tail on the self-bias node} 100 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} -20 -250 0 0 {name=MPT W=36 L=0.35 nf=6 mult=1 body=VDD model=pfet_01v8_lvt spiceprefix=X}
 T {p tail on the self-bias node} 100 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} -20 280 0 0 {name=MNE W=12 L=0.15 nf=3 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} -20 280 0 0 {name=MNE W=12 L=0.15 nf=4 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
 T {enable, wide to keep its drop under 20 mV} 100 270 0 0 0.2 0.2 {}
 N -440 -20 -240 -20 {lab=INP}
 N -240 -100 -240 -20 {lab=INP}

@@ -290,7 +290,7 @@ mismatch, on the extracted core and on the schematic.
    * - X1
      - Device sizes. Every drawn finger is one device of the kit's width and
        length, and the fingers of each device add up to its schematic W and
-       nf.
+       nf (for the finger counts of rx_stage2, see X5).
      - none
      - None needed.
      - LVS of ``signoff run signoff/lvds_rx_core.toml``: 18 devices of
@@ -328,3 +328,16 @@ mismatch, on the extracted core and on the schematic.
        the pulse-width distortion. The model carries it in its table.
      - The ``model`` bench prints it into the model's table at every
        corner.
+   * - X5
+     - X1 holds for the widths but not for the finger counts of rx_stage2.
+       Its layout table draws MNA and MNB in 2 fingers, MPA and MPB in 6 and
+       MNT and MNE in 4, where the schematic gave 1, 3 and 3. LVS merges
+       parallel fingers and compares the total width, so it passed. Only the
+       schematic's diffusion areas, and so its pre-layout capacitance, were
+       off.
+     - minor
+     - The schematic now gives the drawn finger counts. The schematic column
+       of the README comes from a run before this change and was not run
+       again.
+     - LVS of ``signoff run signoff/lvds_rx_core.toml`` after the change: 7
+       devices of rx_stage2 match.

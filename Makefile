@@ -71,7 +71,7 @@ link: netlists
 	signoff sim signoff/lvds_rx.toml link --corner tt --at vcm=0.85 --at rate_mbps=600 --at vid_mv=200 --out build/link
 	python3 tools/plot_link.py build/link/spec/link/$(LINK_RUN) doc/link_tt.png --title "link, tt, vcm 0.85 V, schematic"
 
-# corner crossings outside CI, each block's shortest bench once
+# corner crossings outside CI on the schematic, each block's shortest bench once
 CROSSINGS := crossings/lvds_rx_crossings.toml
 CROSS_CORNERS := ss_cold_hv ff_hot_lv sf_lv sf_hv fs_lv fs_hv ff_cold_res_high ss_hot_res_low
 CROSS_POINTS := --at vcm=0.25,0.85,1.45
@@ -82,22 +82,22 @@ crossings: $(CROSS_CORNERS:%=build/crossings/%/done) build/crossings/ss_cold_tro
 
 build/crossings/%/done: netlists
 	@mkdir -p $(@D)
-	signoff sim $(CROSSINGS) link --corner $* --samples 0 $(CROSS_POINTS) --at rate_mbps=600 --at vid_mv=200 --out $(@D)/link > $(@D)/link.txt 2>&1 \
+	signoff sim $(CROSSINGS) link --corner $* --samples 0 --schematic $(CROSS_POINTS) --at rate_mbps=600 --at vid_mv=200 --out $(@D)/link > $(@D)/link.txt 2>&1 \
 	  || echo "crossings: link exited with $$?" >> $(@D)/link.txt
-	signoff sim $(CROSSINGS) startup --corner $* --samples 0 $(CROSS_POINTS) --out $(@D)/startup > $(@D)/startup.txt 2>&1 \
+	signoff sim $(CROSSINGS) startup --corner $* --samples 0 --schematic $(CROSS_POINTS) --out $(@D)/startup > $(@D)/startup.txt 2>&1 \
 	  || echo "crossings: startup exited with $$?" >> $(@D)/startup.txt
-	signoff sim $(CROSSINGS) stability --corner $* --samples 0 $(CROSS_POINTS) --out $(@D)/stability > $(@D)/stability.txt 2>&1 \
+	signoff sim $(CROSSINGS) stability --corner $* --samples 0 --schematic $(CROSS_POINTS) --out $(@D)/stability > $(@D)/stability.txt 2>&1 \
 	  || echo "crossings: stability exited with $$?" >> $(@D)/stability.txt
-	signoff sim $(CROSSINGS) preamp_gain --corner $* --samples 0 --out $(@D)/preamp_gain > $(@D)/preamp_gain.txt 2>&1 \
+	signoff sim $(CROSSINGS) preamp_gain --corner $* --samples 0 --schematic --out $(@D)/preamp_gain > $(@D)/preamp_gain.txt 2>&1 \
 	  || echo "crossings: preamp_gain exited with $$?" >> $(@D)/preamp_gain.txt
-	signoff sim $(CROSSINGS) stage2_delay --corner $* --samples 0 $(CROSS_POINTS) --out $(@D)/stage2_delay > $(@D)/stage2_delay.txt 2>&1 \
+	signoff sim $(CROSSINGS) stage2_delay --corner $* --samples 0 --schematic $(CROSS_POINTS) --out $(@D)/stage2_delay > $(@D)/stage2_delay.txt 2>&1 \
 	  || echo "crossings: stage2_delay exited with $$?" >> $(@D)/stage2_delay.txt
 	touch $@
 
 # cmsweep at the ripple trough of ss_cold
 build/crossings/ss_cold_trough/done: netlists
 	@mkdir -p $(@D)
-	signoff sim $(CROSSINGS) cmsweep --corner ss_cold_trough --samples 0 --out $(@D)/cmsweep > $(@D)/cmsweep.txt 2>&1 \
+	signoff sim $(CROSSINGS) cmsweep --corner ss_cold_trough --samples 0 --schematic --out $(@D)/cmsweep > $(@D)/cmsweep.txt 2>&1 \
 	  || echo "crossings: cmsweep exited with $$?" >> $(@D)/cmsweep.txt
 	touch $@
 

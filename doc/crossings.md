@@ -8,7 +8,7 @@ You run them with:
 make -j4 crossings
 ```
 
-The target runs `signoff sim crossings/lvds_rx_crossings.toml BENCH --corner CORNER --samples 0` for `link`, `startup` and `stability` at vcm 0.25, 0.85 and 1.45 V, for `stage2_delay` at the same common modes and for `preamp_gain` once, and `cmsweep` at the ripple trough of ss_cold. The logs go to `build/crossings/CORNER/BENCH.txt`, and `crossings/table.py` turns them into the tables at the end of this page. The whole run took 6 minutes of wall time and 41 CPU minutes on 8 cores.
+The target runs `signoff sim crossings/lvds_rx_crossings.toml BENCH --corner CORNER --samples 0 --schematic` for `link`, `startup` and `stability` at vcm 0.25, 0.85 and 1.45 V, for `stage2_delay` at the same common modes and for `preamp_gain` once, and `cmsweep` at the ripple trough of ss_cold. The logs go to `build/crossings/CORNER/BENCH.txt`, and `crossings/table.py` turns them into the tables at the end of this page. The whole run took 6 minutes of wall time and 41 CPU minutes on 8 cores.
 
 | Crossing | Process | Supply | Temperature | Poly and MIM |
 |---|---|---|---|---|
@@ -37,6 +37,8 @@ The receiver received every bit at every crossing, and `cmsweep` at the ss_cold 
 At fs_hv the fast n devices and slow p devices move the balance of rx_stage2, which is built of lvt devices, apart from the threshold of the standard-threshold NAND gate behind it, so rising and falling edges differ by about 100 ps. At ff_hot_lv the p-pair at vcm 0.25 V has only 0.21 V of source-gate voltage, its source sits at 0.46 V and the fold node at 0.36 V, so the p-pair and the top cascodes run near triode and the gain falls at the bottom of the common-mode range. The receiver still works there (97.9 ps of jitter), but the budget of 4 is missed. The lvt devices of rx_preamp leak a few µA at 105 °C on the fast corner with EN low. A trial with VCN lifted by 0.2 V instead of 0.3 V raised the gain at ff_hot_lv only to 2.61 and left ss_hot_res_low at 3.46, so it was not kept.
 
 The jitter rows marked stretch (`jitter_stretch`, 80 ps) are printed for completeness and gate nothing.
+
+The misses were run again on the schematic of commit d52c26c, with the benches above at the crossings concerned, before three design attempts each. The figures there differ from the tables here, because the loads, the n tail, rx_stage2 and rx_bias changed after commit 9f1618a. The gain at the crossings is now 1.93 to 3.18, the `link` jitter at fs_hv and 0.25 V is 159.8 ps, the late S2 edge at fs_hv no longer occurs, and `stage2_delay` at ss_hot_res_low reads 168 to 183 ps. The failure notes "Preamplifier gain under its budget at the corner crossings", "Second stage at the corner crossings" and "Supply current with EN low at the hot fast crossing" give the runs and the attempts.
 
 ## Tables
 

@@ -38,7 +38,7 @@ At fs_hv the fast n devices and slow p devices move the balance of rx_stage2, wh
 
 The jitter rows marked stretch (`jitter_stretch`, 80 ps) are printed for completeness and gate nothing.
 
-The misses were run again on the schematic of commit d52c26c, with the benches above at the crossings concerned, before three design attempts each. The figures there differ from the tables here, because the loads, the n tail, rx_stage2 and rx_bias changed after commit 9f1618a. The gain at the crossings is now 1.93 to 3.18, the `link` jitter at fs_hv and 0.25 V is 159.8 ps, the late S2 edge at fs_hv no longer occurs, and `stage2_delay` at ss_hot_res_low reads 168 to 183 ps. The failure notes "Preamplifier gain under its budget at the corner crossings", "Second stage at the corner crossings" and "Supply current with EN low at the hot fast crossing" give the runs and the attempts.
+The misses were run again on the schematic of commit d52c26c, with the benches above at the crossings concerned, before three design attempts each. The figures there differ from the tables here, because the loads, the n tail, rx_stage2 and rx_bias changed after commit 9f1618a. The gain at the crossings is now 1.93 to 3.18, the `link` jitter at fs_hv and 0.25 V is 159.8 ps, the late S2 edge at fs_hv no longer occurs, and `stage2_delay` at ss_hot_res_low reads 168 to 183 ps. The failure notes "Preamplifier gain under its budget at the corner crossings", "Second stage at the corner crossings" and "Supply current with EN low at the ff_hot_lv crossing" give the runs and the attempts.
 
 ## Tables
 

@@ -31,7 +31,7 @@ The subcircuit is `.subckt lvds_rx RXP RXN IBIAS EN OUT VDD VSS` in `spice/lvds_
 
 ## Results
 
-The figures below are on the specification's four corners: tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C), ss_hot (1.62 V, 105 °C) and ff_cold (1.98 V, −40 °C). The extracted column is from the whole `signoff run signoff/lvds_rx.toml` of the CI run of commit 95375ad on a clean clone, which simulates the drawn rx_preamp and rx_stage2 from their capacitance extraction and the other blocks from their schematics. The circuit and these benches have not changed since, and the CI run of commit e54e13b gave the same figures to the last digit. The schematic column is from `signoff sim signoff/lvds_rx.toml link cmsweep startup stability --schematic --samples 0 -j 4` on commit 1ca2bce, the same circuit, without the mismatch samples. The model column and the model rows are from the CI run of commit e54e13b, whose `model` bench compares the model with the extracted core, and from `make eyes`. `link` and `offset` run at input common modes of 0.25, 0.85 and 1.45 V, and `link` always carries the 100 mV supply ripple.
+The figures below are on the specification's four corners: tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C), ss_hot (1.62 V, 105 °C) and ff_cold (1.98 V, −40 °C). The extracted column is from the whole `signoff run signoff/lvds_rx.toml` of the CI run of commit 95375ad on a clean clone, which simulates the drawn rx_preamp and rx_stage2 from their capacitance extraction and the other blocks from their schematics. The circuit and these benches have not changed since, and the CI run of commit e54e13b gave the same figures to the last digit. The schematic column is from `signoff sim signoff/lvds_rx.toml link cmsweep startup stability --schematic --samples 0 -j 4` on commit 1ca2bce, the same circuit, without the mismatch samples. The schematic of rx_stage2 has since taken the finger counts of its layout (design review, X5), which changes only its diffusion areas, and the schematic column was not run again. The model column and the model rows are from `signoff sim signoff/lvds_rx.toml model --corner CORNER --samples 0 -j 1` at commit 348475f, whose `model` bench compares the model with the extracted core, and from `make eyes` on its tables. `link` and `offset` run at input common modes of 0.25, 0.85 and 1.45 V, and `link` always carries the 100 mV supply ripple.
 
 | Row | Limit | Schematic | Extracted core | Worst point (extracted) | Model | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -40,12 +40,12 @@ The figures below are on the specification's four corners: tt (1.8 V, 27 °C), s
 | delay | ≤ 1200 ps | 773 ps (ss_hot, 1.45 V) | 918 ps | ss_hot, 1.45 V | 958 ps (ss_hot, 1.45 V) | met |
 | delay_cm_variation, 21 common modes | ≤ 300 ps | 72 ps (ss_hot) | 88 ps | ss_hot | | met |
 | pulse_width_distortion | ≤ 150 ps | 47 ps (ss_cold, 0.85 V) | 57 ps | ss_cold, 1.45 V | | met |
-| jitter, with ripple | ≤ 150 ps | 139 ps (ss_cold, 0.85 V) | 148 ps | ss_hot, 1.45 V | 64 to 133 ps, 239 ps at ss_cold (see below) | met |
+| jitter, with ripple | ≤ 150 ps | 139 ps (ss_cold, 0.85 V) | 148 ps | ss_hot, 1.45 V | 69 to 190 ps (see below) | met |
 | offset_sigma, 30 mismatch samples | ≤ 7 mV | not run | 5.03 mV | ss_cold, 1.45 V | | met |
 | power at tt | ≤ 5.5 mW | 3.54 mW (0.25 V) | 3.58 mW | 0.25 V | | met |
 | startup, worst of the four cases | ≤ 1000 ns | 365 ns (ss_hot) | 365 ns | ss_hot, 1.45 V | | met |
 | stability, least loop margin | ≥ 45° | 50.6° (ff_cold, 0.85 V) | 47.5° | ff_cold, 0.85 V | | met |
-| model_delay, model against the extracted core | ≤ 60 ps | | | | 36.2 ps (ss_cold) | met |
+| model_delay, model against the extracted core | ≤ 60 ps | | | | 36.1 ps (ss_cold) | met |
 | receive_800, 800 Mb/s and 100 mV (stretch) | 0 bits | 0 bits | 0 bits | every corner and common mode | | met |
 | jitter_stretch (stretch) | ≤ 80 ps | 139 ps | 148 ps | ss_hot, 1.45 V | | missed, gates nothing |
 | jitter_handover, ss_cold from 0.60 to 1.15 V (project row) | ≤ 150 ps | 151 ps (0.65 V) | 157 ps | ss_cold, 1.15 V | | missed, pending |
@@ -57,7 +57,7 @@ The figures below are on the specification's four corners: tt (1.8 V, 27 °C), s
 
 The block rows of the core configuration (`signoff run signoff/lvds_rx_core.toml`, extracted, at tt, ss_cold and ff_cold, same CI run) give a least preamplifier gain of 4.53 to 4.75 (at least 4, met) and a delay of rx_stage2 of 91 to 269 ps (at most 150 ps, missed at tt and ss_cold and listed in `signoff/pending`).
 
-The model's jitter is from `make eyes` (10^5 bits of PRBS7 and of PRBS15 at 0.85 V at each corner). At ss_cold it is pessimistic by about 90 ps, because the model applies the supply sensitivity measured at DC to the 50 MHz ripple, which the rail of rx_stage2 filters. That item stands in `signoff/pending`.
+The model's jitter is from `make eyes` (10^5 bits of PRBS7 and of PRBS15 at 0.85 V at each corner). It is pessimistic against the transistors by up to 46 ps (ss_hot), partly because the long runs meet more phases of the ripple and partly because the model does not carry the time constant with which the bias of the p sources follows VDD (failure note: Model overstates the ripple jitter at ss_cold).
 
 The CI run of commit ab5f5f7 on a clean clone took 81 minutes of wall time on 8 cores, 65 of them in the spec rows of `signoff run signoff/lvds_rx.toml`, and ended SIGNOFF OPEN with every open item in `signoff/pending`. Single `model` bench runs on faulted copies shared the machine during part of it. The CI run of commit e54e13b took 67 minutes and failed only because the planted fault `n_tail_narrow` stopped the `model` bench at two corners instead of failing its row (failure note: Model bench offset sweep too narrow for the planted tail fault).
 
@@ -96,8 +96,6 @@ The present verdict is SIGNOFF OPEN. Every item that fails stands in `signoff/pe
 | lvds_rx_core:spec:stage2_delay | the extracted rx_stage2 is slower than the plan's 150 ps at tt and ss_cold |
 | preamp_gain_ss_hot | the least preamplifier gain at ss_hot is 3.77, under the plan's 4 |
 | crossing_* | four misses at the corner crossings (see Corner crossings) |
-| lvds_rx:faults:n_tail_narrow | the planted fault of a decade-narrow n tail stops the `model` bench at ss_cold, where an output edge comes more than one unit interval late, instead of failing `model_tpd` |
-| model_supply_filter | the model's jitter under the supply ripple is about 90 ps too large at ss_cold |
 
 ## Blocks
 
@@ -156,7 +154,7 @@ The pictures below are made by `make layout-images` (`tools/plot_layout.py`, KLa
 | `benches/startup.sp` | 50 Mb/s toggle of 200 mV from two 50 Ω sources with 150 ps edges, flip-flop load, 20 µA into IBIAS rising with its own supply, EN from a 200 Ω driver with 1 ns edges. Four cases each end 1.2 µs after their trigger: a 1 µs supply ramp with EN high, EN low for 200 ns, a ramp with EN low and EN raised 1 µs later, and 500 ns of static input at +100 mV before the data resume | wake_ns, the wake of each case, first_edge_ps, ibias_off_v, ibias_off_margin_mv, ibias_on_v, idd_off_ua, vbn_off_mv, vid_pin_mv |
 | `benches/stability.py` | Command bench. It copies the netlist that signoff supplies, moves the gates on CMS (the fold sinks) or on VB (the tails of rx_stage2) to a new port, feeds that port from its sense net through 1 GH and from an AC source through 1 F, and keeps a replica of the gate load on the sense net. The macro sits at vcm through 50 Ω with vid = 0 | phase_margin_deg, and each loop's margin and unity-gain frequency |
 | `benches/preamp_gain.sp` | rx_preamp biased by rx_bias and loaded by rx_stage2, a DC sweep of the common mode in 10 mV steps at ±5 mV of vid | gain_min, gain_max |
-| `benches/model.py` | Command bench. At each corner it measures the input offset at 0.25, 0.85 and 1.45 V (and its sigma from three fixed-seed mismatch samples), the delay over the line at 200 mV for runs of one, two and four bits at the 13 common modes from 0.25 to 1.45 V, the delay at 100 and 400 mV and at a supply 50 mV low, the line's step response and the wake time, and writes the model's table. It then runs one PRBS7 period of the `link` pattern with the ripple at the three link common modes on transistors, plays the same pin voltages into the model in Icarus, and compares the mean rising and falling delays | delay_error_ps, model_tpd_ps, offset_sigma_mv, wake_ns |
+| `benches/model.py` | Command bench. At each corner it measures the input offset at 0.25, 0.85 and 1.45 V (and its sigma from three fixed-seed mismatch samples), the delay over the line at 200 mV for runs of one, two and four bits at the 13 common modes from 0.25 to 1.45 V, the delay at 100 and 400 mV and at a supply 50 mV low, held from DC and stepped 5 ns before the edges (which parts the share of the supply sensitivity that acts through the rail filter), the line's step response, the wake time and the rail's time constant from a step of VDD, and writes the model's table. It then runs one PRBS7 period of the `link` pattern with the ripple at the three link common modes on transistors, plays the same pin voltages into the model in Icarus, and compares the mean rising and falling delays | delay_error_ps, model_tpd_ps, offset_sigma_mv, wake_ns |
 | `benches/stage2_delay.sp` | rx_preamp driven by a 600 Mb/s 1010 pattern through 50 Ω, rx_stage2 on rx_rail and loaded by rx_outbuf and the flip-flop; mean delay over eight rising and eight falling edges | stage2_tpd_ps, stage2_rise_ps, stage2_fall_ps |
 
 The line model `benches/line10cm.sp` (200 pF/m, 500 nH/m, 10 cm, skin loss reaching −3 dB at 1 GHz) is written by `benches/make_line10cm.py`, and `tests/test_line.py` checks its impedance, delay and loss against these values. The PRBS7 stimulus files are written by `benches/make_patterns.py`. `tools/rxmeasure.py` runs after each `link`, `cmsweep` and `startup` run and turns the waveforms into figures, and `benches/stability.py` calls it for the phase margins. When an input edge has no matching output edge it prints no delay or jitter figure, and when the data are missing or garbled it fails.

@@ -56,7 +56,7 @@ The SPICE subcircuit is `.subckt lvds_rx RXP RXN IBIAS EN OUT VDD VSS` in `spice
 
 ## Characteristics
 
-The figures below are simulated on transistors at the four corners of the specification: tt (1.80 V, 27 °C), ss_cold (1.62 V, −40 °C), ss_hot (1.62 V, 105 °C) and ff_cold (1.98 V, −40 °C). rx_preamp and rx_stage2 are simulated from their drawn layout, extracted by Magic with capacitance only, and the other blocks from their schematics. Unless a figure names another run, it comes from the sign-off run (`signoff run signoff/lvds_rx.toml`) of the CI run of commit 95375ad on a clean clone, whose circuit and benches are those of this release except for the charge tolerance of the model bench. The CI run of commit e54e13b gave the same figures to the last digit. The figures of the two tables are those that `tools/datasheet_tables.py` prints from that run's `values.csv` (`make datasheet-plots`), with the row labels and conditions reworded here.
+The figures below are simulated on transistors at the four corners of the specification: tt (1.80 V, 27 °C), ss_cold (1.62 V, −40 °C), ss_hot (1.62 V, 105 °C) and ff_cold (1.98 V, −40 °C). rx_preamp and rx_stage2 are simulated from their drawn layout, extracted by Magic with capacitance only, and the other blocks from their schematics. Unless a figure names another run, it comes from the sign-off run (`signoff run signoff/lvds_rx.toml`) of the CI run of commit 95375ad on a clean clone, whose circuit and benches are those of this release except for the model bench, whose figures the Model section gives from later runs. The CI run of commit e54e13b gave the same figures to the last digit. The figures of the two tables are those that `tools/datasheet_tables.py` prints from that run's `values.csv` (`make datasheet-plots`), with the row labels and conditions reworded here.
 
 The link conditions are PRBS7 at 600 Mb/s from two 50 Ω sources with 150 ps edges, over the 10 cm line, 200 mV differential at the pins, input common modes of 0.25, 0.85 and 1.45 V, 100 mV peak to peak of 50 MHz ripple on VDD through 1 Ω, and one flip-flop D pin with 20 fF on OUT. Typ is the worst figure at tt over the three common modes.
 
@@ -146,14 +146,14 @@ The pin voltages are means over the last 200 ns of the third `startup` case (EN 
 
 ### Model
 
-`model/lvds_rx_model.sv` is a timed real-number model for digital simulation. Its delay, offset, supply sensitivity, memory of the previous bit and wake time come from a table that the `model` bench writes at each corner from simulations of the receiver with the extracted core. The bench then plays one PRBS7 period of the `link` pattern with the ripple into both the transistors and the model at the three link common modes and compares their mean rising and falling delays. The figures below are from the CI run of commit e54e13b on a clean clone, whose tables are identical to those of `make build/model/CORNER/model_table.txt` at commit 1ca2bce.
+`model/lvds_rx_model.sv` is a timed real-number model for digital simulation. Its delay, offset, supply sensitivity with the share that acts through the filtered rail of rx_stage2, memory of the previous bit and wake time come from a table that the `model` bench writes at each corner from simulations of the receiver with the extracted core. The bench then plays one PRBS7 period of the `link` pattern with the ripple into both the transistors and the model at the three link common modes and compares their mean rising and falling delays. The figures below are from `signoff sim signoff/lvds_rx.toml model --corner CORNER --samples 0 -j 1` at commit 348475f, on the same circuit as the CI run of commit 95375ad.
 
-| Corner | Model against transistors, largest mean-delay difference (ps) | Model's largest table delay at 200 mV (ps) | Offset in the table (mV) | Offset sigma, 3 samples (mV) | Supply sensitivity of the delay (ps/mV) | Wake time (ns) |
-|---|---|---|---|---|---|---|
-| tt | 24.8 | 688 | −3.0 to −2.2 | 2.8 to 3.5 | −0.38 to +0.04 | 298 |
-| ss_cold | 36.2 | 871 | −1.0 to −0.6 | 3.3 to 6.0 | −1.85 to −0.85 | 353 |
-| ss_hot | 31.3 | 958 | −2.6 to −1.4 | 3.1 to 5.0 | −0.40 to +0.14 | 358 |
-| ff_cold | 22.7 | 512 | −5.4 to −3.7 | 2.7 to 3.1 | −0.18 to +0.17 | 245 |
+| Corner | Model against transistors, largest mean-delay difference (ps) | Model's largest table delay at 200 mV (ps) | Offset in the table (mV) | Offset sigma, 3 samples (mV) | Supply sensitivity of the delay (ps/mV) | Share through the rail (ps/mV) | Rail time constant (ns) | Wake time (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 24.1 | 688 | −3.0 to −2.2 | 2.8 to 3.5 | −0.38 to +0.04 | −0.36 to +0.13 | 19.3 | 298 |
+| ss_cold | 36.1 | 871 | −1.0 to −0.6 | 3.3 to 5.9 | −1.85 to −0.85 | −2.38 to −0.58 | 22.2 | 353 |
+| ss_hot | 27.8 | 958 | −2.6 to −1.4 | 3.1 to 5.0 | −0.40 to +0.14 | −1.04 to +0.15 | 24.3 | 358 |
+| ff_cold | 22.6 | 512 | −5.4 to −3.7 | 2.7 to 3.1 | −0.18 to +0.17 | −0.22 to +0.13 | 15.3 | 245 |
 
 The specification holds the model to 60 ps of the transistors at every corner. The offset sigma of the table comes from three fixed-seed samples only and is meant for the model's spread, not as the receiver's figure, which is the 30-sample figure above. The model's wake time is from EN rising to the first output edge with a static input, so it is 0.2 to 13 ns shorter than the `startup` figure of the same case.
 
@@ -161,12 +161,12 @@ The model's long eyes, from `make eyes` on the same tables (PRBS7 and PRBS15, 10
 
 | Corner | PRBS7 eye opening (ps) | PRBS7 jitter (ps) | PRBS15 eye opening (ps) | PRBS15 jitter (ps) | Bit errors | Transistors, `link` jitter at 0.85 V (ps) |
 |---|---|---|---|---|---|---|
-| tt | 1564 | 102 | 1561 | 105 | 0 | 89 |
-| ss_cold | 1434 | 233 | 1428 | 239 | 0 | 143 |
-| ss_hot | 1539 | 128 | 1533 | 133 | 0 | 133 |
-| ff_cold | 1602 | 64 | 1600 | 67 | 0 | 71 |
+| tt | 1551 | 115 | 1545 | 122 | 0 | 89 |
+| ss_cold | 1492 | 175 | 1477 | 190 | 0 | 143 |
+| ss_hot | 1488 | 179 | 1485 | 182 | 0 | 133 |
+| ff_cold | 1598 | 69 | 1592 | 75 | 0 | 71 |
 
-The model's eyes agree with the transistors within 13 ps of jitter at tt, ss_hot and ff_cold. At ss_cold the model is pessimistic by about 90 ps, because it applies the supply sensitivity that the bench measures at DC to the 50 MHz ripple, which the filtered rail of rx_stage2 mostly removes (failure note "Model overstates the ripple jitter at ss_cold"). The model makes no bit error in any of the 800,000 bits. `doc/eyes.md` holds the full table of these runs.
+The model is pessimistic against the transistors by 26 ps of jitter at tt, 32 ps at ss_cold and 46 ps at ss_hot, and within 2 ps at ff_cold. Part of that is the longer run, which meets more phases of the ripple than one PRBS7 period of `link`. The rest is the bias of the p sources, which follows VDD with a time constant that the model does not carry (failure note "Model overstates the ripple jitter at ss_cold"). The model makes no bit error in any of the 800,000 bits. `doc/eyes.md` holds the full table of these runs.
 
 ## Plots
 
@@ -178,7 +178,7 @@ The `link` bench at ss_hot and 1.45 V, the point of the largest jitter of the li
 
 ![model eye](images/model_eye.png)
 
-The model's eye at ss_cold, the corner of the smallest opening, over 10^5 bits of PRBS15 with the line's intersymbol interference and the supply ripple of the `link` bench. The model is pessimistic at this corner, as the Model section explains. From `make eyes` on the tables that the `model` bench wrote at commit 1ca2bce (`make build/model/CORNER/model_table.txt`, identical to those of the CI run of commit e54e13b), drawn by `tools/eye.py report`.
+The model's eye at ss_cold, the corner of the smallest opening, over 10^5 bits of PRBS15 with the line's intersymbol interference and the supply ripple of the `link` bench. The model is pessimistic, as the Model section explains. From `make eyes` on the tables that the `model` bench wrote at commit 348475f (`signoff sim signoff/lvds_rx.toml model --corner CORNER --samples 0 -j 1`), drawn by `tools/eye.py report`.
 
 ![delay against common mode](images/delay_cm.png)
 

@@ -10,14 +10,14 @@ make eyes EYE_TABLES=build/model EYE_BITS=100000 EYE_VCM=0.85
 
 | corner | pattern | supply (V) | bits | eye opening (ps) | jitter pp (ps) | bit errors | mean delay (ps) | latency (ps) | unmatched edges |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | PRBS7 | 1.80 | 100000 | 1564.3 | 102.4 | 0 | 619.3 | 1689.5 | 0 |
-| tt | PRBS15 | 1.80 | 100000 | 1561.2 | 105.4 | 0 | 619.3 | 1689.5 | 0 |
-| ss_cold | PRBS7 | 1.62 | 100000 | 1433.8 | 232.9 | 0 | 781.2 | 1851.4 | 0 |
-| ss_cold | PRBS15 | 1.62 | 100000 | 1428.2 | 238.5 | 0 | 781.2 | 1851.4 | 0 |
-| ss_hot | PRBS7 | 1.62 | 100000 | 1538.5 | 128.2 | 0 | 803.8 | 1876.8 | 0 |
-| ss_hot | PRBS15 | 1.62 | 100000 | 1533.2 | 133.4 | 0 | 803.8 | 1876.9 | 0 |
-| ff_cold | PRBS7 | 1.98 | 100000 | 1602.4 | 64.2 | 0 | 472.1 | 1540.0 | 0 |
-| ff_cold | PRBS15 | 1.98 | 100000 | 1599.5 | 67.2 | 0 | 472.1 | 1540.0 | 0 |
+| tt | PRBS7 | 1.80 | 100000 | 1551.4 | 115.3 | 0 | 619.3 | 1689.5 | 0 |
+| tt | PRBS15 | 1.80 | 100000 | 1544.8 | 121.9 | 0 | 619.3 | 1689.5 | 0 |
+| ss_cold | PRBS7 | 1.62 | 100000 | 1492.0 | 174.7 | 0 | 781.2 | 1851.4 | 0 |
+| ss_cold | PRBS15 | 1.62 | 100000 | 1476.9 | 189.8 | 0 | 781.2 | 1851.4 | 0 |
+| ss_hot | PRBS7 | 1.62 | 100000 | 1487.9 | 178.7 | 0 | 803.8 | 1876.9 | 0 |
+| ss_hot | PRBS15 | 1.62 | 100000 | 1484.9 | 181.8 | 0 | 803.7 | 1876.8 | 0 |
+| ff_cold | PRBS7 | 1.98 | 100000 | 1598.0 | 68.6 | 0 | 472.1 | 1540.0 | 0 |
+| ff_cold | PRBS15 | 1.98 | 100000 | 1591.7 | 75.0 | 0 | 472.1 | 1540.0 | 0 |
 
 The jitter is the peak-to-peak spread of every OUT edge time against the ideal bit clock of the source, and the eye opening is one UI less that spread. The mean delay runs from the zero crossing of the pin differential to the OUT edge. The latency runs from the source's bit boundary to the OUT edge and so includes the line. A sampler placed at the bit centre plus the latency counts the bit errors, and a bit that falls after the end of the run counts as an error. An unmatched edge is an OUT edge on no transmitted edge of its direction, or a transmitted edge without exactly one OUT edge.
 

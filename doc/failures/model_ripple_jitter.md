@@ -19,4 +19,24 @@ The model applies its supply sensitivity S(vcm) to the instantaneous supply. The
 
 ## Fix
 
-Not made in this release. The model needs two supply terms: a fast one for the blocks on VDD (rx_preamp, rx_bias and the output inverter) and one through a first-order filter for the blocks on VDDL, and the bench must measure the two parts apart, for example from a step of VDD with the delay read before and after VDDL settles. Until then the model's eyes at ss_cold are pessimistic, and the item stands in `signoff/pending`.
+The model now has two supply terms. The part R of the sensitivity that acts through the rail sees the supply through a first-order filter of time constant rail_tau_ns, and the rest, S − R, sees the supply at once (the model's document gives the equations). The `model` bench measures both parts on the transistors at each corner:
+
+- rail_tau_ns from a 50 mV step of VDD after the wake run, as the time that VDDL takes to reach 1 − 1/e of its change. It is 19.3 ns at tt, 22.2 ns at ss_cold, 24.3 ns at ss_hot and 15.3 ns at ff_cold.
+- R from a fit run at 200 mV whose supply is 50 mV low only from a lead before each pair of edges to 1.5 ns after them, and 50 mV high between, so that the rail stays near VDD. Its edges see the same supply as those of the run with the supply held 50 mV low, but a rail that has not followed. The difference of their delays over the difference of the filtered supplies at the edges is R.
+
+## Attempts
+
+The lead sets which part of the faster dynamics counts as direct, because the p-source bias VBP follows VDD through a diode-connected device with a time constant of its own, which is longest at ss_hot. The table gives the model's peak-to-peak jitter from `make eyes` (PRBS7, 0.85 V) against the transistors' `link` jitter at 0.85 V (extracted core, CI run of commit 95375ad):
+
+| Model | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Transistors, `link` | 89 ps | 143 ps | 133 ps | 71 ps |
+| One supply term from DC (the first release) | 102 ps | 233 ps | 128 ps | 64 ps |
+| Rail filter, lead 2 ns | 114 ps | 155 ps | 199 ps | 64 ps |
+| Rail filter, lead 5 ns (kept) | 115 ps | 175 ps | 179 ps | 69 ps |
+
+With a 2 ns lead the split at ss_hot came out as a direct part of up to +1.8 ps/mV against a rail part of up to −1.9 ps/mV, and the model's eye there grew by 70 ps. The runs with the 2 ns lead are 10^5 bits at each corner on tables of `signoff sim signoff/lvds_rx.toml model --corner C --samples 0 -j 1` with that lead, those with the 5 ns lead the same on the bench of commit 348475f (`make eyes`). The 5 ns lead is half the ripple's half-period, the mean time from a supply change to a link edge, and it gives the smallest worst-case difference of the three.
+
+## Result
+
+The model's ripple jitter is now within 46 ps of the transistors' at every corner, on the pessimistic side except at ff_cold. A model with a third term for the bias path would follow ss_hot more closely, and it is not built. The transistors' figure comes from one PRBS7 period of the `link` bench, which sees fewer phases of the ripple than the model's 10^5 bits, so part of the difference is the shorter run.

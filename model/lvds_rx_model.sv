@@ -395,36 +395,26 @@ module lvds_rx #(
     return (j >= columns - 1) ? columns - 2 : j;
   endfunction
 
-  function automatic real offset_at(real cm);
-    real p;
-    int j;
-    p = column_position(cm);
-    j = column_below(p);
-    return offset_mv[j] + (p - j) * (offset_mv[j + 1] - offset_mv[j]);
-  endfunction
+  // Column rows, interpolated in common mode by column_value
+  localparam int OFFSET = 0;
+  localparam int SENSITIVITY = 1;
+  localparam int RAIL = 2;
+  localparam int MEMORY = 3;
 
-  function automatic real sensitivity_at(int direction, real cm);
+  function automatic real column_value(int row, int direction, real cm);
     real p;
     int j;
+    real below;
+    real above;
     p = column_position(cm);
     j = column_below(p);
-    return sens_ps_per_mv[direction][j] + (p - j) * (sens_ps_per_mv[direction][j + 1] - sens_ps_per_mv[direction][j]);
-  endfunction
-
-  function automatic real rail_sensitivity_at(int direction, real cm);
-    real p;
-    int j;
-    p = column_position(cm);
-    j = column_below(p);
-    return rail_ps_per_mv[direction][j] + (p - j) * (rail_ps_per_mv[direction][j + 1] - rail_ps_per_mv[direction][j]);
-  endfunction
-
-  function automatic real memory_at(int direction, real cm);
-    real p;
-    int j;
-    p = column_position(cm);
-    j = column_below(p);
-    return mem_ps[direction][j] + (p - j) * (mem_ps[direction][j + 1] - mem_ps[direction][j]);
+    case (row)
+      OFFSET: begin below = offset_mv[j]; above = offset_mv[j + 1]; end
+      SENSITIVITY: begin below = sens_ps_per_mv[direction][j]; above = sens_ps_per_mv[direction][j + 1]; end
+      RAIL: begin below = rail_ps_per_mv[direction][j]; above = rail_ps_per_mv[direction][j + 1]; end
+      default: begin below = mem_ps[direction][j]; above = mem_ps[direction][j + 1]; end
+    endcase
+    return below + (p - j) * (above - below);
   endfunction
 
   // Weight m(gap) of the memory term
@@ -487,7 +477,7 @@ module lvds_rx #(
     vcm = (RXP + RXN) / 2.0 - VSS;
     if (vcm != offset_vcm) begin
       offset_vcm = vcm;
-      offset_now = offset_at(vcm);
+      offset_now = column_value(OFFSET, RISE, vcm);
     end
     vd_mv = (RXP - RXN) * 1000.0 - offset_now;
     positive = vd_mv > 0.0;
@@ -559,10 +549,10 @@ module lvds_rx #(
 
       // The rail share of the supply sensitivity sees the filtered supply
       tpd_ps = edge_delay(direction, od, vcm)
-               + (sensitivity_at(direction, vcm) - rail_sensitivity_at(direction, vcm))
+               + (column_value(SENSITIVITY, direction, vcm) - column_value(RAIL, direction, vcm))
                  * (pending_supply - vdd_v) * 1000.0
-               + rail_sensitivity_at(direction, vcm) * (pending_rail - vdd_v) * 1000.0
-               + memory_at(direction, vcm) * memory;
+               + column_value(RAIL, direction, vcm) * (pending_rail - vdd_v) * 1000.0
+               + column_value(MEMORY, direction, vcm) * memory;
 
       // Keep edges in time order and never in the past. An edge that the
       // delays would place before the previous one is moved onto it, so the

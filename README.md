@@ -31,7 +31,7 @@ The subcircuit is `.subckt lvds_rx RXP RXN IBIAS EN OUT VDD VSS` in `spice/lvds_
 
 ## Results
 
-The figures below are on the specification's four corners: tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C), ss_hot (1.62 V, 105 °C) and ff_cold (1.98 V, −40 °C). The extracted column is from the whole `signoff run signoff/lvds_rx.toml` of the CI run of commit 95375ad on a clean clone, which simulates the drawn rx_preamp and rx_stage2 from their capacitance extraction and the other blocks from their schematics. The circuit and these benches have not changed since, and the CI run of commit e54e13b gave the same figures to the last digit. The schematic column is from `signoff sim signoff/lvds_rx.toml link cmsweep startup stability --schematic --samples 0 -j 4` on commit 1ca2bce, the same circuit, without the mismatch samples. The schematic of rx_stage2 has since taken the finger counts of its layout (design review, X5), which changes only its diffusion areas, and the schematic column was not run again. The model column and the model rows are from `signoff sim signoff/lvds_rx.toml model --corner CORNER --samples 0 -j 1` at commit 348475f, whose `model` bench compares the model with the extracted core, and from `make eyes` on its tables. `link` and `offset` run at input common modes of 0.25, 0.85 and 1.45 V, and `link` always carries the 100 mV supply ripple.
+The figures below are on the specification's four corners: tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C), ss_hot (1.62 V, 105 °C) and ff_cold (1.98 V, −40 °C). The extracted column is from the whole `signoff run signoff/lvds_rx.toml` of the CI run of commit 95375ad on a clean clone, which simulates the drawn rx_preamp and rx_stage2 from their capacitance extraction and the other blocks from their schematics. The circuit and these benches have not changed since, and the CI run of commit e54e13b gave the same figures to the last digit. The schematic column is from `signoff sim signoff/lvds_rx.toml link cmsweep startup stability --schematic --samples 0 -j 4` on commit 1ca2bce, the same circuit, without the mismatch samples. The schematic of rx_stage2 has since taken the finger counts of its layout (design review, X5), which changes only its diffusion areas, and the schematic column was not run again. The model column and the model rows are from `signoff sim signoff/lvds_rx.toml model --corner CORNER --samples 0 -j 1` at commit 348475f, whose `model` bench compares the model with the extracted core, and from `make eyes` on its tables. The CI run of commit 63f3212 gave the same model figures. `link` and `offset` run at input common modes of 0.25, 0.85 and 1.45 V, and `link` always carries the 100 mV supply ripple.
 
 | Row | Limit | Schematic | Extracted core | Worst point (extracted) | Model | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -59,7 +59,7 @@ The block rows of the core configuration (`signoff run signoff/lvds_rx_core.toml
 
 The model's jitter is from `make eyes` (10^5 bits of PRBS7 and of PRBS15 at 0.85 V at each corner). It is pessimistic against the transistors by up to 46 ps (ss_hot), partly because the long runs meet more phases of the ripple and partly because the model does not carry the time constant with which the bias of the p sources follows VDD (failure note: Model overstates the ripple jitter at ss_cold).
 
-The CI run of commit ab5f5f7 on a clean clone took 81 minutes of wall time on 8 cores, 65 of them in the spec rows of `signoff run signoff/lvds_rx.toml`, and ended SIGNOFF OPEN with every open item in `signoff/pending`. Single `model` bench runs on faulted copies shared the machine during part of it. The CI run of commit e54e13b took 67 minutes and failed only because the planted fault `n_tail_narrow` stopped the `model` bench at two corners instead of failing its row (failure note: Model bench offset sweep too narrow for the planted tail fault).
+The CI run of commit 63f3212 on a clean clone took 88 minutes of wall time on 8 cores, 66 of them in the spec rows of `signoff run signoff/lvds_rx.toml` and 14 in its two planted faults, and ended SIGNOFF OPEN with every open item in `signoff/pending`. Its extracted figures equal those of the CI run of commit 95375ad, and its `model` bench gave the model figures above to the last digit. Schematic runs of design attempts at the corner crossings shared the machine during part of it. The CI run of commit e54e13b failed only because the planted fault `n_tail_narrow` stopped the `model` bench at two corners instead of failing its row (failure note: Model bench offset sweep too narrow for the planted tail fault).
 
 ## Running the receiver
 
@@ -161,7 +161,7 @@ The line model `benches/line10cm.sp` (200 pF/m, 500 nH/m, 10 cm, skin loss reach
 
 The wake time of a startup case runs from the end of the supply ramp, from EN crossing half of VDD, or from the first data edge after the idle input, to the first output edge after which every input edge up to the end of the case gets exactly one output edge of its own direction within 1.2 ns, with no other output edge between them. At least 20 such edges must follow, or the case and `wake_ns` print no figure. `wake_ns` is the largest wake time of the four cases. The readings with EN low are means over the last 200 ns before EN rises in the third case, and `ibias_on_v` is the mean over its last 200 ns. `tests/test_startup.py` checks the measurement on synthetic waveforms and runs the deck on the stand-in receiver `tests/cases/startup_stub.sp`.
 
-The CPU time of one run of each bench, on one thread of this machine (an 8-core x86-64 host), against the plan's table. The link, cmsweep and offset times were measured on the first cut's schematic; the extracted core runs somewhat longer. The model times are the wall times of its single-thread runs in the CI run of commit e54e13b.
+The CPU time of one run of each bench, on one thread of this machine (an 8-core x86-64 host), against the plan's table. The link, cmsweep and offset times were measured on the first cut's schematic; the extracted core runs somewhat longer. The model times are the CPU times of `signoff sim signoff/lvds_rx.toml model --corner CORNER --samples 0 -j 1` at commit 63f3212, two corners at once on an otherwise idle machine.
 
 | Bench | tt | ss_cold | Plan at tt |
 |---|---|---|---|
@@ -170,7 +170,7 @@ The CPU time of one run of each bench, on one thread of this machine (an 8-core 
 | offset, one mismatch sample | 3.1 s | 3.4 s | ≤ 5 s |
 | startup | 56 s | 57 s | ≤ 300 s |
 | stability, both loops | 2 s | 2 s | ≤ 20 s |
-| model, one corner (extracted core) | 533 s | 508 s | not in the plan |
+| model, one corner (extracted core) | 562 s | 490 s | not in the plan |
 
 A whole `signoff run signoff/lvds_rx.toml` is 32 link runs (the stretch rows and the handover row included) and 10 more for the mismatch row, 4 cmsweep runs, 360 offset samples, 12 startup runs, 12 stability runs, 4 model runs, and with the planted faults three `link` runs and 4 model runs.
 

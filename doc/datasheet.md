@@ -146,7 +146,7 @@ The pin voltages are means over the last 200 ns of the third `startup` case (EN 
 
 ### Model
 
-`model/lvds_rx_model.sv` is a timed real-number model for digital simulation. Its delay, offset, supply sensitivity with the share that acts through the filtered rail of rx_stage2, memory of the previous bit and wake time come from a table that the `model` bench writes at each corner from simulations of the receiver with the extracted core. The bench then plays one PRBS7 period of the `link` pattern with the ripple into both the transistors and the model at the three link common modes and compares their mean rising and falling delays. The figures below are from `signoff sim signoff/lvds_rx.toml model --corner CORNER --samples 0 -j 1` at commit 348475f, on the same circuit as the CI run of commit 95375ad.
+`model/lvds_rx_model.sv` is a timed real-number model for digital simulation. Its delay, offset, supply sensitivity with the share that acts through the filtered rail of rx_stage2, memory of the previous bit and wake time come from a table that the `model` bench writes at each corner from simulations of the receiver with the extracted core. The bench then plays one PRBS7 period of the `link` pattern with the ripple into both the transistors and the model at the three link common modes and compares their mean rising and falling delays. The figures below are from `signoff sim signoff/lvds_rx.toml model --corner CORNER --samples 0 -j 1` at commit 348475f, on the same circuit as the CI run of commit 95375ad, and the CI run of commit 63f3212 gave the same figures to the last digit.
 
 | Corner | Model against transistors, largest mean-delay difference (ps) | Model's largest table delay at 200 mV (ps) | Offset in the table (mV) | Offset sigma, 3 samples (mV) | Supply sensitivity of the delay (ps/mV) | Share through the rail (ps/mV) | Rail time constant (ns) | Wake time (ns) |
 |---|---|---|---|---|---|---|---|---|

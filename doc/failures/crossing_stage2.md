@@ -48,7 +48,7 @@ Each attempt changed the schematic cells of commit d52c26c, without a commit, an
 | Attempt | Change | `link` at fs_hv, jitter (pwd) at vcm 0.25, 0.85, 1.45 V | `stage2_delay` at ss_hot_res_low, 0.25, 0.85, 1.45 V | `stage2_delay` at fs_hv | Cost at the sign-off corners |
 |---|---|---|---|---|---|
 | Baseline | none | 159.8 (107.3), 130.8 (75.7), 136.4 (81.8) ps | 168, 171, 183 ps | 146, 116, 120 ps | |
-| 1 | gate p devices MPA and MPB of rx_outbuf from 1.68 to 3.36 µm, which lifts the gate's threshold toward the rest level of S2 | 120.4 (67.8), 95.3 (40.5), 100.6 (46.2) ps | 176, 178, 191 ps | 150, 120, 124 ps | not run |
+| 1 | gate p devices MPA and MPB of rx_outbuf from 1.68 to 3.36 µm, which lifts the gate's threshold toward the rest level of S2 | 120.4 (67.8), 95.3 (40.5), 100.6 (46.2) ps | 176, 178, 191 ps | 150, 120, 124 ps | `jitter` at ss_hot 141.7 ps against 101.6 ps (table below) |
 | 2 | n halves MNA and MNB of rx_stage2 from 6 to 12 µm (2 fingers), which pulls the rest level of S2 down and adds gm | 120.4 (65.1), 86.8 (32.0), 90.7 (36.0) ps | 145, 156, 160 ps | 114, 97, 99 ps | not run |
 | 3 | attempt 2, and the p halves MPA and MPB from 18 to 12 µm (2 fingers) for less capacitance on PP, PN and S2 | 103.2 (52.1), 64.2 (13.7), 67.5 (17.2) ps | 147, 153, 157 ps | 104, 85, 87 ps | `jitter` missed at ss_cold, 178.7 ps (table below) |
 | 4 | tails of rx_stage2 half as wide again, MNT 18 µm and MPT 54 µm | 197.3 (143.8), 152.5 (96.5), 159.1 (103.6) ps | 177, 174, 188 ps | 169, 127, 132 ps | not run |
@@ -81,8 +81,18 @@ signoff sim signoff/lvds_rx.toml link --schematic --samples 0 -j 2 --corner C --
 
 Attempt 3 misses the `jitter` row at ss_cold, with 159.1 ps at 0.25 V and 178.7 ps at 0.85 V. The same DC sweep at ss_cold and 0.85 V moves the rest level of S2 by only 16 mV with attempt 3, to 0.78 V against a threshold of 0.72 V, and the offset at the pins stays under 1 mV. The loss is therefore in the edges themselves. OUT falls at 731 ps against 683 ps in the baseline, while the rises move by 8 ps, and the cause of the slower falls was not traced further. `startup` and `stability` were not run for any attempt.
 
+Attempt 1 was run afterwards at tt, ss_cold and ss_hot with `signoff sim signoff/lvds_rx.toml link startup stability --schematic --samples 0 -j 2 --corner C` on commit d52c26c with the change, against the same command on the unchanged schematic. The run at ff_cold was stopped before its end.
+
+| Corner | Jitter, unchanged and attempt 1 | Pulse-width distortion | Handover jitter | Largest delay |
+|---|---|---|---|---|
+| tt | 80.6, 99.7 ps | 23.8, 41.2 ps | 63.7, 98.2 ps | 563, 578 ps |
+| ss_cold | 138.7, 119.2 ps | 46.9, 63.7 ps | 151.0, 127.2 ps | 692, 718 ps |
+| ss_hot | 101.6, 141.7 ps | 24.8, 74.0 ps | 90.9 ps, not read | 773, 799 ps |
+
+The higher gate threshold helps where S2 rests high, at fs_hv and ss_cold, and hurts at ss_hot and tt, where it moves the threshold past the rest level of S2. On the extracted core the jitter at ss_hot and 1.45 V is already 148 ps, so 40 ps more would miss the `jitter` row, and attempt 1 is not adopted either.
+
 ## Result
 
-Each of attempts 1, 2 and 3 meets the jitter row at fs_hv, because each brings the rest level of S2 and the gate's threshold closer there. The gap between them is 0.33 V at fs_hv against 0.06 to 0.08 V at ss_cold, so a fix that only moves the gap at fs_hv is wanted. A gate whose threshold follows the lvt devices of the stage would do that, and it was not tried. Attempt 3 costs 40 to 51 ps of jitter at ss_cold through slower OUT falls, and attempts 1 and 2 have not been run at the sign-off corners. The delay at ss_hot_res_low stays 3 to 7 ps over the budget at 0.85 and 1.45 V with the best sizings, in line with the same budget at ss_cold in Second stage over its delay budget.
+Each of attempts 1, 2 and 3 meets the jitter row at fs_hv, because each brings the rest level of S2 and the gate's threshold closer there. The gap between them is 0.33 V at fs_hv against 0.06 to 0.08 V at ss_cold, so a fix that only moves the gap at fs_hv is wanted. A gate whose threshold follows the lvt devices of the stage would do that, and it was not tried. Attempt 3 costs 40 to 51 ps of jitter at ss_cold through slower OUT falls, attempt 1 costs 40 ps at ss_hot, and attempt 2 has not been run at the sign-off corners. The delay at ss_hot_res_low stays 3 to 7 ps over the budget at 0.85 and 1.45 V with the best sizings, in line with the same budget at ss_cold in Second stage over its delay budget.
 
 No attempt meets both items, and attempt 3 misses a row at a sign-off corner, so no attempt is proposed for adoption. The schematic cells and layout/core.tcl are unchanged, and both items stay open in `signoff/pending`.

@@ -76,6 +76,7 @@ module lvds_rx #(
   real decided_at;
   real od;
   real tpd_ps;
+  real rail_share;
   int direction;
   real edge_time;
   real last_edge_time = 0.0;
@@ -548,10 +549,10 @@ module lvds_rx #(
       crossed_at = pending_time;
 
       // The rail share of the supply sensitivity sees the filtered supply
+      rail_share = column_value(RAIL, direction, vcm);
       tpd_ps = edge_delay(direction, od, vcm)
-               + (column_value(SENSITIVITY, direction, vcm) - column_value(RAIL, direction, vcm))
-                 * (pending_supply - vdd_v) * 1000.0
-               + column_value(RAIL, direction, vcm) * (pending_rail - vdd_v) * 1000.0
+               + (column_value(SENSITIVITY, direction, vcm) - rail_share) * (pending_supply - vdd_v) * 1000.0
+               + rail_share * (pending_rail - vdd_v) * 1000.0
                + column_value(MEMORY, direction, vcm) * memory;
 
       // Keep edges in time order and never in the past. An edge that the

@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUT_CELLS := rx_stage2 rx_preamp
 LINK_RUN := tt_rate_mbps_600.0_vcm_0.85_vid_mv_200.0
 
-.PHONY: all netlists svg schematic-images layout layout-images test unit model-test signoff link crossings design-runs eyes datasheet-plots clean
+.PHONY: all netlists svg schematic-images layout merged layout-images test unit model-test signoff link crossings design-runs eyes datasheet-plots clean
 
 all: netlists
 
@@ -47,6 +47,20 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl </dev/null
 	@for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds || exit 1; done
 
+# extract the drawn cells flat and merge their parallel fingers
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+merged: layout netlists
+	@for cell in $(LAYOUT_CELLS); do \
+	  rm -f build/merged/$$cell.spice build/merged/$${cell}_flat.spice; \
+	  CELL=$$cell $(MAGIC) layout/extract.tcl </dev/null > build/layout/$$cell.extract.log 2>&1 \
+	    || { echo "merged: Magic failed on $$cell, see build/layout/$$cell.extract.log"; exit 1; }; \
+	  test -s build/merged/$${cell}_flat.spice \
+	    || { echo "merged: Magic wrote no netlist of $$cell, see build/layout/$$cell.extract.log"; exit 1; }; \
+	  python3 tools/merge_fingers.py $$cell build/merged/$${cell}_flat.spice build/cells/$$cell.spice \
+	    build/merged/$$cell.spice || exit 1; \
+	done
+
 # pictures of the drawn cells for doc/
 layout-images: layout
 	PDK_ROOT=$(PDK_ROOT) $${PYTHON_EXE:-python3} tools/plot_layout.py $(LAYOUT_CELLS)
@@ -60,11 +74,11 @@ model-test:
 	iverilog -g2012 -o build/model/tb_lvds_rx_model.vvp model/lvds_rx_model.sv model/tb_lvds_rx_model.sv
 	vvp -n build/model/tb_lvds_rx_model.vvp +table=tests/cases/model_table.txt
 
-signoff: netlists layout
+signoff: netlists layout merged
 	signoff run signoff/lvds_rx_core.toml
 	signoff run signoff/lvds_rx.toml
 
-test: netlists layout unit model-test signoff
+test: netlists layout merged unit model-test signoff
 
 # main job: link bench at typical with its plot
 link: netlists

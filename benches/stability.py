@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Loop gain bench"""
 
+import math
 import os
 import re
 import subprocess
@@ -16,6 +17,8 @@ MACRO = "lvds_rx"
 PORT = "loop_gate"
 INDUCTOR = "1G"
 MINUTES = 4
+# the pin differential may differ from its target by this much, in mV
+PIN_TOLERANCE_MV = 0.5
 
 # name, cell and sense net of each loop, broken at the gates on that net
 LOOPS = (
@@ -41,10 +44,9 @@ VSUP VDDP 0 {{vdd}}
 IREF 0 IBIAS 20u
 VEN EN 0 {{vdd}}
 
-* line inputs at vcm through 50 ohm, vid = 0
+* line inputs at vcm through 50 ohm, {vid_mv:g} mV at the pins
 VCM cm 0 {{vcm}}
-RSP cm RXP 50
-RSN cm RXN 50
+{drive}
 
 XDUT RXP RXN IBIAS EN OUT VDDP 0 {port} {macro}
 
@@ -62,6 +64,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
+{pins}
 let sense_dc = v({sense})
 let gate_dc = v({port})
 echo "{loop}: sense {sense} at $&sense_dc V, gates at $&gate_dc V"
@@ -149,6 +152,53 @@ def names_in(lines):
         for token in line.split():
             used.add(token.split("=")[0].lower())
     return used
+
+
+# Differential at the pins
+
+def vid_from(environ):
+    text = environ.get("SIGNOFF_VID_MV")
+    if text is None:
+        return 0.0
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VID_MV is '{text}', not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"SIGNOFF_VID_MV is '{text}', not a finite number")
+    return value
+
+
+def pin_drive(vid_mv):
+    """Sources at vcm +- half of the source differential, and the control lines
+    that rescale them from an operating point so that the pins see vid_mv."""
+    vid = vid_mv * 1e-3
+    # the source sees the on-chip termination in series with its own 100 ohm
+    half = vid
+    sources = "\n".join((f"VHALFP sp cm DC {half:.6g}", f"VHALFN cm sn DC {half:.6g}",
+                          "RSP sp RXP 50", "RSN sn RXN 50"))
+    lines = []
+    if vid_mv != 0:
+        lines += [f"let half_new = {half:.6g} * {vid:.6g} / (v(rxp) - v(rxn))",
+                  "alter VHALFP dc = $&half_new",
+                  "alter VHALFN dc = $&half_new",
+                  "op"]
+    lines += ["let vid_pin_mv = (v(rxp) - v(rxn)) * 1000",
+              'echo "pins: vid $&vid_pin_mv mV"']
+    return sources, "\n".join(lines)
+
+
+def pin_vid(output, vid_mv, name):
+    found = [line.split() for line in output.splitlines() if line.startswith("pins: vid ")]
+    if len(found) != 1 or len(found[0]) != 4 or found[0][3] != "mV":
+        raise BenchError(f"{name}: expected one line 'pins: vid VALUE mV', found {len(found)}")
+    try:
+        value = float(found[0][2])
+    except ValueError:
+        raise BenchError(f"{name}: pin differential '{found[0][2]}' is not a number") from None
+    if not math.isfinite(value) or abs(value - vid_mv) > PIN_TOLERANCE_MV:
+        raise BenchError(f"{name}: {value:g} mV at the pins, expected {vid_mv:g} mV")
+    return value
 
 
 # Loop break
@@ -243,7 +293,7 @@ def environment():
     return values
 
 
-def write_loop(folder, header, netlist, loop, cell, net):
+def write_loop(folder, header, netlist, loop, cell, net, vid_mv=0.0):
     cells_text, moved = break_cell(netlist, cell, net)
     top_text, instance = break_top(TOP.read_text(), cell)
     log(f"{loop}: gates of {' '.join(moved)} in {cell} moved off {net}")
@@ -253,13 +303,14 @@ def write_loop(folder, header, netlist, loop, cell, net):
     cells.write_text(cells_text)
     top.write_text(top_text)
     sense = f"xdut.{instance}.{net}".lower()
+    drive, pins = pin_drive(vid_mv)
     deck.write_text(DECK.format(loop=loop, cell=cell, net=net, header=header, cells=cells,
-                                top=top, port=PORT, macro=MACRO, sense=sense,
-                                data=f"stability_{loop}.dat"))
+                                top=top, port=PORT, macro=MACRO, sense=sense, vid_mv=vid_mv,
+                                drive=drive, pins=pins, data=f"stability_{loop}.dat"))
     return deck
 
 
-def simulate(deck, loop):
+def simulate(deck, loop, vid_mv=0.0):
     log_path = deck.with_suffix(".log")
     data = deck.with_suffix(".dat")
     if data.exists():
@@ -283,6 +334,7 @@ def simulate(deck, loop):
     for line in output.splitlines():
         if line.startswith(f"{loop}:"):
             log(line)
+    log(f"{loop}: {pin_vid(output, vid_mv, deck.name):.3f} mV at the pins")
 
 
 def main():
@@ -290,11 +342,12 @@ def main():
         values = environment()
         folder = values["SIGNOFF_DIR"]
         netlist = values["SIGNOFF_NETLIST"].read_text()
-        decks = [(write_loop(folder, values["SIGNOFF_HEADER"], netlist, *loop), loop[0])
+        vid_mv = vid_from(os.environ)
+        decks = [(write_loop(folder, values["SIGNOFF_HEADER"], netlist, *loop, vid_mv), loop[0])
                  for loop in LOOPS]
         for deck, loop in decks:
-            log(f"running {deck.name}")
-            simulate(deck, loop)
+            log(f"running {deck.name} at {vid_mv:g} mV")
+            simulate(deck, loop, vid_mv)
     except (BenchError, OSError) as error:
         log(f"FAIL {error}")
         return 1

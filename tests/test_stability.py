@@ -2,6 +2,7 @@
 
 import math
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -291,3 +292,88 @@ def test_bench_without_sense_net_exits_non_zero(tmp_path):
     assert done.returncode != 0
     assert "phase_margin_deg" not in done.stdout
     assert "no MOSFET gate" in done.stderr
+
+
+# Differential at the pins
+
+PIN_DECK = """\
+* pin drive into a stand-in termination of {ohms} ohm
+VCM cm 0 0.85
+{drive}
+RTP RXP tap {half_ohms}
+RTN RXN tap {half_ohms}
+CTAP tap 0 1p
+RTAP tap 0 1meg
+.control
+op
+{pins}
+.endc
+.end
+"""
+
+
+def run_pins(tmp_path, vid_mv, ohms):
+    drive, pins = stability.pin_drive(vid_mv)
+    deck = tmp_path / "pins.sp"
+    deck.write_text(PIN_DECK.format(ohms=ohms, drive=drive, half_ohms=ohms / 2, pins=pins))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return done.stdout + done.stderr
+
+
+@pytest.mark.parametrize("vid_mv, ohms", [(200, 100), (-200, 100), (200, 80), (-200, 130), (0, 100)])
+def test_pin_drive_known_answer(tmp_path, vid_mv, ohms):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    output = run_pins(tmp_path, vid_mv, ohms)
+    found = stability.pin_vid(output, vid_mv, "pins.sp")
+    print(f"stability: {vid_mv} mV asked, {found:.4f} mV at the pins across {ohms} ohm")
+    assert found == pytest.approx(vid_mv, abs=0.01)
+
+
+def test_pin_drive_wrong_sign_fails(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    output = run_pins(tmp_path, 200, 100)
+    with pytest.raises(stability.BenchError, match="expected -200"):
+        stability.pin_vid(output, -200, "pins.sp")
+
+
+@pytest.mark.parametrize("output", ["", "pins: vid nan mV\n", "pins: vid 0.2x mV\n",
+                                    "pins: vid 200 mV\npins: vid 200 mV\n", "pins: vid 200\n"])
+def test_pin_vid_garbled_fails(output):
+    print(f"stability: pin line {output!r}")
+    with pytest.raises(stability.BenchError):
+        stability.pin_vid(output, 200, "pins.sp")
+
+
+@pytest.mark.parametrize("environ, expected", [({}, 0.0), ({"SIGNOFF_VID_MV": "200"}, 200.0),
+                                                ({"SIGNOFF_VID_MV": "-200"}, -200.0)])
+def test_vid_from_environment(environ, expected):
+    assert stability.vid_from(environ) == expected
+
+
+@pytest.mark.parametrize("text", ["", "two hundred", "nan", "inf"])
+def test_vid_from_garbled_environment_fails(text):
+    with pytest.raises(stability.BenchError, match="SIGNOFF_VID_MV"):
+        stability.vid_from({"SIGNOFF_VID_MV": text})
+
+
+def test_deck_carries_the_pin_drive(tmp_path):
+    print("stability: deck at -200 mV on the test cells")
+    netlist = (CASES / "stability_cells.spice").read_text()
+    deck = stability.write_loop(tmp_path, tmp_path / "header.spice", netlist, "cmfb", "rx_preamp",
+                                "CMS", -200.0)
+    text = deck.read_text()
+    assert "VHALFP sp cm DC -0.2" in text and "VHALFN cm sn DC -0.2" in text
+    assert text.index("alter VHALFP") < text.index("ac dec")
+    assert "* line inputs at vcm through 50 ohm, -200 mV at the pins" in text.splitlines()
+
+
+def test_deck_at_zero_keeps_the_sources(tmp_path):
+    netlist = (CASES / "stability_cells.spice").read_text()
+    deck = stability.write_loop(tmp_path, tmp_path / "header.spice", netlist, "selfbias",
+                                "rx_stage2", "VB")
+    text = deck.read_text()
+    assert "VHALFP sp cm DC 0\n" in text and "alter" not in text

@@ -178,6 +178,11 @@ echo "rail_tau $&rail_tau_ns"
 .end
 """
 
+# The crossing is found in 20 mV steps and then on the 4 mV and 0.4 mV grids of
+# full sweeps, but only around the step that holds it, because a DC point can
+# need gmin stepping (every one at tt and ff_cold). The points kept give the
+# same crossings as the full sweeps. The 20 mV sweep starts a step below
+# -100 mV since a crossing in the first step of a sweep is not measured.
 OFFSET = """\
 * model offset: input offset at the link common modes{sample}
 {head}
@@ -194,11 +199,31 @@ COUT OUT 0 20f
 set num_threads=1
 foreach vcm {modes}
   alter VCMS dc = $vcm
-  dc VDIF -100m 100m 4m
+  dc VDIF -120m 100m 20m
+  let half = v(vddp)[0] / 2
+  meas dc span find v(vd) when v(out)=$&half cross=1
+  let low = -120m + 20m * floor((span + 120m) / 20m) - 4m
+  let high = low + 28m
+  if low < -100m
+    let low = -100m
+  end
+  if high > 100m
+    let high = 100m
+  end
+  dc VDIF $&low $&high 4m
   let half = v(vddp)[0] / 2
   meas dc coarse find v(vd) when v(out)=$&half cross=1
-  let low = coarse - 4m
-  let high = coarse + 4m
+  let step_low = -100m + 4m * floor((coarse + 100m) / 4m)
+  let index_low = floor((step_low - 0.8m - coarse + 4m) / 0.4m)
+  let index_high = ceil((step_low + 4.8m - coarse + 4m) / 0.4m)
+  if index_low < 0
+    let index_low = 0
+  end
+  if index_high > 20
+    let index_high = 20
+  end
+  let low = coarse - 4m + index_low * 0.4m
+  let high = coarse - 4m + index_high * 0.4m
   dc VDIF $&low $&high 0.4m
   let half = v(vddp)[0] / 2
   meas dc fine find v(vd) when v(out)=$&half cross=1
@@ -420,22 +445,23 @@ def run_wake(folder, head, vdd):
     return wake_ns, rail_tau_ns
 
 
+def measure_offsets(folder, name, head, sample=""):
+    log(f"running {name}")
+    output = simulate(folder, name, OFFSET.format(
+        sample=sample, head=head, first=CHECK_MODES[0],
+        modes=" ".join(str(vcm) for vcm in CHECK_MODES)))
+    return modelfit.read_offsets(output, CHECK_MODES, name)
+
+
 def run_offsets(folder, netlist, header):
-    modes = " ".join(str(vcm) for vcm in CHECK_MODES)
-    log("running offset")
     head = HEAD.format(header=header, netlist=netlist, line=LINE, top=TOP)
-    output = simulate(folder, "offset", OFFSET.format(sample="", head=head, first=CHECK_MODES[0],
-                                                      modes=modes))
-    nominal = modelfit.read_offsets(output, CHECK_MODES, "offset")
+    nominal = measure_offsets(folder, "offset", head)
     samples = []
     for seed in SEEDS:
-        name = f"offset_seed{seed}"
-        log(f"running {name}")
         head = HEAD.format(header=mismatch_header(header, folder, seed), netlist=netlist,
                            line=LINE, top=TOP)
-        output = simulate(folder, name, OFFSET.format(sample=f", mismatch seed {seed}", head=head,
-                                                      first=CHECK_MODES[0], modes=modes))
-        samples.append(modelfit.read_offsets(output, CHECK_MODES, name))
+        samples.append(measure_offsets(folder, f"offset_seed{seed}", head,
+                                       f", mismatch seed {seed}"))
 
     # Spread the link common modes over the table
     sigma = np.std(np.array(samples), axis=0, ddof=1)

@@ -55,3 +55,37 @@ def test_stepped_supply_sees_the_step_at_the_edges(bench):
             assert bench.np.interp(edge, times, levels) == pytest.approx(1.75)
         assert bench.np.interp(first - bench.SUPPLY_LEAD - 1e-9, times, levels) == pytest.approx(1.85)
     assert times == sorted(times)
+
+
+# Offset search
+
+OFFSET_STUB = ROOT / "tests" / "cases" / "model_offset_stub.sp"
+
+
+def offset_head(vstub_mv, vslope):
+    return f".param vdd=1.8 vstub={vstub_mv * 1e-3} vslope={vslope}\n" + stub_head(OFFSET_STUB)
+
+
+@pytest.mark.parametrize("vstub_mv, vslope", [
+    (3.7, 0.0), (-3.7, 0.0), (37.3, -0.01), (-61.9, 0.02), (-93.5, 0.0), (97.2, 0.0), (-0.2, 0.0),
+])
+def test_offset_known_answer(bench, tmp_path, vstub_mv, vslope):
+    print(f"model bench: offset search, {vstub_mv} mV and {vslope * 1e3:g} mV per volt of vcm")
+    found = bench.measure_offsets(tmp_path, "offset", offset_head(vstub_mv, vslope))
+    expected = [vstub_mv + vslope * 1e3 * (vcm - 0.85) for vcm in bench.CHECK_MODES]
+    print(f"model bench: found {found}, expected {expected}")
+    assert found == pytest.approx(expected, abs=0.01)
+
+
+def test_offset_outside_the_sweep_fails(bench, tmp_path):
+    print("model bench: offset of 130 mV, outside the sweep")
+    with pytest.raises((bench.BenchError, bench.rxmeasure.MeasureError)):
+        bench.measure_offsets(tmp_path, "offset", offset_head(130, 0.0))
+
+
+def test_offset_stuck_output_fails(bench, tmp_path):
+    print("model bench: receiver whose output never switches")
+    stub = tmp_path / "stuck.sp"
+    stub.write_text(OFFSET_STUB.read_text().replace("V={v(VDD) / 2 * (1 + tanh(", "V={0 * (1 + tanh("))
+    with pytest.raises((bench.BenchError, bench.rxmeasure.MeasureError)):
+        bench.measure_offsets(tmp_path, "offset", ".param vdd=1.8 vstub=0 vslope=0\n" + stub_head(stub))

@@ -152,7 +152,7 @@ The pictures below are made by `make layout-images` (`tools/plot_layout.py`, KLa
 | `benches/cmsweep.sp` | The same source, line and load with a clean supply and a 16-bit pattern at 21 common modes: 0.25, 0.45 and 0.55 to 1.45 V in 50 mV steps | tpd_spread_ps, errors at each point |
 | `benches/offset.sp` | DC sweep of the differential input, 0.5 mV steps over ±100 mV and then 10 µV steps over ±1 mV around the crossing | vos_mv |
 | `benches/startup.sp` | 50 Mb/s toggle of 200 mV from two 50 Ω sources with 150 ps edges, flip-flop load, 20 µA into IBIAS rising with its own supply, EN from a 200 Ω driver with 1 ns edges. Four cases each end 1.2 µs after their trigger: a 1 µs supply ramp with EN high, EN low for 200 ns, a ramp with EN low and EN raised 1 µs later, and 500 ns of static input at +100 mV before the data resume | wake_ns, the wake of each case, first_edge_ps, ibias_off_v, ibias_off_margin_mv, ibias_on_v, idd_off_ua, vbn_off_mv, vid_pin_mv |
-| `benches/stability.py` | Command bench. It copies the netlist that signoff supplies, moves the gates on CMS (the fold sinks) or on VB (the tails of rx_stage2) to a new port, feeds that port from its sense net through 1 GH and from an AC source through 1 F, and keeps a replica of the gate load on the sense net. The macro sits at vcm through 50 Ω with vid = 0 | phase_margin_deg, and each loop's margin and unity-gain frequency |
+| `benches/stability.py` | Command bench. It copies the netlist that signoff supplies, moves the gates on CMS (the fold sinks) or on VB (the tails of rx_stage2) to a new port, feeds that port from its sense net through 1 GH and from an AC source through 1 F, and keeps a replica of the gate load on the sense net. The macro sits at vcm through 50 Ω, and the sources are scaled from an operating point so that the pins see a DC differential of vid_mv (0 unless the row sets it) | phase_margin_deg, and each loop's margin and unity-gain frequency |
 | `benches/preamp_gain.sp` | rx_preamp biased by rx_bias and loaded by rx_stage2, a DC sweep of the common mode in 10 mV steps at ±5 mV of vid | gain_min, gain_max |
 | `benches/model.py` | Command bench. At each corner it measures the input offset at 0.25, 0.85 and 1.45 V (and its sigma from three fixed-seed mismatch samples), the delay over the line at 200 mV for runs of one, two and four bits at the 13 common modes from 0.25 to 1.45 V, the delay at 100 and 400 mV and at a supply 50 mV low, held from DC and stepped 5 ns before the edges (which parts the share of the supply sensitivity that acts through the rail filter), the line's step response, the wake time and the rail's time constant from a step of VDD, and writes the model's table. It then runs one PRBS7 period of the `link` pattern with the ripple at the three link common modes on transistors, plays the same pin voltages into the model in Icarus, and compares the mean rising and falling delays | delay_error_ps, model_tpd_ps, offset_sigma_mv, wake_ns |
 | `benches/stage2_delay.sp` | rx_preamp driven by a 600 Mb/s 1010 pattern through 50 Ω, rx_stage2 on rx_rail and loaded by rx_outbuf and the flip-flop; mean delay over eight rising and eight falling edges | stage2_tpd_ps, stage2_rise_ps, stage2_fall_ps |
@@ -161,18 +161,23 @@ The line model `benches/line10cm.sp` (200 pF/m, 500 nH/m, 10 cm, skin loss reach
 
 The wake time of a startup case runs from the end of the supply ramp, from EN crossing half of VDD, or from the first data edge after the idle input, to the first output edge after which every input edge up to the end of the case gets exactly one output edge of its own direction within 1.2 ns, with no other output edge between them. At least 20 such edges must follow, or the case and `wake_ns` print no figure. `wake_ns` is the largest wake time of the four cases. The readings with EN low are means over the last 200 ns before EN rises in the third case, and `ibias_on_v` is the mean over its last 200 ns. `tests/test_startup.py` checks the measurement on synthetic waveforms and runs the deck on the stand-in receiver `tests/cases/startup_stub.sp`.
 
-The CPU time of one run of each bench, on one thread of this machine (an 8-core x86-64 host), against the plan's table. The link, cmsweep and offset times were measured on the first cut's schematic; the extracted core runs somewhat longer. The model times are the CPU times of `signoff sim signoff/lvds_rx.toml model --corner CORNER --samples 0 -j 1` at commit 63f3212, two corners at once on an otherwise idle machine.
+The CPU time of one run of each bench at ss_cold, on one thread of this machine (an 8-core x86-64 host), against the plan's table. The times were measured on the merged extraction of the drawn core at commit c1cf462, and the model's after the offset search of commit ec362c2, which gives the same figures. Each is from `signoff sim signoff/lvds_rx.toml BENCH --corner ss_cold --samples 0 -j 1 --at vcm=0.85` (offset with `--samples 2`, cmsweep and model without `--at`), or from `signoff sim signoff/lvds_rx_core.toml BENCH --corner ss_cold --samples 0 -j 1` for the block benches. At most one other of these runs, and the design runs of other work, shared the machine. A run's time is the span of its files in the run folder, or the user and system time of the command for a command bench.
 
-| Bench | tt | ss_cold | Plan at tt |
-|---|---|---|---|
-| link | 46 s | 47 s | ≤ 180 s |
-| cmsweep | 103 s | 105 s | ≤ 300 s |
-| offset, one mismatch sample | 3.1 s | 3.4 s | ≤ 5 s |
-| startup | 56 s | 57 s | ≤ 300 s |
-| stability, both loops | 2 s | 2 s | ≤ 20 s |
-| model, one corner (extracted core) | 562 s | 490 s | not in the plan |
+| Bench | CPU at ss_cold | Plan at tt |
+|---|---|---|
+| link, 600 Mb/s and 200 mV | 55 s | ≤ 180 s |
+| link, 800 Mb/s and 100 mV (stretch row) | 40 s | ≤ 180 s |
+| cmsweep | 114 s | ≤ 300 s |
+| offset, one mismatch sample | 3.5 s | ≤ 5 s |
+| startup | 53 s | ≤ 300 s |
+| stability, both loops | 2 s | ≤ 20 s |
+| model, one corner | 158 s | ≤ 180 s |
+| preamp_gain (core configuration) | 5 s | not in the plan |
+| stage2_delay (core configuration) | 5 s | not in the plan |
 
-A whole `signoff run signoff/lvds_rx.toml` is 32 link runs (the stretch rows and the handover row included) and 10 more for the mismatch row, 4 cmsweep runs, 360 offset samples, 12 startup runs, 12 stability runs, 4 model runs, and with the planted faults three `link` runs and 4 model runs.
+Two benches depend strongly on the corner. An offset sample takes 6.5 s at tt, 3.0 s at ss_hot and 13.4 s at ff_cold, because at tt and ff_cold ngspice needs gmin stepping at nearly every point of the DC sweep, so the samples at tt and ff_cold are over the plan's 5 s. The model bench takes 158 s at tt, 150 s at ss_hot and 182 s at ff_cold (failure note: Model bench offset sweeps slow at tt and ff_cold). A link run at 600 Mb/s takes 51 to 58 s at the other corners, and one at 800 Mb/s 40 to 45 s.
+
+A whole `signoff run signoff/lvds_rx.toml` is 42 link runs (12 for the rows at 600 Mb/s, 12 for the stretch row at 800 Mb/s, 8 for the handover row and 10 for the mismatch row), 4 cmsweep runs, 360 offset samples, 12 startup runs, 12 stability runs and 4 model runs. Rows that share a bench, a corner and a point share its run. The planted faults add 3 link runs at tt and 4 model runs. From the times above the rows take about 105 CPU minutes, 40 of them in the offset samples (20 at ff_cold) and 36 in the link runs, and the faults about 13. On 8 cores that is an estimated 14 minutes for the rows and 4 for the faults, whose longest run is the model at ff_cold (about 3 minutes). With `signoff run signoff/lvds_rx_core.toml` (about 2 minutes), the unit tests (31 s) and the builds, CI on a clean clone should take about 20 minutes. These are estimates, and the wall time of a whole CI run of this release has not been measured yet.
 
 ## Design notes
 

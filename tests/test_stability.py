@@ -377,3 +377,18 @@ def test_deck_at_zero_keeps_the_sources(tmp_path):
                                 "rx_stage2", "VB")
     text = deck.read_text()
     assert "VHALFP sp cm DC 0\n" in text and "alter" not in text
+
+
+def test_bench_with_garbled_vid_exits_non_zero(tmp_path):
+    print("stability: bench with SIGNOFF_VID_MV garbled")
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n.param vdd=1.8\n.param vcm=0.85\n")
+    env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_DIR=str(tmp_path),
+               SIGNOFF_NETLIST=str(CASES / "stability_cells.spice"), SIGNOFF_VID_MV="200mv")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "stability.py")], env=env,
+                          capture_output=True, text=True, timeout=60)
+    print(done.stderr)
+    assert done.returncode != 0
+    assert "phase_margin_deg" not in done.stdout
+    assert "SIGNOFF_VID_MV" in done.stderr
+    assert not list(tmp_path.glob("*.log"))

@@ -175,7 +175,7 @@ The CPU time of one run of each bench at ss_cold, on one thread of this machine 
 | preamp_gain (core configuration) | 5 s | not in the plan |
 | stage2_delay (core configuration) | 5 s | not in the plan |
 
-Two benches depend strongly on the corner. An offset sample takes 6.5 s at tt, 3.0 s at ss_hot and 13.4 s at ff_cold, because at tt and ff_cold ngspice needs gmin stepping at nearly every point of the DC sweep, so the samples at tt and ff_cold are over the plan's 5 s. The model bench takes 158 s at tt, 150 s at ss_hot and 182 s at ff_cold (failure note: Model bench offset sweeps slow at tt and ff_cold). A link run at 600 Mb/s takes 51 to 58 s at the other corners, and one at 800 Mb/s 40 to 45 s.
+Two benches depend strongly on the corner. An offset sample takes 6.5 s at tt, 3.0 s at ss_hot and 13.4 s at ff_cold, because at tt and ff_cold ngspice needs gmin stepping at nearly every point of the DC sweep, so the samples at tt and ff_cold are over the plan's 5 s. The model bench takes 158 s at tt, 150 s at ss_hot and 182 s at ff_cold (failure note: Model bench offset sweeps slow at tt and ff_cold). A link run at 600 Mb/s takes 51 to 58 s at the other corners, and one at 800 Mb/s 40 to 45 s. cmsweep and startup take the same at ff_cold as at ss_cold to within 2 s.
 
 A whole `signoff run signoff/lvds_rx.toml` is 42 link runs (12 for the rows at 600 Mb/s, 12 for the stretch row at 800 Mb/s, 8 for the handover row and 10 for the mismatch row), 4 cmsweep runs, 360 offset samples, 12 startup runs, 12 stability runs and 4 model runs. Rows that share a bench, a corner and a point share its run. The planted faults add 3 link runs at tt and 4 model runs. With the ss_cold times of cmsweep, startup and stability at every corner and the other times as measured, the rows take about 105 CPU minutes, 40 of them in the offset samples (20 at ff_cold) and 36 in the link runs, and the faults about 13. On 8 cores that is an estimated 14 minutes for the rows and 4 for the faults, whose longest run is the model at ff_cold (about 3 minutes). With `signoff run signoff/lvds_rx_core.toml` (about 2 minutes), the unit tests (31 s) and the builds, CI on a clean clone should take about 20 minutes. These are estimates, and the wall time of a whole CI run of this release has not been measured yet.
 

@@ -102,3 +102,28 @@ def test_missing_files_fail(tmp_path):
     other.write_text(".subckt other A B\n.ends\n")
     result, output = run(tmp_path, schematic=other)
     assert result.returncode != 0 and "no subcircuit pair" in result.stderr
+
+
+def test_merged_names_never_repeat_a_passive_name(tmp_path):
+    print("merge: the resistor keeps X8 and every merged device is named XM")
+    result, output = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = [line.split() for line in output.read_text().splitlines() if line and line[0] in "XC"]
+    names = [fields[0].lower() for fields in lines]
+    assert len(names) == len(set(names))
+    assert "x8" in names
+    assert all(fields[0].startswith("XM") for fields in lines if "fet" in " ".join(fields))
+
+
+def test_floating_marker_is_dropped(tmp_path):
+    print("merge: Magic's **FLOATING marker leaves the capacitor line")
+    result, output = run(tmp_path, flat=FLAT.replace("C0 OUT VSS 1.5f", "C0 OUT VSS 1.5f **FLOATING"))
+    assert result.returncode == 0, result.stderr
+    assert "C0 OUT VSS 1.5f" in output.read_text().splitlines()
+    assert "FLOATING" not in output.read_text()
+
+
+def test_clashing_passive_names_fail(tmp_path):
+    print("merge: two passives of one name fail")
+    result, _ = run(tmp_path, flat=FLAT.replace("C0 OUT VSS 1.5f", "C0 OUT VSS 1.5f\nC0 MID VSS 2f"))
+    assert result.returncode != 0 and "clash" in result.stderr

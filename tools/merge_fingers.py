@@ -98,7 +98,8 @@ def read_cell(text):
         elif word[0] == "x" and len(fields) >= 6 and MOS_MODEL.match(fields[5]):
             fingers.append(parse_finger(fields, line))
         elif word[0] in "xc":
-            others.append(line)
+            # drop Magic's trailing marker, which ngspice reads as a value in HSPICE mode
+            others.append(line.split("**")[0].rstrip())
         else:
             raise MergeError(f"unexpected element: {line}")
     if header is None or not ended:
@@ -134,7 +135,7 @@ def device_line(group, index):
         else:
             ad, pd, as_, ps = ad + finger.as_, pd + finger.ps, as_ + finger.ad, ps + finger.pd
     count = len(group)
-    return (f"X{index} {first.drain} {first.gate} {first.source} {first.bulk} {first.model} "
+    return (f"XM{index} {first.drain} {first.gate} {first.source} {first.bulk} {first.model} "
             f"w={first.w * count:.6g} l={first.l:.6g} nf={count} "
             f"ad={ad:.6g} pd={pd:.6g} as={as_:.6g} ps={ps:.6g}")
 
@@ -161,6 +162,10 @@ def main():
         if header[2:] != ports:
             raise MergeError(f"ports {' '.join(header[2:])} differ from the schematic's {' '.join(ports)}")
         groups = merge(fingers)
+        names = [line.split()[0].lower() for line in others]
+        clash = sorted({name for name in names if names.count(name) > 1 or name.startswith("xm")})
+        if clash:
+            raise MergeError(f"element names clash with the merged devices or each other: {' '.join(clash)}")
     except (MergeError, OSError) as error:
         print(f"merge_fingers: {args.cell}: {error}", file=sys.stderr)
         return 1

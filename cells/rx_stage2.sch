@@ -16,15 +16,19 @@ C {sky130_fd_pr/nfet3_01v8_lvt.sym} -180 60 0 0 {name=MNA W=6 L=0.15 nf=2 mult=1
 T {MNA: bias half, n side, 6 um for
 100 uA through S2's wiring at ss_cold} -430 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} -180 -100 0 0 {name=MPA W=18 L=0.35 nf=6 mult=1 body=VDD model=pfet_01v8_lvt spiceprefix=X}
-T {MPA: bias half, p side} -430 -170 0 0 0.2 0.2 {}
+T {MPA: bias half, p side, three times
+MNA for the weaker p devices} -430 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 180 60 0 1 {name=MNB W=6 L=0.15 nf=2 mult=1 body=VSS model=nfet_01v8_lvt spiceprefix=X}
-T {MNB: output half, n side} 430 110 0 1 0.2 0.2 {}
+T {MNB: output half, twin of MNA} 430 110 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 180 -100 0 1 {name=MPB W=18 L=0.35 nf=6 mult=1 body=VDD model=pfet_01v8_lvt spiceprefix=X}
-T {MPB: output half, p side} 430 -170 0 1 0.2 0.2 {}
+T {MPB: output half, twin of MPA} 430 -250 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} -20 190 0 0 {name=MNT W=12 L=0.15 nf=4 mult=1 body=VSS model=nfet_01v8_lvt spiceprefix=X}
-T {n tail on the self-bias node} 100 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} -20 -250 0 0 {name=MPT W=36 L=0.35 nf=6 mult=1 body=VDD model=pfet_01v8_lvt spiceprefix=X}
-T {p tail on the self-bias node} 100 -260 0 0 0.2 0.2 {}
+T {n tail on the self-bias node,
+twice a half} 100 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} -20 -250 0 0 {name=MPT W=48 L=0.35 nf=8 mult=1 body=VDD model=pfet_01v8_lvt spiceprefix=X}
+T {p tail on the self-bias node, 48 um to
+even the S2 edges of ss_cold and ff_cold
+at a PP, PN common mode of 0.95 V} 100 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} -20 280 0 0 {name=MNE W=12 L=0.15 nf=4 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
 T {enable, wide to keep its drop under 20 mV} 100 270 0 0 0.2 0.2 {}
 N -440 -20 -240 -20 {lab=INP}
@@ -49,7 +53,9 @@ N -40 -250 -40 -20 {lab=VB}
 N -40 -20 -40 190 {lab=VB}
 N 160 -70 160 -20 {lab=OUT}
 N 160 -20 160 30 {lab=OUT}
-N 160 -20 440 -20 {lab=OUT}
+N 160 -20 300 -20 {lab=OUT}
+N 300 -20 440 -20 {lab=OUT}
+N 300 -60 300 -20 {lab=OUT}
 N -160 90 -160 130 {lab=NT}
 N 160 90 160 130 {lab=NT}
 N -160 130 0 130 {lab=NT}
@@ -60,3 +66,10 @@ N 0 220 0 250 {lab=NE}
 C {devices/lab_pin.sym} 0 235 0 1 {name=l6 lab=NE}
 N -440 280 -40 280 {lab=EN}
 N 0 310 0 360 {lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 300 -90 0 0 {name=RFB W=0.35 L=67 mult=1 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 300 -120 0 1 {name=l7 lab=VB}
+C {devices/lab_pin.sym} 280 -90 0 0 {name=l8 lab=VSS}
+T {RFB: about 70 kohm from S2 to VB. It stops VB
+from running to a rail within a bit, so the
+edge skew follows the PP, PN common mode
+at under half the rate it did without it} 330 0 0 0 0.2 0.2 {}

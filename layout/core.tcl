@@ -885,10 +885,15 @@ set stage2_devices {
     MPA     pfet_01v8_lvt  VB    INP  PT     VDD   18   0.35  6       pin
     MPB     pfet_01v8_lvt  OUT   INN  PT     VDD   18   0.35  6       pin
     MNT     nfet_01v8_lvt  NT    VB   NE     VSS   12   0.15  4       ntail
-    MPT     pfet_01v8_lvt  PT    VB   VDD    VDD   36   0.35  6       ptail
+    MPT     pfet_01v8_lvt  PT    VB   VDD    VDD   48   0.35  8       ptail
     MNE     nfet_01v8      NE    EN   VSS    VSS   12   0.15  4       enable
 }
-set stage2_passives {}
+
+# feedback from S2 to the bias node, body on VSS
+#   device  model          plus minus W     L     group
+set stage2_passives {
+    RFB     res_high_po    OUT  VB    0.35  67    feedback
+}
 
 # groups, with the dummy fingers at each end and the number of rows
 #   group   dummies rows
@@ -905,7 +910,7 @@ set stage2_groups {
 # across the well edge, which keeps OUT short
 set stage2_blocks {
     {nwell VDD {{ptail} {pin}}}
-    {psub  VSS {{nin} {ntail enable}}}
+    {psub  VSS {{nin} {ntail enable} {feedback}}}
 }
 
 # trunk columns, x in um from the cell centre; the rails sit between each

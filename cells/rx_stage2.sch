@@ -22,11 +22,11 @@ C {sky130_fd_pr/nfet3_01v8_lvt.sym} 180 60 0 1 {name=MNB W=6 L=0.15 nf=2 mult=1 
 T {MNB: output half, twin of MNA} 430 110 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 180 -100 0 1 {name=MPB W=18 L=0.35 nf=6 mult=1 body=VDD model=pfet_01v8_lvt spiceprefix=X}
 T {MPB: output half, twin of MPA} 430 -250 0 1 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} -20 190 0 0 {name=MNT W=12 L=0.15 nf=4 mult=1 body=VSS model=nfet_01v8_lvt spiceprefix=X}
-T {n tail on the self-bias node,
-twice a half} 100 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} -20 -250 0 0 {name=MPT W=48 L=0.35 nf=8 mult=1 body=VDD model=pfet_01v8_lvt spiceprefix=X}
-T {p tail on the self-bias node, 48 um to
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} -20 190 0 0 {name=MNT W=10 L=0.15 nf=4 mult=1 body=VSS model=nfet_01v8_lvt spiceprefix=X}
+T {n tail on the self-bias node, 10 um,
+trimmed with MPT for even edges at tt} 100 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} -20 -250 0 0 {name=MPT W=44 L=0.35 nf=8 mult=1 body=VDD model=pfet_01v8_lvt spiceprefix=X}
+T {p tail on the self-bias node, 44 um to
 even the S2 edges of ss_cold and ff_cold
 at a PP, PN common mode of 0.95 V} 100 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} -20 280 0 0 {name=MNE W=12 L=0.15 nf=4 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}

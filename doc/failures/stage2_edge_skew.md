@@ -1,0 +1,131 @@
+# Second-stage edge skew and the rail it needed
+
+## What failed
+
+The design review of the extracted core (E4) found that the rising and falling delays of rx_stage2 part by an amount that follows the input common mode: 257 against 214 ps at ss_hot and 1.45 V, 279 against 212 ps at ss_cold and 1.15 V. The plan holds them within 15 ps of each other at every corner and common mode. rx_stage2 was also the only reason for the 25,008 µm² of rx_rail, against a plan limit of 5,000 µm².
+
+## Design run
+
+`benches/design/stage2_edges.sp` drives rx_stage2 from a stand-in preamplifier output instead of rx_preamp. Each of PP and PN is a source at a fixed common mode through 2.5 kΩ into 100 fF, and swings ±0.35 V with the 600 Mb/s PRBS7 pattern of the `link` bench. With the input capacitance of rx_stage2 (about 17 fF on PP and 44 fF on PN over the whole swing at ss_cold, before the changes below) and the 8 fF of wire, each output settles with about 350 ps. rx_stage2 sits on rx_rail behind 1 Ω with and without the 100 mV, 50 MHz ripple, and drives rx_outbuf, 20 fF and one flip-flop D pin. The deck times all 64 edges of one PRBS7 period from the PP − PN crossing to S2 at half of VDDL and to OUT at half of VDD. `benches/design/stage2_edges.py` runs it at the four corners and prints one line for each common mode and ripple setting. The spreads it prints are the peak-to-peak edge times against the ideal bit clock, rising and falling edges pooled.
+
+```
+python3 benches/design/stage2_edges.py --vcm-out 0.9 --vcm-out 0.95 --vcm-out 1.0
+python3 benches/design/stage2_edges.py --stage2 build/merged/rx_stage2.spice --vcm-out 0.9 --vcm-out 0.95 --vcm-out 1.0
+```
+
+The first line runs the schematic. The second runs the merged extraction of `make netlists layout merged`. The runner copies that netlist without Magic's `**FLOATING` markers, because ngspice in HSPICE mode reads them as parameters. Without `--vcm-out` the deck steps 0.75 to 1.00 V. `--stage2` and `--rail` name other netlists.
+
+## Cause
+
+The rows below are the circuit of commit c1cf462, run with this deck, with the 100 mV ripple on. The schematic rows were made with `ngspice -b -D corner=CORNER benches/design/stage2_edges.sp`, the extracted ones with `python3 benches/design/stage2_edges.py --stage2 build/merged/rx_stage2.spice`. Each figure is the mean S2 rise less the mean S2 fall.
+
+| Corner | 0.80 V | 0.85 V | 0.90 V | 0.95 V | 1.00 V |
+|---|---|---|---|---|---|
+| tt, schematic | −12.8 ps | −0.7 ps | 3.3 ps | 5.7 ps | 4.1 ps |
+| ss_cold, schematic | 71.5 ps | 34.2 ps | −22.2 ps | −81.9 ps | −133.2 ps |
+| ss_hot, schematic | 16.5 ps | 22.5 ps | 15.6 ps | −0.2 ps | −27.6 ps |
+| ff_cold, schematic | −40.2 ps | −22.9 ps | −13.2 ps | −2.0 ps | 6.7 ps |
+| tt, extracted | 5.7 ps | 16.1 ps | 18.0 ps | 16.6 ps | 10.8 ps |
+| ss_cold, extracted | 106.0 ps | 52.5 ps | −19.1 ps | −91.1 ps | −153.6 ps |
+| ss_hot, extracted | 41.5 ps | 42.6 ps | 29.0 ps | 3.9 ps | −34.6 ps |
+| ff_cold, extracted | −28.5 ps | −12.2 ps | −2.5 ps | 7.4 ps | 13.6 ps |
+
+A fixed input common mode removes only part of the problem. At ss_cold the skew moves by 1.2 ps/mV (schematic) and 1.4 ps/mV (extracted) of the PP, PN common mode, so no fixed level within the reach of rx_preamp keeps it within 15 ps once the level moves by 10 mV. The extracted S2 spread at ss_cold reaches 119 to 237 ps at 0.75 and 1.00 V.
+
+The stand-in swings each input far past the point where one device of each half turns off. The bias half (MNA, MPA) then has no path to one rail, and VB runs toward the other until its own tail turns off. The next edge must first pull VB back through the device that has just turned on: MPA at PP low for a falling S2, MNA at PP high for a rising one. At ss_cold, with about 0.4 V of headroom, the overdrive of MPA at PP low changes by roughly an eighth for 50 mV of common mode, so the fall slows quickly as the level rises while the rise speeds up. How far VB has run also depends on how long the bit before lasted, which is the intersymbol interference in the spread.
+
+## Attempts
+
+Every attempt below uses a netlist written by `benches/design/stage2_sizes.py` (3 µm fingers, widths in µm, the unchanged rx_rail of 100 Ω and 250 pF, no ripple), for example:
+
+```
+python3 benches/design/stage2_sizes.py build/design/trial.spice --mpt 48 --feedback 70e3 --poly
+python3 benches/design/stage2_edges.py --stage2 build/design/trial.spice --vcm-out 0.95 --ripple 0
+```
+
+Sizing alone, ss_cold, S2 rise less fall at 0.85, 0.90 and 0.95 V:
+
+| Trial | Change from MNA 6, MPA 18, MNB 6, MPB 18, MNT 12, MPT 36 | 0.85 V | 0.90 V | 0.95 V |
+|---|---|---|---|---|
+| Present | none | 40.0 ps | −16.3 ps | −76.7 ps |
+| A | bias half doubled (MNA 12, MPA 36) | 72.7 ps | 20.9 ps | −40.2 ps |
+| B | tails halved (MNT 6, MPT 18) | 85.7 ps | 48.3 ps | −7.0 ps |
+| C | tails doubled (MNT 24, MPT 72) | −5.9 ps | −73.1 ps | −136.7 ps |
+| D | output half doubled (MNB 12, MPB 36) | 32.3 ps | 1.9 ps | −50.2 ps |
+
+Every sizing moves the skew by 80 to 130 ps over these 100 mV, so sizing shifts the balance point and leaves the slope. The next trials keep VB from running to a rail with resistors, ideal unless marked. RA is placed between the drain of the bias half and VB, and RB between S2 and VB. The first two rows make VB the mean of the two drains.
+
+| Trial at ss_cold, present sizes | 0.85 V | 0.90 V | 0.95 V |
+|---|---|---|---|
+| RA and RB 50 kΩ | −52.5 ps | 4.3 ps | 60.6 ps |
+| RA and RB 20 kΩ | −36.9 ps | 14.1 ps | 66.1 ps |
+| RA 10 kΩ, RB 50 kΩ | 43.5 ps | 36.1 ps | 28.3 ps |
+| RA 20 kΩ, RB 100 kΩ | 6.7 ps | −12.1 ps | −19.1 ps |
+| RB 50 kΩ | 41.7 ps | 40.6 ps | 32.8 ps |
+| RB 100 kΩ | 45.5 ps | 26.9 ps | −0.9 ps |
+
+The mean of the two drains reverses the slope, and RB alone at 50 kΩ nearly removes it, with S2 delays of 126 to 179 ps against 175 to 277 ps. RB alone needs only one resistor and leaves the bias half's drain on VB, where the `stability` bench breaks the loop. The trials then sized the halves around RB at all four corners.
+
+| Trial | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| RB 50 kΩ, 0.90 V | 4.7 ps | 40.6 ps | 16.4 ps | −10.5 ps |
+| RB 50 kΩ, MPT 48, 0.90 V | −4.6 ps | 24.1 ps | 7.3 ps | −24.5 ps |
+| RB 50 kΩ, MPT 72, 0.90 V | −20.8 ps | −1.7 ps | −9.6 ps | −49.4 ps |
+| RB 50 kΩ, MPB 24, MPT 72, 0.90 V | −68.9 ps | −16.2 ps | −49.5 ps | −96.6 ps |
+| RB 50 kΩ, MNT 18, MPT 72, 0.90 V | −4.8 ps | 2.4 ps | 5.8 ps | −38.6 ps |
+| RB 50 kΩ, MPA 12, MPB 24, 0.90 V | −77.3 ps | 1.6 ps | −59.1 ps | −101.6 ps |
+| RB 30 kΩ, 0.90 V | 2.1 ps | 45.3 ps | 13.3 ps | −11.9 ps |
+| RB 100 kΩ, 0.90 V | 7.2 ps | 26.9 ps | 19.7 ps | −9.4 ps |
+| RB 30 kΩ, MNT 18, MPT 72, 0.90 V | −7.2 ps | 21.1 ps | 5.2 ps | −40.1 ps |
+| RB 70 kΩ, 0.95 V | 10.9 ps | 17.6 ps | 12.6 ps | 1.5 ps |
+| RB 70 kΩ, MNT 18, MPT 72, 0.95 V | 15.2 ps | −37.7 ps | 0.5 ps | −8.0 ps |
+| RB 70 kΩ, MNT 24, MPT 72, 0.95 V | 27.5 ps | −39.9 ps | 9.5 ps | 4.1 ps |
+| RB 70 kΩ, MNB 7, 0.95 V | 25.0 ps | 24.0 ps | 24.5 ps | 13.9 ps |
+| RB 70 kΩ, MPB 16, 0.95 V | 24.4 ps | 24.1 ps | 24.7 ps | 16.2 ps |
+| RB 70 kΩ, MPA and MPB 16, 0.95 V | 14.3 ps | 14.3 ps | 13.6 ps | 5.5 ps |
+| RB 70 kΩ, MNA and MNB 7, 0.95 V | 9.3 ps | 15.0 ps | 9.8 ps | 1.8 ps |
+| RB 70 kΩ, MPB 20, 0.95 V | −2.0 ps | 15.7 ps | 2.0 ps | −12.6 ps |
+| RB 70 kΩ, MNB 5, 0.95 V | −7.9 ps | 10.9 ps | −2.5 ps | −21.6 ps |
+| RB 70 kΩ, MPB 19.5, 0.95 V | 1.7 ps | 16.9 ps | 5.4 ps | −9.5 ps |
+| RB 70 kΩ, MNT 14, MPT 48, 0.95 V | 12.9 ps | −6.5 ps | 8.7 ps | −2.1 ps |
+| RB 70 kΩ, MPT 48, 0.95 V | 7.1 ps | −6.2 ps | 4.0 ps | −7.6 ps |
+| RB 70 kΩ, MPT 42, 0.95 V | 9.1 ps | 4.6 ps | 8.1 ps | −2.8 ps |
+| RB as res_high_po 0.35 × 67 µm, MPT 48, 0.95 V | 7.4 ps | −5.5 ps | 4.4 ps | −7.5 ps |
+
+The spread between the corners comes mostly from the supply. A fixed input level sits above the stage's balance point at 1.62 V and below it at 1.98 V, and the p tail is the knob that moves ss_cold against ff_cold. The output half moves every corner alike. The last row was adopted at commit f4b5bb2 with MPT as 8 fingers of 6 µm. On the extracted core it gave 11.5, −10.3, 3.5 and −1.3 ps at 0.95 V, and with the new rail below 13.4, −14.5, −3.9 and 7.3 ps, too close to the limit at tt and ss_cold. The tails were then trimmed on the new rail (`stage2_sizes.py ... --mnt 10 --mpt 44 --feedback 70e3 --poly`, schematic): 5.4, −1.1, −0.8 and −2.0 ps against 10.0, −8.2, 0.0 and 2.1 ps with MNT 12 and MPT 48.
+
+## Fix
+
+RFB, a res_high_po of 0.35 × 67 µm (about 70 kΩ at tt), feeds S2 back to VB. While S2 rests high it pulls VB up, so the n tail still conducts when the next falling edge arrives, and the reverse holds while S2 rests low. VB therefore no longer runs to a rail within a bit. The stage stays self-biased. MNT is 10 µm and MPT 44 µm, and the halves are unchanged. The design is centred on a PP, PN common mode of 0.95 V, which rx_preamp must hold with a fixed reference.
+
+S2 rise less fall from commit 59a6f85, with the rail below, ripple on (off in parentheses):
+
+| Corner | Schematic 0.90 V | Schematic 0.95 V | Schematic 1.00 V | Extracted 0.90 V | Extracted 0.95 V | Extracted 1.00 V |
+|---|---|---|---|---|---|---|
+| tt | −7.2 ps | −1.2 (−1.0) ps | −0.7 ps | 6.8 ps | 8.8 (9.0) ps | 5.3 ps |
+| ss_cold | 15.5 ps | −5.5 (−5.2) ps | −21.8 ps | 25.0 ps | −8.2 (−7.9) ps | −34.0 ps |
+| ss_hot | 0.0 ps | −8.9 (−8.7) ps | −26.9 ps | 12.3 ps | −4.4 (−4.2) ps | −31.2 ps |
+| ff_cold | −20.5 ps | −6.9 (−6.6) ps | 2.7 ps | −8.8 ps | 2.3 (2.6) ps | 8.6 ps |
+
+At 0.95 V every corner is within 9 ps on both netlists. The slope at ss_cold is 0.4 ps/mV (schematic) and 0.6 ps/mV (extracted), less than half of what it was. The limit therefore holds from about 0.92 to 0.96 V on both netlists, and not over ±50 mV. The extracted delays at 0.95 V are 150.5 and 141.7 ps at tt, 278.1 and 286.3 ps at ss_cold, 221.1 and 225.5 ps at ss_hot and 99.9 and 97.7 ps at ff_cold (rise and fall). The extracted S2 spread at ss_cold and 0.95 V is 49.4 ps with the ripple and 34.1 ps without, against 175.4 and 163.1 ps before. The supply current of rx_stage2 and the gate of rx_outbuf together is 107.3 µA at tt and 0.95 V (extracted), against 102.2 µA before.
+
+RFB is drawn straight, so the cell is 87 µm wide against about 25 µm before. `signoff run signoff/lvds_rx_core.toml` keeps DRC clean and LVS matched for rx_stage2. The self-bias loop of the `stability` bench (`signoff sim signoff/lvds_rx.toml stability --corner CORNER --samples 0`, extracted core) has 68.2° to 76.5° of margin at the four corners and three link common modes.
+
+## Rail
+
+rx_rail is now a res_generic_po of 2 × 20.5 µm (508 Ω at tt) and an nfet_01v8 gate capacitor of 1200/4 µm in 120 fingers (about 48 pF). Its device area is 4,841 µm². The time constant stays near 25 ns, and VDDL carries 0.163 of the 50 MHz ripple against 0.156 before (AC run at tt). At 0.95 V the mean VDDL is 18 mV under VDD at ss_cold (31 µA), 52 mV at tt and 84 mV at ff_cold (schematic). Each rail below was run with the schematic rx_stage2 of commit f4b5bb2 at 0.95 V and ss_cold, with `--rail` naming rx_rail with RF and MC changed as listed. The ripple share is the OUT spread with the ripple less the spread without it.
+
+| rx_rail | VDDL ripple | Mean VDDL | OUT spread, ripple on and off | Ripple share |
+|---|---|---|---|---|
+| 0.2 µm of resistor, 40 µm² of gate (no filter) | 102.1 mV | 1.619 V | 157.8, 15.3 ps | 142.5 ps |
+| 250 Ω, 48 pF | 45.7 mV | 1.610 V | 51.7, 16.0 ps | 35.7 ps |
+| 500 Ω, 48 pF (adopted) | 27.3 mV | 1.602 V | 34.3, 16.6 ps | 17.7 ps |
+| 100 Ω, 250 pF (before) | 22.2 mV | 1.616 V | 34.3, 15.8 ps | 18.5 ps |
+
+Without the filter the chain moves by 1.4 ps/mV of VDD, so rx_rail is still needed, at its old attenuation. On the extracted core of commit 59a6f85 the ripple share at ss_cold and 0.95 V is 22.1 ps of OUT spread, or 0.22 ps/mV. The data current through 508 Ω moves VDDL by 8 to 11 mV peak to peak at ss_cold and by 28 to 45 mV at ff_cold without ripple. The project row `rail_area` holds the area to 5,000 µm² through the `device_area` bench (`signoff sim signoff/lvds_rx.toml device_area --corner tt` gives 4841 um2).
+
+## With today's preamplifier
+
+rx_preamp still sets its output common mode with its fold sinks, at 0.77 to 0.86 V, below the 0.95 V of this design. `signoff run signoff/lvds_rx_core.toml` on commit 59a6f85 (extracted) gives `stage2_delay` rise and fall of 159.3 and 130.8 ps at tt and 0.85 V, 230.1 and 209.6 ps at ss_cold and 0.85 V, 257.9 and 198.4 ps at ss_cold and 1.45 V, and 102.0 and 98.0 ps at ff_cold and 0.85 V. The row stays open, and the skew there will only close with a preamplifier that holds 0.95 V.
+
+The `link` bench on the same commit (extracted core, `signoff sim signoff/lvds_rx.toml link --corner CORNER --at vcm=V -j 2 --samples 0`) receives every bit. At ss_cold and 0.85 V it gives 87.4 ps of jitter, 2.0 ps of pulse-width distortion, 795 ps of delay and 2.55 mW, and 145.9 ps of jitter at 800 Mb/s and 100 mV. At ss_hot and 1.45 V it gives 151.7 ps of jitter against the `jitter` row's 150 ps and the 148 ps of the CI run of commit 95375ad, with 15.5 ps of pulse-width distortion and 950 ps of delay. The same point with the old rail of 100 Ω and 250 pF gave 163.3 ps and 27.3 ps, so the smaller rail is not the cause. rx_stage2 is centred on 0.95 V, and today's preamplifier drives it at 0.77 to 0.86 V (failure note: Self-bias loop turned positive at a high output common mode), outside the range it was sized for. That point must be run again once rx_preamp holds its output common mode.

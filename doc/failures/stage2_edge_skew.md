@@ -128,7 +128,7 @@ Without the filter the chain moves by 1.4 ps/mV of VDD, so rx_rail is still need
 
 rx_preamp still sets its output common mode with its fold sinks, at 0.77 to 0.86 V, below the 0.95 V of this design. `signoff run signoff/lvds_rx_core.toml` on commit 59a6f85 (extracted) gives `stage2_delay` rise and fall of 159.3 and 130.8 ps at tt and 0.85 V, 230.1 and 209.6 ps at ss_cold and 0.85 V, 257.9 and 198.4 ps at ss_cold and 1.45 V, and 102.0 and 98.0 ps at ff_cold and 0.85 V. The row stays open, and the skew there will only close with a preamplifier that holds 0.95 V. The stand-in at 0.80 and 0.85 V on the same extraction, without ripple, gives S2 rise less fall of −8.5 and 2.2 ps at tt, 73.4 and 56.9 ps at ss_cold, 15.8 and 19.5 ps at ss_hot and −33.6 and −19.4 ps at ff_cold (`python3 benches/design/stage2_edges.py --stage2 build/merged/rx_stage2.spice --vcm-out 0.8 --vcm-out 0.85 --ripple 0`).
 
-The `link` bench on the same commit (extracted core, `signoff sim signoff/lvds_rx.toml link --corner CORNER --at vcm=V -j 2 --samples 0`) receives every bit. At tt and 0.25 V it gives 104.2 ps of jitter, 32.3 ps of pulse-width distortion and 3.53 mW. At ss_cold and 0.85 V it gives 87.4 ps of jitter, 2.0 ps of pulse-width distortion, 795 ps of delay and 2.55 mW, and 145.9 ps of jitter at 800 Mb/s and 100 mV. At ss_hot and 1.45 V it gives 151.7 ps of jitter against the `jitter` row's 150 ps and the 148 ps of the CI run of commit 95375ad, with 15.5 ps of pulse-width distortion and 950 ps of delay. The same point with the old rail of 100 Ω and 250 pF gave 163.3 ps and 27.3 ps, so the smaller rail is not the cause. rx_stage2 is centred on 0.95 V, and today's preamplifier drives it at 0.77 to 0.86 V (failure note: Self-bias loop turned positive at a high output common mode), outside the range it was sized for. That point must be run again once rx_preamp holds its output common mode.
+The `link` bench on the same commit (extracted core, `signoff sim signoff/lvds_rx.toml link --corner CORNER --at vcm=V -j 2 --samples 0`, with `--at rate_mbps=600 --at vid_mv=200` except at ss_cold 0.85 V and ss_hot 1.45 V) receives every bit. At tt and 0.25 V it gives 104.2 ps of jitter, 32.3 ps of pulse-width distortion and 3.53 mW. At ss_cold and 0.85 V it gives 87.4 ps of jitter, 2.0 ps of pulse-width distortion, 795 ps of delay and 2.55 mW, and 145.9 ps of jitter at 800 Mb/s and 100 mV. At ss_hot and 1.45 V it gives 151.7 ps of jitter against the `jitter` row's 150 ps and the 148 ps of the CI run of commit 95375ad, with 15.5 ps of pulse-width distortion and 950 ps of delay. The same point with the old rail of 100 Ω and 250 pF gave 163.3 ps and 27.3 ps, so the smaller rail is not the cause. rx_stage2 is centred on 0.95 V, and today's preamplifier drives it at 0.77 to 0.86 V (failure note: Self-bias loop turned positive at a high output common mode), outside the range it was sized for. That point must be run again once rx_preamp holds its output common mode.
 
 | Corner | Jitter at 0.25, 0.85 and 1.45 V | Pulse-width distortion | Largest delay |
 |---|---|---|---|

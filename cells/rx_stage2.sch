@@ -15,20 +15,21 @@ N -440 360 440 360 {lab=VSS}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} -180 60 0 0 {name=MNA W=6 L=0.15 nf=2 mult=1 body=VSS model=nfet_01v8_lvt spiceprefix=X}
 T {MNA: bias half, n side, 6 um for
 100 uA through S2's wiring at ss_cold} -430 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} -180 -100 0 0 {name=MPA W=18 L=0.35 nf=6 mult=1 body=VDD model=pfet_01v8_lvt spiceprefix=X}
-T {MPA: bias half, p side, three times
-MNA for the weaker p devices} -430 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} -180 -100 0 0 {name=MPA W=12 L=0.35 nf=4 mult=1 body=VDD model=pfet_01v8_lvt spiceprefix=X}
+T {MPA: bias half, p side, 12 um, twice MNA;
+less gate load on the preamplifier's PP} -430 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 180 60 0 1 {name=MNB W=6 L=0.15 nf=2 mult=1 body=VSS model=nfet_01v8_lvt spiceprefix=X}
 T {MNB: output half, twin of MNA} 430 110 0 1 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 180 -100 0 1 {name=MPB W=18 L=0.35 nf=6 mult=1 body=VDD model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 180 -100 0 1 {name=MPB W=12 L=0.35 nf=4 mult=1 body=VDD model=pfet_01v8_lvt spiceprefix=X}
 T {MPB: output half, twin of MPA} 430 -250 0 1 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} -20 190 0 0 {name=MNT W=10 L=0.15 nf=4 mult=1 body=VSS model=nfet_01v8_lvt spiceprefix=X}
-T {n tail on the self-bias node, 10 um,
-trimmed with MPT for even edges at tt} 100 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} -20 -250 0 0 {name=MPT W=44 L=0.35 nf=8 mult=1 body=VDD model=pfet_01v8_lvt spiceprefix=X}
-T {p tail on the self-bias node, 44 um to
-even the S2 edges of ss_cold and ff_cold
-at a PP, PN common mode of 0.95 V} 100 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} -20 190 0 0 {name=MNT W=20 L=0.15 nf=4 mult=1 body=VSS model=nfet_01v8_lvt spiceprefix=X}
+T {n tail on the self-bias node, 20 um;
+evens the S2 edges of ss_hot at the
+preamplifier's 0.79 V output level} 100 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} -20 -250 0 0 {name=MPT W=60 L=0.35 nf=8 mult=1 body=VDD model=pfet_01v8_lvt spiceprefix=X}
+T {p tail on the self-bias node, 60 um;
+speeds the S2 rise of ss_cold at the
+preamplifier's 0.8 to 0.86 V output level} 100 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} -20 280 0 0 {name=MNE W=12 L=0.15 nf=4 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
 T {enable, wide to keep its drop under 20 mV} 100 270 0 0 0.2 0.2 {}
 N -440 -20 -240 -20 {lab=INP}

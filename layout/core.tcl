@@ -882,10 +882,10 @@ cd $out_dir
 set stage2_devices {
     MNA     nfet_01v8_lvt  VB    INP  NT     VSS   6    0.15  2       nin
     MNB     nfet_01v8_lvt  OUT   INN  NT     VSS   6    0.15  2       nin
-    MPA     pfet_01v8_lvt  VB    INP  PT     VDD   18   0.35  6       pin
-    MPB     pfet_01v8_lvt  OUT   INN  PT     VDD   18   0.35  6       pin
-    MNT     nfet_01v8_lvt  NT    VB   NE     VSS   10   0.15  4       ntail
-    MPT     pfet_01v8_lvt  PT    VB   VDD    VDD   44   0.35  8       ptail
+    MPA     pfet_01v8_lvt  VB    INP  PT     VDD   12   0.35  4       pin
+    MPB     pfet_01v8_lvt  OUT   INN  PT     VDD   12   0.35  4       pin
+    MNT     nfet_01v8_lvt  NT    VB   NE     VSS   20   0.15  4       ntail
+    MPT     pfet_01v8_lvt  PT    VB   VDD    VDD   60   0.35  8       ptail
     MNE     nfet_01v8      NE    EN   VSS    VSS   12   0.15  4       enable
 }
 

@@ -138,3 +138,63 @@ The `link` bench on the same commit (extracted core, `signoff sim signoff/lvds_r
 | ff_cold | 103.3, 80.1, 87.9 ps | 48.0, 26.6, 32.6 ps | 531 ps |
 
 The ss_cold run at 1.15 V is the worst point of the project row `jitter_handover`, 157 ps in the CI run of commit 95375ad. `startup` at ss_cold (`signoff sim signoff/lvds_rx.toml startup --corner ss_cold --samples 0 -j 2`) gives 355 to 365 ns of start-up and a first edge after the static input of 655 to 761 ps.
+
+## Fit to today's preamplifier
+
+`benches/design/stage2_link.py` places a trial rx_stage2 netlist in the deck of a `link` run that `signoff sim` has written, at any corner and input common mode, and probes PP, PN, S2 and VDDL. It prints the `link` figures of `tools/rxmeasure.py` together with the mean PP, PN common mode, the mean S2 rise and fall delays after each PP − PN crossing, and the edge spreads at the PP − PN crossing and at S2. With the merged extraction of commit 59a6f85 it gives exactly the `link` figures of `signoff sim` at ss_hot and 1.45 V and at ss_cold and 1.15 V.
+
+```
+python3 benches/design/stage2_link.py --template build/sim_X/spec/link/ss_hot_vcm_1.45 \
+    --stage2 build/merged/rx_stage2.spice --at ss_hot:1.45 --at ss_cold:1.15
+```
+
+The runs below use it on commit 59a6f85 (extracted core, ripple on).
+
+| Point | PP, PN common mode | PP − PN spread | S2 rise, fall | S2 spread | Jitter |
+|---|---|---|---|---|---|
+| tt, 0.25 V | 0.829 V | 87.8 ps | 169.6, 158.3 ps | 80.5 ps | 104.2 ps |
+| ss_cold, 1.15 V | 0.825 V | 101.6 ps | 259.6, 209.5 ps | 105.4 ps | 118.5 ps |
+| ss_hot, 1.45 V | 0.792 V | 114.9 ps | 258.9, 245.4 ps | 128.0 ps | 151.7 ps |
+
+At ss_hot and 1.45 V the stage's own skew is only 13 ps. Most of the 151.7 ps is already in the PP − PN crossings (95 ps for each edge direction, 115 ps pooled), where the n pair receives alone at 105 °C. rx_stage2 adds 13 ps to the spread and rx_outbuf 24 ps. The gate load of rx_stage2 slows the preamplifier outputs, and MPA and MPB (18 × 0.35 µm each) are most of that load. At ss_cold and 1.15 V the S2 rise trails the fall by 50 ps, which sets 17.3 ps of pulse-width distortion at OUT. On the schematic trials below, the rest of the chain leaves the fall at OUT about 27 ps behind the rise at both points, so S2 should rise about that much later than it falls.
+
+Trials, schematic rx_stage2 from `stage2_sizes.py ... --feedback 70e3 --poly` in the extracted preamplifier's link deck (jitter at ss_hot and 1.45 V, then ss_cold and 1.15 V):
+
+| Trial | ss_hot, 1.45 V | ss_cold, 1.15 V | S2 rise less fall |
+|---|---|---|---|
+| t0: MNT 10, MPT 44 (commit 59a6f85) | 146.2 ps | 99.6 ps | −1.3, 29.5 ps |
+| t1: every device halved | 133.3 ps | 118.5 ps | −3.9, 40.4 ps |
+| t2: MPT 60 | 171.6 ps | 115.2 ps | −21.8, 13.0 ps |
+| t3: MPA and MPB 12 | 132.3 ps | 91.2 ps | 3.4, 21.0 ps |
+| t4: every device at three quarters | 137.0 ps | 98.2 ps | −0.6, 31.3 ps |
+| t5: t1 with MPT 18 | 121.3 ps | 133.7 ps | 9.1, 51.6 ps |
+
+Narrower p halves cut the PP − PN spread at ss_hot from 109 to 94 ps (t3). The extraction of t3 (x3) gave 139.8 and 134.2 ps, because its S2 rise at ss_cold trails the fall by 55 ps against 21 ps on the schematic. The tails were then trimmed on that extraction, with the widths of the merged netlist edited:
+
+| Trial, MPA and MPB 12 | ss_hot, 1.45 V | ss_cold, 1.15 V | S2 rise less fall |
+|---|---|---|---|
+| x3: MNT 10, MPT 44 | 139.8 ps | 134.2 ps | 15.9, 55.3 ps |
+| xa: MNT 14, MPT 60 | 145.0 ps | 109.0 ps | 10.2, 31.4 ps |
+| xb: MNT 10, MPT 56 | 154.0 ps | 111.5 ps | −2.3, 35.5 ps |
+| xd: MNT 20, MPT 60 | 143.3 ps | 110.2 ps | 27.8, 31.0 ps |
+| xe: MNT 16, MPT 52 | 141.5 ps | 122.4 ps | 26.4, 43.1 ps |
+
+MPT moves the skew at both points by about −1.6 ps/µm, while MNT moves the ss_hot skew alone by about 3 ps/µm, so the pair sets both. xd was adopted. MPA and MPB are 12 µm in 4 fingers, MNT 20 µm and MPT 60 µm, and MNA, MNB, RFB and MNE are unchanged. The cell's dummy p fingers now sit on PT.
+
+`signoff sim signoff/lvds_rx.toml link --corner tt,ss_cold,ss_hot,ff_cold --at vcm=0.25,0.85,1.45 --at rate_mbps=600 --at vid_mv=200 -j 2 --samples 0` on the extracted core of these sizes receives every bit:
+
+| Corner | Jitter at 0.25, 0.85 and 1.45 V | Pulse-width distortion | Largest delay |
+|---|---|---|---|
+| tt | 71.9, 76.1, 91.2 ps | 4.3, 15.1, 2.6 ps | 658 ps |
+| ss_cold | 92.9, 87.8, 95.1 ps | 12.7, 12.2, 34.9 ps | 873 ps |
+| ss_hot | 89.0, 97.9, 143.7 ps | 11.1, 24.3, 6.1 ps | 924 ps |
+| ff_cold | 83.8, 68.1, 78.2 ps | 31.8, 17.2, 25.1 ps | 505 ps |
+
+The power at tt and 0.25 V is 3.52 mW. The handover points at ss_cold (`--corner ss_cold --at vcm=0.6,0.65,0.7,0.75,0.8,0.95,1.05,1.15`, same options) give:
+
+| vcm | 0.60 V | 0.65 V | 0.70 V | 0.75 V | 0.80 V | 0.95 V | 1.05 V | 1.15 V |
+|---|---|---|---|---|---|---|---|---|
+| Jitter | 102.1 ps | 98.8 ps | 95.4 ps | 92.5 ps | 89.6 ps | 88.4 ps | 94.8 ps | 112.7 ps |
+| Pulse-width distortion | 1.2 ps | 9.2 ps | 13.6 ps | 14.6 ps | 13.7 ps | 7.3 ps | 3.3 ps | 20.3 ps |
+
+Every locked and handover point is under 150 ps. ss_hot at 1.45 V, at 143.7 ps, is the only one above the 120 ps aim, and most of it comes from the PP − PN crossings of the preamplifier.

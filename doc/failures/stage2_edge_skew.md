@@ -198,3 +198,5 @@ The power at tt and 0.25 V is 3.52 mW. The handover points at ss_cold (`--corner
 | Pulse-width distortion | 1.2 ps | 9.2 ps | 13.6 ps | 14.6 ps | 13.7 ps | 7.3 ps | 3.3 ps | 20.3 ps |
 
 Every locked and handover point is under 150 ps. ss_hot at 1.45 V, at 143.7 ps, is the only one above the 120 ps aim, and most of it comes from the PP − PN crossings of the preamplifier.
+
+`signoff run signoff/lvds_rx_core.toml` keeps DRC clean and LVS matched for both cells. Its `stage2_delay` row stays open at 156.0 to 165.8 ps at tt, 251.3 to 277.6 ps at ss_cold and 103.1 to 107.9 ps at ff_cold (extracted, vcm 0.25 to 1.45 V), against 159.3 and 230.1 to 257.9 ps before, because the narrower p halves drive S2 more weakly. The `delay` row of the link holds, at 924 ps at most. The cell is 2,719 µm². The self-bias loop of `signoff sim signoff/lvds_rx.toml stability --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2` (extracted core) has 87.3 to 92.3° of margin at tt, 75.1 to 76.7° at ss_cold, 81.5 to 87.9° at ss_hot and 93.7 to 97.1° at ff_cold, and the smallest margin of either loop is that of the preamplifier's common-mode loop, 51.6° at ff_cold. `startup` at ss_cold (`signoff sim signoff/lvds_rx.toml startup --corner ss_cold --samples 0 -j 2`) gives 355 to 365 ns of start-up and a first edge after the static input of 653 to 745 ps.

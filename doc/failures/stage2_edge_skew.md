@@ -171,15 +171,17 @@ Trials, schematic rx_stage2 from `stage2_sizes.py ... --feedback 70e3 --poly` in
 
 Narrower p halves cut the PP − PN spread at ss_hot from 109 to 94 ps (t3). The extraction of t3 (x3) gave 139.8 and 134.2 ps, because its S2 rise at ss_cold trails the fall by 55 ps against 21 ps on the schematic. The tails were then trimmed on that extraction, with the widths of the merged netlist edited:
 
-| Trial, MPA and MPB 12 | ss_hot, 1.45 V | ss_cold, 1.15 V | S2 rise less fall |
+| Trial, MPA and MPB 12 unless given | ss_hot, 1.45 V | ss_cold, 1.15 V | S2 rise less fall |
 |---|---|---|---|
 | x3: MNT 10, MPT 44 | 139.8 ps | 134.2 ps | 15.9, 55.3 ps |
 | xa: MNT 14, MPT 60 | 145.0 ps | 109.0 ps | 10.2, 31.4 ps |
 | xb: MNT 10, MPT 56 | 154.0 ps | 111.5 ps | −2.3, 35.5 ps |
 | xd: MNT 20, MPT 60 | 143.3 ps | 110.2 ps | 27.8, 31.0 ps |
 | xe: MNT 16, MPT 52 | 141.5 ps | 122.4 ps | 26.4, 43.1 ps |
+| xf: MPA and MPB 9, MNT 20, MPT 60 | 143.2 ps | 115.9 ps | 41.0, 24.0 ps |
+| xg: MPA and MPB 9, MNT 20, MPT 52 | 152.0 ps | 129.3 ps | 50.4, 36.6 ps |
 
-MPT moves the skew at both points by about −1.6 ps/µm, while MNT moves the ss_hot skew alone by about 3 ps/µm, so the pair sets both. xd was adopted. MPA and MPB are 12 µm in 4 fingers, MNT 20 µm and MPT 60 µm, and MNA, MNB, RFB and MNE are unchanged. The cell's dummy p fingers now sit on PT.
+MPT moves the skew at both points by about −1.6 ps/µm, while MNT moves the ss_hot skew alone by about 3 ps/µm, so the pair sets both. At 9 µm the p halves cut the PP − PN spread at ss_hot to 89 ps, but S2 then adds 48 ps to it (xf), so xd was adopted. MPA and MPB are 12 µm in 4 fingers, MNT 20 µm and MPT 60 µm, and MNA, MNB, RFB and MNE are unchanged. The cell's dummy p fingers now sit on PT.
 
 `signoff sim signoff/lvds_rx.toml link --corner tt,ss_cold,ss_hot,ff_cold --at vcm=0.25,0.85,1.45 --at rate_mbps=600 --at vid_mv=200 -j 2 --samples 0` on the extracted core of these sizes receives every bit:
 
@@ -200,3 +202,5 @@ The power at tt and 0.25 V is 3.52 mW. The handover points at ss_cold (`--corner
 Every locked and handover point is under 150 ps. ss_hot at 1.45 V, at 143.7 ps, is the only one above the 120 ps aim, and most of it comes from the PP − PN crossings of the preamplifier.
 
 `signoff run signoff/lvds_rx_core.toml` keeps DRC clean and LVS matched for both cells. Its `stage2_delay` row stays open at 156.0 to 165.8 ps at tt, 251.3 to 277.6 ps at ss_cold and 103.1 to 107.9 ps at ff_cold (extracted, vcm 0.25 to 1.45 V), against 159.3 and 230.1 to 257.9 ps before, because the narrower p halves drive S2 more weakly. The `delay` row of the link holds, at 924 ps at most. The cell is 2,719 µm². The self-bias loop of `signoff sim signoff/lvds_rx.toml stability --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2` (extracted core) has 87.3 to 92.3° of margin at tt, 75.1 to 76.7° at ss_cold, 81.5 to 87.9° at ss_hot and 93.7 to 97.1° at ff_cold, and the smallest margin of either loop is that of the preamplifier's common-mode loop, 51.6° at ff_cold. `startup` at ss_cold (`signoff sim signoff/lvds_rx.toml startup --corner ss_cold --samples 0 -j 2`) gives 355 to 365 ns of start-up and a first edge after the static input of 653 to 745 ps.
+
+`signoff sim signoff/lvds_rx.toml link --corner ss_cold --at vcm=0.35 --samples 10 -j 2` (extracted core) gives 97.4 ps of jitter without mismatch and 90.6 to 144.9 ps over the ten fixed-seed samples, with 10.4 to 67.2 ps of pulse-width distortion, against 172 ps before. Every sample receives every bit.

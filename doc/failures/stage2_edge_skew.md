@@ -183,7 +183,7 @@ Narrower p halves cut the PP − PN spread at ss_hot from 109 to 94 ps (t3). The
 | xi: MPA and MPB 9, MNT 12, MPT 60 | 140.6 ps | 114.4 ps | 13.7, 25.2 ps |
 | xj: MPA and MPB 9, MNT 16, MPT 68 | 140.1 ps | 105.0 ps | 21.5, 13.8 ps |
 
-MPT moves the skew at both points by about −1.6 ps/µm, while MNT moves the ss_hot skew alone by about 3 ps/µm, so the pair sets both. At 9 µm the p halves cut the PP − PN spread at ss_hot to 89 ps, but S2 then adds 30 to 48 ps to it (xf to xj). xj gains only 3 to 5 ps on xd and makes S2 about 20 ps slower, so xd was adopted. MPA and MPB are 12 µm in 4 fingers, MNT 20 µm and MPT 60 µm, and MNA, MNB, RFB and MNE are unchanged. The cell's dummy p fingers now sit on PT.
+MPT moves the skew at both points by about −1.6 ps/µm, while MNT moves the ss_hot skew alone by about 3 ps/µm, so the pair sets both. At 9 µm the p halves cut the PP − PN spread at ss_hot to 89 ps, but S2 then adds 30 to 48 ps to it (xf to xj). xj gains only 3 to 5 ps on xd and makes the S2 edges 13 to 40 ps slower, so xd was adopted. MPA and MPB are 12 µm in 4 fingers, MNT 20 µm and MPT 60 µm, and MNA, MNB, RFB and MNE are unchanged. The cell's dummy p fingers now sit on PT.
 
 The stand-in of `stage2_edges.py` at the measured common modes overstates the skew of the adopted extraction. `python3 benches/design/stage2_edges.py --stage2 build/merged/rx_stage2.spice --corner ss_cold --corner ss_hot --vcm-out 0.79 --vcm-out 0.825 --ripple 0.1` gives S2 rise less fall of 75.3 and 54.3 ps at ss_cold and 26.3 and 32.8 ps at ss_hot, against 31.0 ps (ss_cold, 1.15 V) and 27.8 ps (ss_hot, 1.45 V) in the link deck. Its sources swing each input by ±0.35 V through 2.5 kΩ, while rx_preamp swings PP − PN by about 0.68 V at ss_hot and 0.81 V at ss_cold with edges of its own shape, so the link deck was used for the fit.
 

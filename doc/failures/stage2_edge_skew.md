@@ -163,10 +163,10 @@ Trials, schematic rx_stage2 from `stage2_sizes.py ... --feedback 70e3 --poly` in
 | Trial | ss_hot, 1.45 V | ss_cold, 1.15 V | S2 rise less fall |
 |---|---|---|---|
 | t0: MNT 10, MPT 44 (commit 59a6f85) | 146.2 ps | 99.6 ps | −1.3, 29.5 ps |
-| t1: every device halved | 133.3 ps | 118.5 ps | −3.9, 40.4 ps |
+| t1: halves and tails halved | 133.3 ps | 118.5 ps | −3.9, 40.4 ps |
 | t2: MPT 60 | 171.6 ps | 115.2 ps | −21.8, 13.0 ps |
 | t3: MPA and MPB 12 | 132.3 ps | 91.2 ps | 3.4, 21.0 ps |
-| t4: every device at three quarters | 137.0 ps | 98.2 ps | −0.6, 31.3 ps |
+| t4: halves and tails at three quarters | 137.0 ps | 98.2 ps | −0.6, 31.3 ps |
 | t5: t1 with MPT 18 | 121.3 ps | 133.7 ps | 9.1, 51.6 ps |
 
 Narrower p halves cut the PP − PN spread at ss_hot from 109 to 94 ps (t3). The extraction of t3 (x3) gave 139.8 and 134.2 ps, because its S2 rise at ss_cold trails the fall by 55 ps against 21 ps on the schematic. The tails were then trimmed on that extraction, with the widths of the merged netlist edited:

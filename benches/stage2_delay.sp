@@ -77,6 +77,8 @@ if late = 0
   echo "stage2_tpd_ps = $&tpd_ps"
   echo "stage2_rise_ps = $&rise_ps"
   echo "stage2_fall_ps = $&fall_ps"
+  let skew_ps = abs(rise_ps - fall_ps)
+  echo "stage2_skew_ps = $&skew_ps"
 end
 .endc
 

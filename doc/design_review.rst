@@ -341,3 +341,145 @@ mismatch, on the extracted core and on the schematic.
        again.
      - LVS of ``signoff run signoff/lvds_rx_core.toml`` after the change: 7
        devices of rx_stage2 match.
+
+Review of the jitter margin
+---------------------------
+
+A review of the extracted core of commit aa30ff5 timed every edge of
+``link`` at ss_hot and 1.45 V at the pins (10.8 ps peak to peak), at the
+PP − PN crossing (114.8 ps), at S2 (148.9 ps) and at OUT (147.7 ps, 111.6 ps
+with the ripple off and 102.1 ps on the schematic). The jitter is made in the
+preamplifier's output and in rx_stage2. Findings E1 to E5 come from that
+review, and J1 to J5 from a check of the plan's budgets for the fix against
+each other, by hand and with operating points of single devices. The targets
+of this work hold the receiver 30 ps inside the jitter limit on the extracted
+core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 28 34
+
+   * - #
+     - Finding
+     - Severity
+     - Fix
+     - Covering test or run
+   * - E1
+     - PP and PN remember several bits. At ss_hot and 1.45 V without
+       ripple the pins to PP − PN delay is 448 ps after a one-bit run and
+       507 to 514 ps after four to seven equal bits, because PP and PN
+       settle with about 580 ps (2.4 kΩ and about 240 fF) and a slower tail.
+     - blocker
+     - Open. A preamplifier redesign (current switch, 64 µm n-pair,
+       340 µA fold, slow common-mode amplifier on the sinks) cut the
+       run-length shift from 42 to 45 ps to 23 to 25 ps on the schematic
+       and 36 to 40 ps extracted, against 10 ps, and missed the jitter rows
+       at ss_cold with the refitted rx_stage2 (failure note: Preamplifier
+       redesign attempts). The present preamplifier stays in this release,
+       and rx_stage2 was narrowed so that its gates load PP and PN less.
+     - Item ``preamp_run_length`` in ``signoff/pending``; ``link`` at ss_hot
+       and 1.45 V with PP, PN and S2 probed by
+       ``benches/design/stage2_link.py``: 97 ps of spread at the PP − PN
+       crossing, 143.7 ps at OUT (extracted, commit 71ff538).
+   * - E2
+     - The cascodes sit in triode and the bias lines carry the data. MPC1
+       at Vsd 0.25 V with Vsg 1.00 V, MNC2 at Vds 0.15 V with Vgs 0.85 V,
+       VCP 43 mV and VCN 29 mV peak to peak with the data and VCP 103 mV
+       with the ripple.
+     - major
+     - Open. The redesign's replicas and decoupled VCP and VCN kept every
+       cascode and fold device 50 mV beyond Vdsat at ss_cold but were up to
+       65 mV short at ss_hot, and the redesign is not in this release.
+     - Item ``preamp_cascode_window`` in ``signoff/pending``.
+   * - E3
+     - The folding current costs the power and sets the offset. 1.6 of the
+       2.0 mA flow in MPS1 and MPS2, and the fold devices give about 93% of
+       the offset variance.
+     - major
+     - Open in this release. The redesign drew 2.20 to 2.28 mW at tt and
+       gave 1.94 mV of offset sigma in six samples, and its common-mode
+       loop kept 64 to 72° at ff_cold and ±200 mV on the schematic, but it
+       missed the jitter rows.
+     - Rows ``power_margin``, ``offset_margin`` and ``stability_margin``,
+       pending.
+   * - E4
+     - rx_stage2's edge skew follows the common mode (257 against 214 ps at
+       ss_hot and 1.45 V, 279 against 212 ps at ss_cold and 1.15 V), and it
+       alone needs the 25,000 µm² rail.
+     - major
+     - Sizing alone moved the balance point but left 80 to 130 ps of skew
+       over 100 mV of common mode. RFB, a 70 kΩ ``res_high_po`` from S2 to
+       the self-bias node VB, keeps VB from running to a rail within a bit,
+       so the skew moves 0.4 to 0.6 ps/mV instead of 1.2 to 1.4. The halves
+       were then fitted to the output common mode of the present
+       preamplifier (MPA and MPB 12 µm, MNT 20 µm, MPT 60 µm), and the stage
+       stays self-biased. rx_rail is now 508 Ω and 48 pF, 4,841 µm² of
+       devices, with the same 25 ns and 0.163 of the 50 MHz ripple on VDDL
+       (failure note: Second-stage edge skew and the rail it needed).
+     - Row ``rail_area``. ``link`` at the 12 locked points, extracted: at
+       most 143.7 ps (ss_hot, 1.45 V) against 151.7 ps with the old sizes,
+       and 88 to 113 ps through the handover. Row ``stage2_skew`` of the core
+       configuration reads 4 to 58 ps, pending, because the stage's rise is
+       set to trail its fall by about the skew of rx_outbuf.
+   * - E5
+     - Magic writes every finger as a transistor of its own (319 for the
+       18 devices of rx_preamp), so the extracted core simulated five times
+       slower than its schematic and CI took 71 to 98 minutes.
+     - major
+     - ``make merged`` extracts rx_preamp and rx_stage2 flat in Magic with
+       capacitance only (``layout/extract.tcl``), and ``tools/merge_fingers.py``
+       merges the parallel fingers of each device into one device of summed
+       width with its ``nf``, never with ``M=``, so that every device keeps a
+       mismatch draw of its own. Both configurations name that netlist with
+       ``extracted``. rx_preamp goes from 319 fingers to 26 devices and
+       rx_stage2 from 32 to 9, and the merged netlist keeps all of Magic's
+       capacitance (896.9 fF in rx_preamp).
+     - ``tests/test_merge_fingers.py``. On the core of commit aa30ff5,
+       ``link`` at ss_hot and 1.45 V gave 915.2 ps of delay, 13.4 ps of
+       pulse-width distortion, 147.3 ps of jitter and 2.79 mW in 56 CPU-s
+       on the merged netlist, against 917.6 ps, 13.9 ps and 147.7 ps in
+       about 300 CPU-s on the per-finger netlist, and two ``offset``
+       samples at ss_cold and 0.85 V took 10.8 CPU-s.
+   * - J1
+     - Settling within 0.2 UI, a gain of 4 and 2.5 mW cannot all hold: it
+       would need about 1.4 mA in the pairs alone.
+     - blocker
+     - The settling is budgeted from the run-length shift instead, with
+       τ ≤ 350 ps at ss_hot.
+     - Item ``preamp_run_length`` (E1).
+   * - J2
+     - A 400 µA fold alone leaves the offset above 3.5 mV, because the fold
+       sources' gm falls only 23 to 39% with half the current.
+     - major
+     - The redesign widened the n-pair to 64 µm and the sinks to 2.1 times
+       their gate area and reached 1.94 mV in six samples. Its fold sources
+       kept their area at half the current density, because twice the area
+       cost 5 to 10 ps of crossing spread.
+     - Row ``offset_margin``, 30 samples at every corner and link common
+       mode, pending on the present preamplifier.
+   * - J3
+     - The cascode window cannot carry the swing through the handover: the
+       outputs swing 1.36 to 1.5 V against a window of about 0.72 V at
+       ss_hot.
+     - major
+     - The redesign holds I_n + I_p near 300 µA with a current switch that
+       steers the p-tail current into the n tail.
+     - Item ``preamp_cascode_window`` (E2).
+   * - J4
+     - No recorded design gave 55° of common-mode loop margin at a 400 µA
+       fold.
+     - major
+     - The redesign, with a slow common-mode amplifier on the fold sinks and
+       small fast sinks on PP and PN, gave 64.2 to 72.1° at ff_cold and
+       ±200 mV on the schematic at a 340 µA fold, and 70.8° or more at 11 of
+       12 points extracted. The present preamplifier reads 51.6° at ff_cold.
+     - Rows ``stability_margin`` and ``stability_differential``, pending.
+   * - J5
+     - The mismatch target needs a nominal jitter of about 85 ps at ss_cold
+       and 0.35 V, because each mV of offset adds about 7 ps of pulse-width
+       distortion.
+     - major
+     - None yet. The nominal run reads 97.4 ps and the ten samples 90.6 to
+       144.9 ps on the extracted core of commit 71ff538.
+     - Rows ``jitter_nominal_low_cm`` and ``jitter_mismatch_margin``,
+       pending; the row ``jitter_mismatch`` at 150 ps is met.

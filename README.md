@@ -13,7 +13,7 @@ In this release every analog block is on transistors, and the core (rx_preamp an
               cascoded mirror, RC-filtered gate, wake pulse
                       └── READY ──> NAND gate of rx_outbuf
  VDD ───────> rx_rail ── VDDL ──> rx_stage2, rx_outbuf
-              100 Ω and 250 pF filter
+              500 Ω and 48 pF filter
  EN ────────> rx_bias, rx_stage2
 ```
 
@@ -106,9 +106,9 @@ Each leaf cell is an xschem schematic under `cells/`, drawn with its wiring: rai
 | rx_term | Two `res_generic_po` of 50 Ω to a centre tap, decoupled to VSS by a MIM capacitor | about 1,000 µm², estimated (900 µm² of MIM) |
 | rx_bias | NMOS mirror of IBIAS with a low-voltage cascode, an RC-filtered gate node that EN low isolates, a wake pulse that bypasses the filter after EN rises, and the gate voltages VBN, VBP, VCN and VCP. A diode takes IBIAS to VSS while EN is low. READY rises when EN is high and the wake pulse has ended. With EN high the pin sits at 1.07 to 1.16 V | about 2,000 µm², estimated (1,250 µm² of devices, mostly the filter and timer MIMs) |
 | rx_preamp | nfet_01v8_lvt pair on a 240 µA tail and pfet_01v8_lvt pair (256 µm by 0.35 µm, well on its source) on a 300 µA tail, folded into 800 µA folding sources and one cascoded load of 2.4 kΩ poly resistors. The midpoint of the loads drives the fold sinks as common-mode feedback, and 34 fF MIM capacitors across the loads keep that loop's margin. The cascode gates VCN and VCP come from replicas of the cascodes | 5,744 µm², drawn |
-| rx_stage2 | Self-biased complementary differential stage of lvt devices, single-ended output S2, about 100 µA at ss_cold | 377 µm², drawn |
+| rx_stage2 | Self-biased complementary differential stage of lvt devices, single-ended output S2, about 110 µA at tt. A 70 kΩ poly resistor from S2 back to the self-bias node keeps that node from running to a rail within a bit, which evens the edges over the common mode | 2,719 µm², drawn |
 | rx_outbuf | NAND gate with READY and an inverter, both on VDDL, that drive the flip-flop | about 20 µm², estimated as two standard-cell gates |
-| rx_rail | Poly resistor of about 100 Ω and an NMOS gate capacitor of about 250 pF that filter VDD into VDDL | about 26,000 µm², estimated (25,000 µm² of gate capacitance) |
+| rx_rail | Poly resistor of about 500 Ω and an NMOS gate capacitor of about 48 pF that filter VDD into VDDL, about the same 25 ns as before at a fifth of the area | about 5,000 µm², estimated (4,841 µm² of devices, held by the row `rail_area`) |
 
 ## Layout
 
@@ -155,7 +155,8 @@ The pictures below are made by `make layout-images` (`tools/plot_layout.py`, KLa
 | `benches/stability.py` | Command bench. It copies the netlist that signoff supplies, moves the gates on CMS (the fold sinks) or on VB (the tails of rx_stage2) to a new port, feeds that port from its sense net through 1 GH and from an AC source through 1 F, and keeps a replica of the gate load on the sense net. The macro sits at vcm through 50 Ω, and the sources are scaled from an operating point so that the pins see a DC differential of vid_mv (0 unless the row sets it) | phase_margin_deg, and each loop's margin and unity-gain frequency |
 | `benches/preamp_gain.sp` | rx_preamp biased by rx_bias and loaded by rx_stage2, a DC sweep of the common mode in 10 mV steps at ±5 mV of vid | gain_min, gain_max |
 | `benches/model.py` | Command bench. At each corner it measures the input offset at 0.25, 0.85 and 1.45 V (and its sigma from three fixed-seed mismatch samples), the delay over the line at 200 mV for runs of one, two and four bits at the 13 common modes from 0.25 to 1.45 V, the delay at 100 and 400 mV and at a supply 50 mV low, held from DC and stepped 5 ns before the edges (which parts the share of the supply sensitivity that acts through the rail filter), the line's step response, the wake time and the rail's time constant from a step of VDD, and writes the model's table. It then runs one PRBS7 period of the `link` pattern with the ripple at the three link common modes on transistors, plays the same pin voltages into the model in Icarus, and compares the mean rising and falling delays | delay_error_ps, model_tpd_ps, offset_sigma_mv, wake_ns |
-| `benches/stage2_delay.sp` | rx_preamp driven by a 600 Mb/s 1010 pattern through 50 Ω, rx_stage2 on rx_rail and loaded by rx_outbuf and the flip-flop; mean delay over eight rising and eight falling edges | stage2_tpd_ps, stage2_rise_ps, stage2_fall_ps |
+| `benches/stage2_delay.sp` | rx_preamp driven by a 600 Mb/s 1010 pattern through 50 Ω, rx_stage2 on rx_rail and loaded by rx_outbuf and the flip-flop; mean delay over eight rising and eight falling edges | stage2_tpd_ps, stage2_rise_ps, stage2_fall_ps, stage2_skew_ps |
+| `benches/device_area.py` | Command bench. It reads the netlist that signoff supplies and sums W × L (or the MIM and resistor body) of every kit device of rx_rail, with its multipliers | rx_rail_um2 |
 
 The line model `benches/line10cm.sp` (200 pF/m, 500 nH/m, 10 cm, skin loss reaching −3 dB at 1 GHz) is written by `benches/make_line10cm.py`, and `tests/test_line.py` checks its impedance, delay and loss against these values. The PRBS7 stimulus files are written by `benches/make_patterns.py`. `tools/rxmeasure.py` runs after each `link`, `cmsweep` and `startup` run and turns the waveforms into figures, and `benches/stability.py` calls it for the phase margins. When an input edge has no matching output edge it prints no delay or jitter figure, and when the data are missing or garbled it fails.
 

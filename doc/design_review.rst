@@ -377,10 +377,14 @@ core.
        at ss_cold with the refitted rx_stage2 (failure note: Preamplifier
        redesign attempts). The present preamplifier stays in this release,
        and rx_stage2 was narrowed so that its gates load PP and PN less.
-     - Item ``preamp_run_length`` in ``signoff/pending``; ``link`` at ss_hot
-       and 1.45 V with PP, PN and S2 probed by
+     - Item ``preamp_run_length`` in ``signoff/pending``.
+       ``benches/design/run_length.py`` times the PP − PN crossing after runs
+       of one to seven bits at ss_hot and 1.45 V without ripple: the present
+       preamplifier's crossing moves by 48.8 ps (rises) and 56.0 ps (falls)
+       on its merged extraction and by 33.8 and 38.1 ps on the schematic.
+       ``link`` at that point with PP, PN and S2 probed by
        ``benches/design/stage2_link.py``: 97 ps of spread at the PP − PN
-       crossing, 143.7 ps at OUT (extracted, commit 71ff538).
+       crossing and 143.7 ps at OUT (extracted, commit 71ff538).
    * - E2
      - The cascodes sit in triode and the bias lines carry the data. MPC1
        at Vsd 0.25 V with Vsg 1.00 V, MNC2 at Vds 0.15 V with Vgs 0.85 V,
@@ -391,6 +395,11 @@ core.
        cascode and fold device 50 mV beyond Vdsat at ss_cold but were up to
        65 mV short at ss_hot, and the redesign is not in this release.
      - Item ``preamp_cascode_window`` in ``signoff/pending``.
+       ``benches/design/cascode_window.py`` takes the operating point of
+       every device of rx_preamp at vid ±200 mV and 16 common modes at
+       1.57 V: the present top cascodes sit up to 437 mV (ss_hot) and
+       303 mV (ss_cold) inside triode, the bottom cascodes up to 146 and
+       21 mV (schematic).
    * - E3
      - The folding current costs the power and sets the offset. 1.6 of the
        2.0 mA flow in MPS1 and MPS2, and the fold devices give about 93% of

@@ -40,3 +40,7 @@ Each attempt changed the length of the rail resistor RF in `cells/rx_rail.sch` (
 The longer resistor lowers the ripple on the OUT rises at 1.15 V. It also lowers the mean of VDDL by the stage's current times the added resistance, and the delay at 1.15 V grew from 836 to 851 ps, which fits a slower rx_stage2 on the lower rail. VDDL was not saved in these runs. At 0.60 and 0.65 V, where the slow falls set the jitter, attempt 2 is 15 ps worse than the unchanged design. Its run through the rest of the band was stopped there, and no main `link` point or `stability` run was made for either attempt. The design is unchanged.
 
 Both attempts treat the ripple, which is not where the band's two ends part. A fix must make rx_stage2's edges even for the smaller, slower and lower output of the preamplifier at high common mode without slowing its falls at low common mode, for example through the preamplifier's output common mode at high input common mode or the n and p halves of rx_stage2. Both need the device tables of `layout/core.tcl` changed and were not tried.
+
+## Fix
+
+rx_stage2 now carries a 70 kΩ resistor from S2 to its self-bias node and is sized for the output common mode of the preamplifier (failure note: Second-stage edge skew and the rail it needed). With it the handover points at ss_cold read 88.4 to 112.7 ps on the extracted core (`signoff sim signoff/lvds_rx.toml link --corner ss_cold --at vcm=0.6,0.65,0.7,0.75,0.8,0.95,1.05,1.15 --at rate_mbps=600 --at vid_mv=200 --samples 0`, commit 71ff538), and the row `jitter_handover` is met.

@@ -19,4 +19,8 @@ The jitter of each sample follows its pulse-width distortion, from 0.7 ps to 73.
 
 ## Status
 
-Open. The sinks cannot gain area without slowing the common-mode loop, and their gm is fixed by the fold current and by the output common mode on their gates. The item stands in `signoff/pending`.
+The sinks cannot gain area without slowing the common-mode loop of the present preamplifier, and their gm is fixed by the fold current and by the output common mode on their gates.
+
+## Later result
+
+With the refitted rx_stage2 of commit 71ff538 the same ten samples read 90.6 to 144.9 ps on the extracted core (`signoff sim signoff/lvds_rx.toml link --corner ss_cold --at vcm=0.35 --samples 10`), the nominal run 97.4 ps, and the row `jitter_mismatch` is met. The offset itself is unchanged, so the row `jitter_mismatch_margin` (130 ps) and the nominal target of 85 ps at this point stay open.

@@ -27,6 +27,6 @@ The least margin at vid 0 is the CMFB of rx_preamp at ff_cold and 0.85 V, 47.8°
 
 With 200 mV at the pins the preamplifier holds rx_stage2 switched to one side, and the stage's self-bias node VB moves to 1.63 V at ff_cold with −200 mV, against 1.12 V at vid 0 and 0.72 V at +200 mV. The half that sets VB then carries little of the loop, and the loop gain falls to about 1 at low frequency. Where it stays under 1 the loop cannot oscillate, but the bench finds no crossing and withholds the figure. Where it is just over 1 (ss_cold at −200 mV and 0.85 V, 0.1 MHz) the crossing is at low frequency with more than 90° of margin. Whether a row at ±200 mV passes therefore turns on a loop gain near 1, not on a margin.
 
-## Status
+## Fix
 
-Open. The bench prints the same figures at every vid, and a row at ±200 mV needs a rule for a loop whose gain never reaches 1 before it can be judged by this bench. The CMFB margins at ±200 mV are measured and can be held to a limit as they are.
+The refitted rx_stage2 carries RFB, about 70 kΩ from S2 to VB, which keeps VB off the rail while the stage is switched (failure note: Second-stage edge skew and the rail it needed). The self-bias loop then crosses unity gain at every corner, common mode and sign of vid. In the CI run of commit 13d1782 on a clean clone, the row `stability_differential` (every loop at vid −200 and +200 mV, the three link common modes and the four corners, extracted core) reads 56.8° at the least, at ff_cold, 0.25 V and +200 mV, and is met.

@@ -68,9 +68,11 @@ C {devices/lab_pin.sym} 0 235 0 1 {name=l6 lab=NE}
 N -440 280 -40 280 {lab=EN}
 N 0 310 0 360 {lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 300 -90 0 0 {name=RFB W=0.35 L=67 mult=1 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 300 -120 0 1 {name=l7 lab=VB}
+C {devices/lab_pin.sym} 300 -120 0 0 {name=l7 lab=VB}
 C {devices/lab_pin.sym} 280 -90 0 0 {name=l8 lab=VSS}
-T {RFB: about 70 kohm from S2 to VB. It stops VB
-from running to a rail within a bit, so the
-edge skew follows the PP, PN common mode
-at under half the rate it did without it} 330 0 0 0 0.2 0.2 {}
+T {RFB: about 70 kohm
+from S2 to VB, keeps VB
+off the rails within a bit,
+so the edge skew follows
+the input common mode
+at under half the rate} 240 20 0 0 0.2 0.2 {}

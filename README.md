@@ -31,35 +31,49 @@ The subcircuit is `.subckt lvds_rx RXP RXN IBIAS EN OUT VDD VSS` in `spice/lvds_
 
 ## Results
 
-The figures below are on the specification's four corners: tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C), ss_hot (1.62 V, 105 °C) and ff_cold (1.98 V, −40 °C). The extracted column is from the whole `signoff run signoff/lvds_rx.toml` of the CI run of commit 95375ad on a clean clone, which simulates the drawn rx_preamp and rx_stage2 from their capacitance extraction and the other blocks from their schematics. The circuit and these benches have not changed since, and the CI run of commit e54e13b gave the same figures to the last digit. The schematic column is from `signoff sim signoff/lvds_rx.toml link cmsweep startup stability --schematic --samples 0 -j 4` on commit 1ca2bce, the same circuit, without the mismatch samples. The schematic of rx_stage2 has since taken the finger counts of its layout (design review, X5), which changes only its diffusion areas, and the schematic column was not run again. The model column and the model rows are from `signoff sim signoff/lvds_rx.toml model --corner CORNER --samples 0 -j 1` at commit 348475f, whose `model` bench compares the model with the extracted core, and from `make eyes` on its tables. The CI run of commit 63f3212 gave the same model figures. `link` and `offset` run at input common modes of 0.25, 0.85 and 1.45 V, and `link` always carries the 100 mV supply ripple.
+The figures below are on the specification's four corners: tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C), ss_hot (1.62 V, 105 °C) and ff_cold (1.98 V, −40 °C). They are from the whole `signoff run signoff/lvds_rx.toml` of the CI run of commit 13d1782 on a clean clone, which simulates the drawn rx_preamp and rx_stage2 from their merged extraction (`make merged`) and the other blocks from their schematics. The model column is from the `model` bench of the same run, which compares the model with the extracted core. The schematic of this release was not run through the whole grid. `link` and `offset` run at input common modes of 0.25, 0.85 and 1.45 V, and `link` always carries the 100 mV supply ripple.
 
-| Row | Limit | Schematic | Extracted core | Worst point (extracted) | Model | Status |
-| --- | --- | --- | --- | --- | --- | --- |
-| receive_typical, PRBS7 at 600 Mb/s and 200 mV, tt | 0 bits | 0 bits | 0 bits | every common mode | | met |
-| receive, the same at every corner | 0 bits | 0 bits | 0 bits | every corner and common mode | 0 bits in 8 × 10^5 bits | met |
-| delay | ≤ 1200 ps | 773 ps (ss_hot, 1.45 V) | 918 ps | ss_hot, 1.45 V | 958 ps (ss_hot, 1.45 V) | met |
-| delay_cm_variation, 21 common modes | ≤ 300 ps | 72 ps (ss_hot) | 88 ps | ss_hot | | met |
-| pulse_width_distortion | ≤ 150 ps | 47 ps (ss_cold, 0.85 V) | 57 ps | ss_cold, 1.45 V | | met |
-| jitter, with ripple | ≤ 150 ps | 139 ps (ss_cold, 0.85 V) | 148 ps | ss_hot, 1.45 V | 69 to 190 ps (see below) | met |
-| offset_sigma, 30 mismatch samples | ≤ 7 mV | not run | 5.03 mV | ss_cold, 1.45 V | | met |
-| power at tt | ≤ 5.5 mW | 3.54 mW (0.25 V) | 3.58 mW | 0.25 V | | met |
-| startup, worst of the four cases | ≤ 1000 ns | 365 ns (ss_hot) | 365 ns | ss_hot, 1.45 V | | met |
-| stability, least loop margin | ≥ 45° | 50.6° (ff_cold, 0.85 V) | 47.5° | ff_cold, 0.85 V | | met |
-| model_delay, model against the extracted core | ≤ 60 ps | | | | 36.1 ps (ss_cold) | met |
-| receive_800, 800 Mb/s and 100 mV (stretch) | 0 bits | 0 bits | 0 bits | every corner and common mode | | met |
-| jitter_stretch (stretch) | ≤ 80 ps | 139 ps | 148 ps | ss_hot, 1.45 V | | missed, gates nothing |
-| jitter_handover, ss_cold from 0.60 to 1.15 V (project row) | ≤ 150 ps | 151 ps (0.65 V) | 157 ps | ss_cold, 1.15 V | | missed, pending |
-| jitter_mismatch, 10 samples at ss_cold and 0.35 V (project row) | ≤ 150 ps | not run | 172 ps | ss_cold, 0.35 V, sample 3 | | missed, pending |
-| ibias_disabled_margin, VDD less IBIAS with EN low (project row) | ≥ 500 mV | 845 mV (ss_cold) | 845 mV | ss_cold | | met |
-| idd_disabled, supply current with EN low (project row) | ≤ 2 µA | 0.23 µA (ss_hot) | 0.22 µA | ss_hot, 0.25 V | | met |
-| first_edge_delay, after 500 ns of static input (project row) | ≤ 1200 ps | 645 ps (ss_hot, 1.45 V) | 750 ps | ss_hot, 1.45 V | | met |
-| model_tpd, the model's largest table delay (project row) | ≤ 1200 ps | | | | 958 ps (ss_hot) | met |
+| Row | Limit | Extracted core | Worst point | Model | Status |
+| --- | --- | --- | --- | --- | --- |
+| receive_typical, PRBS7 at 600 Mb/s and 200 mV, tt | 0 bits | 0 bits | every common mode | | met |
+| receive, the same at every corner | 0 bits | 0 bits | every corner and common mode | | met |
+| delay | ≤ 1200 ps | 924 ps | ss_hot, 1.45 V | 952 ps (ss_hot, table) | met |
+| delay_cm_variation, 21 common modes | ≤ 300 ps | 90 ps | ss_hot | | met |
+| pulse_width_distortion | ≤ 150 ps | 35 ps | ss_cold, 1.45 V | | met |
+| jitter, with ripple | ≤ 150 ps | 144 ps | ss_hot, 1.45 V | | met |
+| offset_sigma, 30 mismatch samples | ≤ 7 mV | 4.47 mV | ss_cold, 1.45 V | | met |
+| power at tt | ≤ 5.5 mW | 3.52 mW | 0.25 V | | met |
+| startup, worst of the four cases | ≤ 1000 ns | 365 ns | ss_hot, 1.45 V | | met |
+| stability, least loop margin | ≥ 45° | 51.6° | ff_cold, 1.45 V | | met |
+| model_delay, model against the extracted core | ≤ 60 ps | | | 25.7 ps (ff_cold) | met |
+| receive_800, 800 Mb/s and 100 mV (stretch) | 0 bits | 0 bits | every corner and common mode | | met |
+| jitter_stretch (stretch) | ≤ 80 ps | 144 ps | ss_hot, 1.45 V | | missed, gates nothing |
+| jitter_handover, ss_cold from 0.60 to 1.15 V (project row) | ≤ 150 ps | 113 ps | ss_cold, 1.15 V | | met |
+| jitter_mismatch, 10 samples at ss_cold and 0.35 V (project row) | ≤ 150 ps | 145 ps | sample 3 | | met |
+| ibias_disabled_margin, VDD less IBIAS with EN low (project row) | ≥ 500 mV | 845 mV | ss_cold | | met |
+| idd_disabled, supply current with EN low (project row) | ≤ 2 µA | 0.23 µA | ss_hot, 0.25 V | | met |
+| first_edge_delay, after 500 ns of static input (project row) | ≤ 1200 ps | 761 ps | ss_hot, 1.45 V | | met |
+| model_tpd, the model's largest table delay (project row) | ≤ 1200 ps | | | 952 ps (ss_hot) | met |
+| rail_area, device area of rx_rail (project row) | ≤ 5000 µm² | 4841 µm² | | | met |
 
-The block rows of the core configuration (`signoff run signoff/lvds_rx_core.toml`, extracted, at tt, ss_cold and ff_cold, same CI run) give a least preamplifier gain of 4.53 to 4.75 (at least 4, met) and a delay of rx_stage2 of 91 to 269 ps (at most 150 ps, missed at tt and ss_cold and listed in `signoff/pending`).
+The project's jitter-margin targets hold the receiver inside the specification's limits. Each is a row of `signoff/lvds_rx.toml`, and those still missed stand in `signoff/pending`.
 
-The model's jitter is from `make eyes` (10^5 bits of PRBS7 and of PRBS15 at 0.85 V at each corner). It is pessimistic against the transistors by up to 46 ps (ss_hot), partly because the long runs meet more phases of the ripple and partly because the model does not carry the time constant with which the bias of the p sources follows VDD (failure note: Model overstates the ripple jitter at ss_cold).
+| Target row | Target | Extracted core | Worst point | Status |
+| --- | --- | --- | --- | --- |
+| jitter_margin, the 12 link points | ≤ 120 ps | 144 ps | ss_hot, 1.45 V (at most 98 ps elsewhere) | pending |
+| jitter_handover_margin, ss_cold from 0.60 to 1.15 V | ≤ 120 ps | 113 ps | ss_cold, 1.15 V | met |
+| jitter_mismatch_margin, 10 samples at ss_cold and 0.35 V | ≤ 130 ps | 145 ps | sample 3 (2 of 10 over) | pending |
+| jitter_nominal_low_cm, ss_cold and 0.35 V | ≤ 85 ps | 97 ps | | pending |
+| delay_margin | ≤ 800 ps | 924 ps | ss_hot, 1.45 V (6 of 12 over) | pending |
+| pwd_margin | ≤ 40 ps | 35 ps | ss_cold, 1.45 V | met |
+| offset_margin, 30 samples | ≤ 3.5 mV | 4.47 mV | ss_cold, 1.45 V (4 of 12 over) | pending |
+| power_margin at tt | ≤ 2.5 mW | 3.52 mW | 0.25 V | pending |
+| stability_margin, vid = 0 | ≥ 55° | 51.6° | ff_cold (3 of 12 under) | pending |
+| stability_differential, vid = ±200 mV | ≥ 55° | 56.8° | ff_cold, 0.25 V, +200 mV | met |
 
-The CI run of commit 63f3212 on a clean clone took 88 minutes of wall time on 8 cores, 66 of them in the spec rows of `signoff run signoff/lvds_rx.toml` and 14 in its two planted faults, and ended SIGNOFF OPEN with every open item in `signoff/pending`. Its extracted figures equal those of the CI run of commit 95375ad, and its `model` bench gave the model figures above to the last digit. Schematic runs of design attempts at the corner crossings shared the machine during part of it. The CI run of commit e54e13b failed only because the planted fault `n_tail_narrow` stopped the `model` bench at two corners instead of failing its row (failure note: Model bench offset sweep too narrow for the planted tail fault).
+The block rows of the core configuration (`signoff run signoff/lvds_rx_core.toml`, extracted, at tt, ss_cold and ff_cold, same CI run) give a least preamplifier gain of 4.53 to 4.78 (at least 4, met), a delay of rx_stage2 of 103 to 278 ps (at most 150 ps, missed at tt and ss_cold) and a difference of its rising and falling delays of 4 to 58 ps (at most 15 ps, missed), both listed in `signoff/pending`. rx_stage2's rise is set to trail its fall by about the skew of rx_outbuf, so that OUT keeps at most 35 ps of pulse-width distortion.
+
+The CI run of commit 13d1782 on a clean clone with an empty HOME took 21 minutes and 51 seconds of wall time on 8 cores, with another design run of three ngspice jobs on the machine for all of it, and ended SIGNOFF FAIL only because one row of `signoff/pending` (the differential stability row) was met and had to be removed, which the next commit does.
 
 ## Running the receiver
 
@@ -81,7 +95,7 @@ To run the unit tests and then the whole sign-off:
 make test
 ```
 
-This netlists the leaf cells into `build/cells/`, draws the core into `build/layout/`, runs `python3 -m pytest -q tests` and the model's testbench, and then `signoff run` on `signoff/lvds_rx_core.toml` (about 2 minutes) and `signoff/lvds_rx.toml` (about an hour, see Results).
+This netlists the leaf cells into `build/cells/`, draws the core into `build/layout/`, runs `python3 -m pytest -q tests` and the model's testbench, and then `signoff run` on `signoff/lvds_rx_core.toml` (under a minute) and `signoff/lvds_rx.toml` (about 20 minutes on 8 cores, see the CPU table below).
 
 ## Sign-off
 
@@ -91,10 +105,13 @@ The present verdict is SIGNOFF OPEN. Every item that fails stands in `signoff/pe
 
 | Item | Reason |
 |---|---|
-| jitter_handover | on the extracted core the ripple jitter at ss_cold reaches 157 ps at 1.15 V and 153 ps at 0.65 and 0.70 V |
-| jitter_mismatch | ten mismatch samples at ss_cold and 0.35 V reach up to 172 ps, because the input offset becomes pulse-width distortion |
-| lvds_rx_core:spec:stage2_delay | the extracted rx_stage2 is slower than the plan's 150 ps at tt and ss_cold |
-| preamp_gain_ss_hot | the least preamplifier gain at ss_hot is 3.77, under the plan's 4 |
+| jitter_margin | the jitter reaches 143.7 ps at ss_hot and 1.45 V against the 120 ps target, set by the PP − PN crossings of the preamplifier |
+| jitter_mismatch_margin, jitter_nominal_low_cm | ten mismatch samples at ss_cold and 0.35 V reach 144.9 ps against 130 ps, and the nominal run 97.4 ps against 85 ps |
+| delay_margin | the delay reaches 924 ps at ss_hot against the 800 ps target |
+| offset_margin, power_margin, stability_margin | the present preamplifier gives about 5 mV of offset sigma, 3.5 mW at tt and 51.6° of common-mode loop margin against 3.5 mV, 2.5 mW and 55° |
+| stability_differential | at −200 mV of input the self-bias loop of rx_stage2 has no unity-gain crossing at several points, so no margin is printed there |
+| lvds_rx_core:spec:stage2_delay, stage2_skew | the extracted rx_stage2 is slower than the plan's 150 ps, and its rise is set to trail its fall by about the skew of rx_outbuf |
+| preamp_run_length, preamp_cascode_window, preamp_gain_ss_hot | the preamplifier's run-length memory, its cascode window at ss_hot and its gain at ss_hot, each with a redesign on record that missed other rows |
 | crossing_* | four misses at the corner crossings (see Corner crossings) |
 
 ## Blocks
@@ -137,7 +154,7 @@ The table is from `signoff run signoff/lvds_rx_core.toml` of this release.
 
 | Cell | Area | Wiring capacitance | DRC | LVS |
 |---|---|---|---|---|
-| rx_stage2 | 377 µm² | 77 fF | no violation | 7 devices and 6 ports match |
+| rx_stage2 | 2719 µm² | 84 fF | no violation | 8 devices and 6 ports match |
 | rx_preamp | 5744 µm² | 897 fF | no violation | 18 devices and 10 ports match |
 
 The pictures below are made by `make layout-images` (`tools/plot_layout.py`, KLayout's Python module).
@@ -178,7 +195,9 @@ The CPU time of one run of each bench at ss_cold, on one thread of this machine 
 
 Two benches depend strongly on the corner. An offset sample takes 6.5 s at tt, 3.0 s at ss_hot and 13.4 s at ff_cold, because at tt and ff_cold ngspice needs gmin stepping at nearly every point of the DC sweep, so the samples at tt and ff_cold are over the plan's 5 s. The model bench takes 158 s at tt, 150 s at ss_hot and 182 s at ff_cold (failure note: Model bench offset sweeps slow at tt and ff_cold). A link run at 600 Mb/s takes 51 to 58 s at the other corners, and one at 800 Mb/s 40 to 45 s. cmsweep and startup take the same at ff_cold as at ss_cold to within 2 s.
 
-A whole `signoff run signoff/lvds_rx.toml` is 42 link runs (12 for the rows at 600 Mb/s, 12 for the stretch row at 800 Mb/s, 8 for the handover row and 10 for the mismatch row), 4 cmsweep runs, 360 offset samples, 12 startup runs, 12 stability runs and 4 model runs. Rows that share a bench, a corner and a point share its run. The planted faults add 3 link runs at tt and 4 model runs. With the ss_cold times of cmsweep, startup and stability at every corner and the other times as measured, the rows take about 105 CPU minutes, 40 of them in the offset samples (20 at ff_cold) and 36 in the link runs, and the faults about 13. On 8 cores that is an estimated 14 minutes for the rows and 4 for the faults, whose longest run is the model at ff_cold (about 3 minutes). With `signoff run signoff/lvds_rx_core.toml` (about 2 minutes), the unit tests (31 s) and the builds, CI on a clean clone should take about 20 minutes. These are estimates, and the wall time of a whole CI run of this release has not been measured yet.
+A whole `signoff run signoff/lvds_rx.toml` is 43 link runs (12 for the rows at 600 Mb/s, 12 for the stretch row at 800 Mb/s, 8 for the handover rows, 10 for the mismatch rows and one nominal run at ss_cold and 0.35 V), 4 cmsweep runs, 360 offset samples, 12 startup runs, 36 stability runs (12 at vid = 0 and 24 at ±200 mV), 4 model runs and one device_area run. Rows that share a bench, a corner and a point share its run. The planted faults add 3 link runs at tt and 4 model runs.
+
+The CI run of commit 13d1782 on a clean clone took 21 minutes and 51 seconds of wall time on 8 cores, while a design run of three ngspice jobs shared the machine. Its spec rows took 1065 s and the two planted faults 180 s, and the whole `.ci/run` used 115 CPU minutes.
 
 ## Design notes
 
@@ -192,7 +211,7 @@ The folder `doc/` holds the design documents:
 
 ## Integration
 
-A testbench of the macro needs the kit's ngspice behaviour, `set ngbehavior=hsa` as the kit's `spinit` sets it. Without it ngspice finds no model bin for the 64-finger p-pair and the 625-finger rail capacitor, and the kit's multi-finger devices give other currents. The source of IBIAS must keep its 20 µA up to the pin voltage with EN high, which is 1.07 V at tt and 1.16 V at ss_cold, 457 mV below VDD there. With EN low the pin sits near 0.75 V. OUT is low while EN is low and until the wake pulse of rx_bias has ended, 245 to 365 ns after EN rises.
+A testbench of the macro needs the kit's ngspice behaviour, `set ngbehavior=hsa` as the kit's `spinit` sets it. Without it ngspice finds no model bin for the 64-finger p-pair and the 120-finger rail capacitor, and the kit's multi-finger devices give other currents. The source of IBIAS must keep its 20 µA up to the pin voltage with EN high, which is 1.07 V at tt and 1.16 V at ss_cold, 457 mV below VDD there. With EN low the pin sits near 0.75 V. OUT is low while EN is low and until the wake pulse of rx_bias has ended, 245 to 365 ns after EN rises.
 
 ## Model
 

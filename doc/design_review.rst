@@ -371,12 +371,15 @@ core.
        settle with about 580 ps (2.4 kΩ and about 240 fF) and a slower tail.
      - blocker
      - Open. A preamplifier redesign (current switch, 64 µm n-pair,
-       340 µA fold, slow common-mode amplifier on the sinks) cut the
-       run-length shift from 42 to 45 ps to 23 to 25 ps on the schematic
-       and 36 to 40 ps extracted, against 10 ps, and missed the jitter rows
-       at ss_cold with the refitted rx_stage2 (failure note: Preamplifier
-       redesign attempts). The present preamplifier stays in this release,
-       and rx_stage2 was narrowed so that its gates load PP and PN less.
+       340 µA fold, slow common-mode amplifier on the sinks, fixed output
+       common mode) cut the run-length shift to 16.8 and 20.0 ps on the
+       schematic and 26.8 and 32.5 ps extracted, against 10 ps, and brought
+       the 12 link points under 117.2 ps with the refitted rx_stage2. It
+       missed the handover at 120 ps (129.6 ps) and the model_delay row at
+       ss_cold (335 ps against 60 ps), so the present preamplifier stays in
+       this release (failure note: Redesigned preamplifier with the refitted
+       second stage, whose patch reproduces it). rx_stage2 was narrowed so
+       that its gates load PP and PN less.
      - Item ``preamp_run_length`` in ``signoff/pending``.
        ``benches/design/run_length.py`` times the PP − PN crossing after runs
        of one to seven bits at ss_hot and 1.45 V without ripple: the present
@@ -405,10 +408,11 @@ core.
        2.0 mA flow in MPS1 and MPS2, and the fold devices give about 93% of
        the offset variance.
      - major
-     - Open in this release. The redesign drew 2.20 to 2.28 mW at tt and
-       gave 1.94 mV of offset sigma in six samples, and its common-mode
-       loop kept 64 to 72° at ff_cold and ±200 mV on the schematic, but it
-       missed the jitter rows.
+     - Open in this release. The redesign drew 2.15 to 2.26 mW at tt, gave
+       1.94 mV of offset sigma in six samples at ss_cold and 1.45 V, and its
+       common-mode loop kept 68.8° or more at vid 0 and 65.7° or more at
+       ±200 mV on the extracted core, but it missed the handover target and
+       the model_delay row.
      - Rows ``power_margin``, ``offset_margin`` and ``stability_margin``,
        pending.
    * - E4
@@ -480,9 +484,12 @@ core.
      - major
      - The redesign, with a slow common-mode amplifier on the fold sinks and
        small fast sinks on PP and PN, gave 64.2 to 72.1° at ff_cold and
-       ±200 mV on the schematic at a 340 µA fold, and 70.8° or more at 11 of
-       12 points extracted. The present preamplifier reads 51.6° at ff_cold.
-     - Rows ``stability_margin`` and ``stability_differential``, pending.
+       ±200 mV on the schematic at a 340 µA fold, and 68.8° or more at every
+       point extracted, but it is not in this release. The present
+       preamplifier reads 51.6° at ff_cold and vid 0 (47.5° before rx_stage2
+       was refitted), and 56.8° or more at ±200 mV.
+     - Row ``stability_margin``, pending; row ``stability_differential``,
+       met.
    * - J5
      - The mismatch target needs a nominal jitter of about 85 ps at ss_cold
        and 0.35 V, because each mV of offset adds about 7 ps of pulse-width

@@ -1,6 +1,6 @@
 # Cascode window short at ss_hot with a full input
 
-The redesigned preamplifier in this note (current switch, 64 µm n-pair, 340 µA fold, slow common-mode amplifier on the fold sinks, small fast sinks on PP and PN, VREF from rx_bias) is not in this release, whose preamplifier is the one of the "before" rows (failure note: Preamplifier redesign attempts).
+The redesigned preamplifier in this note (current switch, 64 µm n-pair, 340 µA fold, slow common-mode amplifier on the fold sinks, small fast sinks on PP and PN, VREF from rx_bias) is not in this release, whose preamplifier is the one of the "before" rows (failure note: Redesigned preamplifier with the refitted second stage).
 
 ## What failed
 

@@ -73,7 +73,7 @@ The project's jitter-margin targets hold the receiver inside the specification's
 
 The block rows of the core configuration (`signoff run signoff/lvds_rx_core.toml`, extracted, at tt, ss_cold and ff_cold, same CI run) give a least preamplifier gain of 4.53 to 4.78 (at least 4, met), a delay of rx_stage2 of 103 to 278 ps (at most 150 ps, missed at tt and ss_cold) and a difference of its rising and falling delays of 4 to 58 ps (at most 15 ps, missed), both listed in `signoff/pending`. rx_stage2's rise is set to trail its fall by about the skew of rx_outbuf, so that OUT keeps at most 35 ps of pulse-width distortion.
 
-The CI run of commit 13d1782 on a clean clone with an empty HOME took 21 minutes and 51 seconds of wall time on 8 cores, with another design run of three ngspice jobs on the machine for all of it, and ended SIGNOFF FAIL only because one row of `signoff/pending` (the differential stability row) was met and had to be removed, which the next commit does.
+The CI run of commit 13d1782 on a clean clone with an empty HOME took 21 minutes and 51 seconds of wall time on 8 cores, with design runs of three ngspice jobs on the machine for all of it, and ended SIGNOFF FAIL only because the differential stability row of `signoff/pending` was met and had to be removed. The CI run of commit 8192390, which removes it, ended SIGNOFF OPEN with every open item in `signoff/pending`, gave the same figures (one supply current differs in the sixth digit), and took 23 minutes and 26 seconds while design runs of four to seven more ngspice jobs shared the machine for most of it.
 
 ## Running the receiver
 
@@ -197,7 +197,7 @@ Two benches depend strongly on the corner. An offset sample takes 6.5 s at tt, 3
 
 A whole `signoff run signoff/lvds_rx.toml` is 43 link runs (12 for the rows at 600 Mb/s, 12 for the stretch row at 800 Mb/s, 8 for the handover rows, 10 for the mismatch rows and one nominal run at ss_cold and 0.35 V), 4 cmsweep runs, 360 offset samples, 12 startup runs, 36 stability runs (12 at vid = 0 and 24 at ±200 mV), 4 model runs and one device_area run. Rows that share a bench, a corner and a point share its run. The planted faults add 3 link runs at tt and 4 model runs.
 
-The CI run of commit 13d1782 on a clean clone took 21 minutes and 51 seconds of wall time on 8 cores, while a design run of three ngspice jobs shared the machine. Its spec rows took 1065 s and the two planted faults 180 s, and the whole `.ci/run` used 115 CPU minutes.
+The CI run of commit 13d1782 on a clean clone took 21 minutes and 51 seconds of wall time on 8 cores, while design runs of three ngspice jobs shared the machine. Its spec rows took 1065 s and the two planted faults 180 s, and the whole `.ci/run` used 115 CPU minutes. The CI run of commit 8192390 took 23 minutes and 26 seconds on a busier machine. No run on an otherwise idle machine was made.
 
 ## Design notes
 
@@ -208,6 +208,7 @@ The folder `doc/` holds the design documents:
 - Corner crossings: each block's shortest bench at the crossings of the specification's ranges (`make crossings`), misses included.
 - rx_bias wake: the wake pulse of rx_bias and its design run.
 - A short note for each design failure, with its cause and fix, under `doc/failures/`.
+- The redesigned preamplifier that this release does not carry, in the failure note "Redesigned preamplifier with the refitted second stage" and as a patch beside it (`doc/failures/preamp_redesign_attempt.patch`), with the design runs `benches/design/run_length.py` (the PP − PN crossing after runs of one to seven bits) and `benches/design/cascode_window.py` (Vds − Vdsat of every preamplifier device at ±200 mV), which also measure the present preamplifier.
 
 ## Integration
 

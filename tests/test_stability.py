@@ -280,14 +280,19 @@ def test_break_top_adds_port(cell, instance):
     assert line.split()[-2:] == [stability.PORT, cell]
 
 
-def test_bench_without_sense_net_exits_non_zero(tmp_path):
-    print("stability: bench on a netlist without CMS")
+
+# Run the bench on a case netlist with a minimal header
+def run_bench(tmp_path, netlist, **extra):
     header = tmp_path / "header.spice"
     header.write_text("* header\n.param vdd=1.8\n.param vcm=0.85\n")
     env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_DIR=str(tmp_path),
-               SIGNOFF_NETLIST=str(CASES / "stability_no_sense.spice"))
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "stability.py")], env=env,
+               SIGNOFF_NETLIST=str(CASES / netlist), **extra)
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "stability.py")], env=env,
                           capture_output=True, text=True, timeout=60)
+
+def test_bench_without_sense_net_exits_non_zero(tmp_path):
+    print("stability: bench on a netlist without CMS")
+    done = run_bench(tmp_path, "stability_no_sense.spice")
     print(done.stderr)
     assert done.returncode != 0
     assert "phase_margin_deg" not in done.stdout
@@ -381,12 +386,7 @@ def test_deck_at_zero_keeps_the_sources(tmp_path):
 
 def test_bench_with_garbled_vid_exits_non_zero(tmp_path):
     print("stability: bench with SIGNOFF_VID_MV garbled")
-    header = tmp_path / "header.spice"
-    header.write_text("* header\n.param vdd=1.8\n.param vcm=0.85\n")
-    env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_DIR=str(tmp_path),
-               SIGNOFF_NETLIST=str(CASES / "stability_cells.spice"), SIGNOFF_VID_MV="200mv")
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "stability.py")], env=env,
-                          capture_output=True, text=True, timeout=60)
+    done = run_bench(tmp_path, "stability_cells.spice", SIGNOFF_VID_MV="200mv")
     print(done.stderr)
     assert done.returncode != 0
     assert "phase_margin_deg" not in done.stdout

@@ -452,7 +452,13 @@ core.
        pulse-width distortion, 147.3 ps of jitter and 2.79 mW in 56 CPU-s
        on the merged netlist, against 917.6 ps, 13.9 ps and 147.7 ps in
        about 300 CPU-s on the per-finger netlist, and two ``offset``
-       samples at ss_cold and 0.85 V took 10.8 CPU-s.
+       samples at ss_cold and 0.85 V took 10.8 CPU-s. On the core of this
+       release (refitted rx_stage2, commit 0871f74), the same point gave
+       923.8 ps, 6.1 ps, 143.7 ps and 2.76 mW in 64 s on the merged netlist
+       and 925.6 ps, 5.5 ps, 143.6 ps and 2.74 mW in 246 s on the per-finger
+       netlist that signoff extracts itself (``signoff sim`` of a copy of the
+       models configuration without its ``extracted`` keys, outside CI, both
+       runs beside other simulations).
    * - J1
      - Settling within 0.2 UI, a gain of 4 and 2.5 mW cannot all hold: it
        would need about 1.4 mA in the pairs alone.

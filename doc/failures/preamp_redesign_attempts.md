@@ -164,6 +164,7 @@ The drawn state of the patch was run once more on the extracted core, on this re
 | stage2_delay and stage2_skew | `signoff sim signoff/lvds_rx_core.toml stage2_delay --corner tt,ss_cold,ff_cold --at vcm=0.25,0.85,1.45` | 106.7 to 292.1 ps, and 3.5 to 35.6 ps of skew |
 | least preamplifier gain at ss_hot | `make build/design/preamp_sweep_ss_hot.log`, then `benches/design/preamp_sweep.py` (schematic) | 4.63 at 0.63 V, against 3.77 for the old preamplifier |
 | run-length shift at ss_hot and 1.45 V | `python3 benches/design/run_length.py`, with `--preamp build/merged/rx_preamp.spice` for the extraction | 26.8 ps (rises) and 32.5 ps (falls) extracted, 16.8 and 20.0 ps on the schematic |
+| offset_sigma, 30 samples a point | `signoff sim signoff/lvds_rx.toml offset --samples 30`, stopped after six points | 2.47, 2.57 and 2.12 mV at tt and 0.25, 0.85 and 1.45 V, 2.61 and 2.17 mV at ss_cold and 0.25 and 0.85 V (2.33 mV from 14 samples at 1.45 V), against up to 4.47 mV for the old preamplifier |
 | model bench | `signoff sim signoff/lvds_rx.toml model --corner ss_cold,ss_hot --samples 0` | delay_error_ps 335.2 at ss_cold against the model_delay row's 60 ps, and 25.7 at ss_hot; model_tpd_ps 1057 and 974 |
 
 The model bench decides it. At ss_cold and 0.85 V the transistors rise and fall in 870.0 and 870.6 ps, and the model, fitted to the same circuit, gives 1102.7 and 1205.8 ps. The fit of the delay against the supply at that point reads the redesign's sensitivity to the ripple edges (the tail split and the output common mode of the section Ripple against skew) as a static supply sensitivity, which the model then applies over the whole ripple. The locked model_delay row would fail, so the redesign was not released.

@@ -5,22 +5,22 @@ The figures below come from the SystemVerilog model `model/lvds_rx_model.sv`, dr
 Each run sends 100000 bits at 600 Mb/s with 200 mV of settled pin differential at a common mode of 0.85 V. The supply carries a 100 mV peak-to-peak 50 MHz trapezoid with 1 ns edges, centred on the corner's supply in the table. The pins are sampled every 10 ps. You can repeat the runs with
 
 ```
-make eyes EYE_TABLES=build/model EYE_BITS=100000 EYE_VCM=0.85
+make eyes EYE_TABLES=build/eye_tables EYE_BITS=100000 EYE_VCM=0.85
 ```
 
 | corner | pattern | supply (V) | bits | eye opening (ps) | jitter pp (ps) | bit errors | mean delay (ps) | latency (ps) | unmatched edges |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | PRBS7 | 1.80 | 100000 | 1551.4 | 115.3 | 0 | 619.3 | 1689.5 | 0 |
-| tt | PRBS15 | 1.80 | 100000 | 1544.8 | 121.9 | 0 | 619.3 | 1689.5 | 0 |
-| ss_cold | PRBS7 | 1.62 | 100000 | 1492.0 | 174.7 | 0 | 781.2 | 1851.4 | 0 |
-| ss_cold | PRBS15 | 1.62 | 100000 | 1476.9 | 189.8 | 0 | 781.2 | 1851.4 | 0 |
-| ss_hot | PRBS7 | 1.62 | 100000 | 1487.9 | 178.7 | 0 | 803.8 | 1876.9 | 0 |
-| ss_hot | PRBS15 | 1.62 | 100000 | 1484.9 | 181.8 | 0 | 803.7 | 1876.8 | 0 |
-| ff_cold | PRBS7 | 1.98 | 100000 | 1598.0 | 68.6 | 0 | 472.1 | 1540.0 | 0 |
-| ff_cold | PRBS15 | 1.98 | 100000 | 1591.7 | 75.0 | 0 | 472.1 | 1540.0 | 0 |
+| tt | PRBS7 | 1.80 | 100000 | 1563.0 | 103.7 | 0 | 610.8 | 1681.1 | 0 |
+| tt | PRBS15 | 1.80 | 100000 | 1558.6 | 108.1 | 0 | 610.9 | 1681.1 | 0 |
+| ss_cold | PRBS7 | 1.62 | 100000 | 1549.7 | 117.0 | 0 | 787.4 | 1857.5 | 0 |
+| ss_cold | PRBS15 | 1.62 | 100000 | 1534.0 | 132.7 | 0 | 787.4 | 1857.5 | 0 |
+| ss_hot | PRBS7 | 1.62 | 100000 | 1467.8 | 198.9 | 0 | 818.2 | 1891.3 | 0 |
+| ss_hot | PRBS15 | 1.62 | 100000 | 1464.7 | 202.0 | 0 | 818.1 | 1891.2 | 0 |
+| ff_cold | PRBS7 | 1.98 | 100000 | 1599.8 | 66.9 | 0 | 462.3 | 1530.1 | 0 |
+| ff_cold | PRBS15 | 1.98 | 100000 | 1594.0 | 72.7 | 0 | 462.3 | 1530.1 | 0 |
 
 The jitter is the peak-to-peak spread of every OUT edge time against the ideal bit clock of the source, and the eye opening is one UI less that spread. The mean delay runs from the zero crossing of the pin differential to the OUT edge. The latency runs from the source's bit boundary to the OUT edge and so includes the line. A sampler placed at the bit centre plus the latency counts the bit errors, and a bit that falls after the end of the run counts as an error. An unmatched edge is an OUT edge on no transmitted edge of its direction, or a transmitted edge without exactly one OUT edge.
 
-![Eye of ss_cold, PRBS15](images/model_eye.png)
+![Eye of ss_hot, PRBS15](images/model_eye.png)
 
-The picture shows the run with the smallest eye opening (ss_cold, PRBS15). The left half folds the pin differential of a stretch of the run over two UI, and the right half is the histogram of the OUT edge times modulo one UI.
+The picture shows the run with the smallest eye opening (ss_hot, PRBS15). The left half folds the pin differential of a stretch of the run over two UI, and the right half is the histogram of the OUT edge times modulo one UI.

@@ -208,3 +208,7 @@ Every locked and handover point is under 150 ps. ss_hot at 1.45 V, at 143.7 ps, 
 `signoff run signoff/lvds_rx_core.toml` keeps DRC clean and LVS matched for both cells. Its `stage2_delay` row stays open at 156.0 to 165.8 ps at tt, 251.3 to 277.6 ps at ss_cold and 103.1 to 107.9 ps at ff_cold (extracted, vcm 0.25 to 1.45 V), against 159.3 and 230.1 to 257.9 ps before, because the narrower p halves drive S2 more weakly. The `delay` row of the link holds, at 924 ps at most. The cell is 2,719 µm². The self-bias loop of `signoff sim signoff/lvds_rx.toml stability --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2` (extracted core) has 87.3 to 92.3° of margin at tt, 75.1 to 76.7° at ss_cold, 81.5 to 87.9° at ss_hot and 93.7 to 97.1° at ff_cold, and the smallest margin of either loop is that of the preamplifier's common-mode loop, 51.6° at ff_cold. `startup` at ss_cold (`signoff sim signoff/lvds_rx.toml startup --corner ss_cold --samples 0 -j 2`) gives 355 to 365 ns of start-up and a first edge after the static input of 653 to 745 ps.
 
 `signoff sim signoff/lvds_rx.toml link --corner ss_cold --at vcm=0.35 --samples 10 -j 2` (extracted core) gives 97.4 ps of jitter without mismatch and 90.6 to 144.9 ps over the ten fixed-seed samples, with 10.4 to 67.2 ps of pulse-width distortion, against 172 ps before. Every sample receives every bit.
+
+## At the corner crossings
+
+`make crossings` on commit a4ba45b (schematic) found the self-bias loop of this rx_stage2 with −180° of phase at 10 kHz at vid 0 at ff_hot_lv (0.85 and 1.45 V), sf_lv (1.45 V) and ss_hot_res_low (0.25 V), so the `stability` bench gives no margin there. With the stage balanced at vid 0, the feedback through RFB from S2 to VB outweighs the stage's own negative feedback at low frequency, and the stage holds its state like a weak latch. At the four sign-off corners the loop keeps 75° or more, and at ±200 mV it is negative feedback at every crossing. A larger RFB weakens that path at the cost of the skew that it evens, and it was not tried. The item stands in `signoff/pending` as crossing_selfbias_loop.

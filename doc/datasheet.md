@@ -157,16 +157,16 @@ The pin voltages are means over the last 200 ns of the third `startup` case (EN 
 
 The specification holds the model to 60 ps of the transistors at every corner. The offset sigma of the table comes from three fixed-seed samples only and is meant for the model's spread, not as the receiver's figure, which is the 30-sample figure above. The model's wake time is from EN rising to the first output edge with a static input, so it is 0.2 to 13 ns shorter than the `startup` figure of the same case.
 
-The model's long eyes, from `make eyes` on the same tables (PRBS7 and PRBS15, 10^5 bits each, common mode 0.85 V, the line's step response and the 100 mV ripple):
+The model's long eyes, from `make eyes EYE_TABLES=build/eye_tables` on the tables that the `model` bench of the CI run of commit 8192390 wrote (the same as those of commit 13d1782 to the last digit) (PRBS7 and PRBS15, 10^5 bits each, common mode 0.85 V, the line's step response and the 100 mV ripple):
 
 | Corner | PRBS7 eye opening (ps) | PRBS7 jitter (ps) | PRBS15 eye opening (ps) | PRBS15 jitter (ps) | Bit errors | Transistors, `link` jitter at 0.85 V (ps) |
 |---|---|---|---|---|---|---|
-| tt | 1551 | 115 | 1545 | 122 | 0 | 89 |
-| ss_cold | 1492 | 175 | 1477 | 190 | 0 | 143 |
-| ss_hot | 1488 | 179 | 1485 | 182 | 0 | 133 |
-| ff_cold | 1598 | 69 | 1592 | 75 | 0 | 71 |
+| tt | 1563 | 104 | 1559 | 108 | 0 | 76 |
+| ss_cold | 1550 | 117 | 1534 | 133 | 0 | 88 |
+| ss_hot | 1468 | 199 | 1465 | 202 | 0 | 98 |
+| ff_cold | 1600 | 67 | 1594 | 73 | 0 | 68 |
 
-The model is pessimistic against the transistors by 26 ps of jitter at tt, 32 ps at ss_cold and 46 ps at ss_hot, and within 2 ps at ff_cold. Part of that is the longer run, which meets more phases of the ripple than one PRBS7 period of `link`. The rest is the bias of the p sources, which follows VDD with a time constant that the model does not carry (failure note "Model overstates the ripple jitter at ss_cold"). The model makes no bit error in any of the 800,000 bits. `doc/eyes.md` holds the full table of these runs.
+The model is pessimistic against the transistors by 28 ps of jitter at tt, 29 ps at ss_cold and 101 ps at ss_hot, and within 1 ps at ff_cold. Part of that is the longer run, which meets more phases of the ripple than one PRBS7 period of `link`. The rest is the bias of the p sources, which follows VDD with a time constant that the model does not carry (failure note "Model overstates the ripple jitter at ss_cold"). The model makes no bit error in any of the 800,000 bits. `doc/eyes.md` holds the full table of these runs.
 
 ## Plots
 
@@ -178,7 +178,7 @@ The `link` bench at ss_hot and 1.45 V, the point of the largest jitter of the li
 
 ![model eye](images/model_eye.png)
 
-The model's eye at ss_cold, the corner of the smallest opening, over 10^5 bits of PRBS15 with the line's intersymbol interference and the supply ripple of the `link` bench. The model is pessimistic, as the Model section explains. From `make eyes` on the tables that the `model` bench wrote at commit 348475f (`signoff sim signoff/lvds_rx.toml model --corner CORNER --samples 0 -j 1`), drawn by `tools/eye.py report`.
+The model's eye at ss_hot, the corner of the smallest opening, over 10^5 bits of PRBS15 with the line's intersymbol interference and the supply ripple of the `link` bench. The model is pessimistic, as the Model section explains. From `make eyes` on the tables that the `model` bench of the CI run of commit 8192390 wrote, drawn by `tools/eye.py report`.
 
 ![delay against common mode](images/delay_cm.png)
 

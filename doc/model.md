@@ -106,6 +106,6 @@ The pin differential is the superposition of the step response at every bit tran
 
 ## Accuracy
 
-The `model` bench holds the model's mean rising and falling delays to those of the transistors, with the drawn core extracted, on one PRBS7 period of the `link` pattern with the ripple at 0.25, 0.85 and 1.45 V. The largest difference is 24.1 ps at tt, 36.1 ps at ss_cold, 27.8 ps at ss_hot and 22.6 ps at ff_cold (`signoff sim signoff/lvds_rx.toml model --corner CORNER --samples 0 -j 1` at commit 348475f), against the 60 ps of the `model_delay` row.
+The `model` bench holds the model's mean rising and falling delays to those of the transistors, with the drawn core extracted, on one PRBS7 period of the `link` pattern with the ripple at 0.25, 0.85 and 1.45 V. The largest difference is 21.2 ps at tt, 21.1 ps at ss_cold, 17.8 ps at ss_hot and 25.7 ps at ff_cold (the `model` bench of the CI run of commit 13d1782, extracted core), against the 60 ps of the `model_delay` row.
 
-The model's peak-to-peak jitter under the 50 MHz ripple, from `make eyes` on those tables (PRBS7 at 0.85 V), is 115 ps at tt, 175 ps at ss_cold, 179 ps at ss_hot and 69 ps at ff_cold, against 89, 143, 133 and 71 ps in the `link` bench on the transistors at the same point. The bench splits the supply sensitivity with a step 5 ns before the edges, half the ripple's half-period. The bias of the p sources follows VDD with a time constant of its own, which the model does not carry, so at ss_hot the model is up to 46 ps pessimistic. Treat the model's eyes as a bound.
+The model's peak-to-peak jitter under the 50 MHz ripple, from `make eyes` on those tables (PRBS7 at 0.85 V), is 104 ps at tt, 117 ps at ss_cold, 199 ps at ss_hot and 67 ps at ff_cold, against 76, 88, 98 and 68 ps in the `link` bench on the transistors at the same point (tables of the CI run of commit 8192390). The bench splits the supply sensitivity with a step 5 ns before the edges, half the ripple's half-period. The bias of the p sources follows VDD with a time constant of its own, which the model does not carry, so at ss_hot the model is up to 101 ps pessimistic. Treat the model's eyes as a bound.

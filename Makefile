@@ -81,9 +81,12 @@ signoff: netlists layout merged
 test: netlists layout merged unit model-test signoff
 
 # main job: link bench at typical with its plot
-link: netlists
-	signoff sim signoff/lvds_rx.toml link --corner tt --at vcm=0.85 --at rate_mbps=600 --at vid_mv=200 --out build/link
-	python3 tools/plot_link.py build/link/spec/link/$(LINK_RUN) doc/link_tt.png --title "link, tt, vcm 0.85 V, schematic"
+# signoff sim exits with 1 when a row misses, which must not stop the plot;
+# the plot script itself fails on a run that wrote no waveforms
+link: netlists layout merged
+	signoff sim signoff/lvds_rx.toml link --corner tt --samples 0 --at vcm=0.85 --at rate_mbps=600 --at vid_mv=200 --out build/link \
+	  || echo "link: signoff sim exited with $$?, see its row lines above"
+	python3 tools/plot_link.py build/link/spec/link/$(LINK_RUN) doc/link_tt.png --title "link, tt, vcm 0.85 V, extracted core"
 
 # corner crossings outside CI on the schematic, each block's shortest bench once
 CROSSINGS := crossings/lvds_rx_crossings.toml

@@ -85,7 +85,7 @@ The main job runs the `link` bench at tt with a common mode of 0.85 V and plots 
 make link
 ```
 
-The run folder is `build/link/spec/link/`. It holds the deck, the ngspice log and the figures that `tools/rxmeasure.py` printed. The run takes about one CPU minute.
+The run folder is `build/link/spec/link/`. It holds the deck, the ngspice log and the figures that `tools/rxmeasure.py` printed. The run takes about one CPU minute on the merged extraction of the core. `signoff sim` judges the rows of the point as it runs and exits with 1 when one of them misses (power_margin does at tt), which the target reports and does not stop at.
 
 ![link bench at tt](doc/link_tt.png)
 

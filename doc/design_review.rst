@@ -433,7 +433,9 @@ core.
        most 143.7 ps (ss_hot, 1.45 V) against 151.7 ps with the old sizes,
        and 88 to 113 ps through the handover. Row ``stage2_skew`` of the core
        configuration reads 4 to 58 ps, pending, because the stage's rise is
-       set to trail its fall by about the skew of rx_outbuf.
+       set to trail its fall by about the skew of rx_outbuf. ``make crossings``
+       finds the self-bias loop without negative feedback at vid 0 at four
+       crossing points (item ``crossing_selfbias_loop``).
    * - E5
      - Magic writes every finger as a transistor of its own (319 for the
        18 devices of rx_preamp), so the extracted core simulated five times

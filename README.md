@@ -109,10 +109,9 @@ The present verdict is SIGNOFF OPEN. Every item that fails stands in `signoff/pe
 | jitter_mismatch_margin, jitter_nominal_low_cm | ten mismatch samples at ss_cold and 0.35 V reach 144.9 ps against 130 ps, and the nominal run 97.4 ps against 85 ps |
 | delay_margin | the delay reaches 924 ps at ss_hot against the 800 ps target |
 | offset_margin, power_margin, stability_margin | the present preamplifier gives about 5 mV of offset sigma, 3.5 mW at tt and 51.6° of common-mode loop margin against 3.5 mV, 2.5 mW and 55° |
-| stability_differential | at −200 mV of input the self-bias loop of rx_stage2 has no unity-gain crossing at several points, so no margin is printed there |
 | lvds_rx_core:spec:stage2_delay, stage2_skew | the extracted rx_stage2 is slower than the plan's 150 ps, and its rise is set to trail its fall by about the skew of rx_outbuf |
 | preamp_run_length, preamp_cascode_window, preamp_gain_ss_hot | the preamplifier's run-length memory, its cascode window at ss_hot and its gain at ss_hot, each with a redesign on record that missed other rows |
-| crossing_* | four misses at the corner crossings (see Corner crossings) |
+| crossing_* | five misses at the corner crossings, among them the self-bias loop of rx_stage2 at vid 0 (see Corner crossings) |
 
 ## Blocks
 

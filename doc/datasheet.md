@@ -92,7 +92,7 @@ The same figures at each corner, as the range over the common modes:
 
 ### Limitations
 
-Every row of the specification is met, and the receiver's own jitter rows at 150 ps are met through the common-mode handover at ss_cold (88 to 113 ps from 0.60 to 1.15 V) and over ten fixed-seed mismatch samples at ss_cold and 0.35 V (91 to 145 ps). The project's tighter targets are not all met yet: the jitter reaches 144 ps at ss_hot and 1.45 V against a target of 120 ps, the delay 924 ps against 800 ps, the offset sigma 4.47 mV against 3.5 mV and the power at tt 3.52 mW against 2.5 mW. The project's pending list gives each with its cause and the attempts so far.
+Every row of the specification is met, and the receiver's own jitter rows at 150 ps are met through the common-mode handover at ss_cold (88 to 113 ps from 0.60 to 1.15 V) and over ten fixed-seed mismatch samples at ss_cold and 0.35 V (91 to 145 ps). The project's tighter targets are not all met yet: the jitter reaches 144 ps at ss_hot and 1.45 V against a target of 120 ps, the delay 924 ps against 800 ps, the offset sigma 4.47 mV against 3.5 mV and the power at tt 3.52 mW against 2.5 mW. The project's pending list gives each with its cause and the attempts so far. Outside the specification's corners, at three of the corner crossings (ff_hot_lv, sf_lv and ss_hot_res_low, on the schematic), the self-bias loop of the second stage is not negative feedback at low frequency with no input, so with idle inputs OUT can hold its last state there. The receiver receives every bit at every crossing.
 
 ### Power
 

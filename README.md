@@ -196,7 +196,7 @@ Two benches depend strongly on the corner. An offset sample takes 6.5 s at tt, 3
 
 A whole `signoff run signoff/lvds_rx.toml` is 43 link runs (12 for the rows at 600 Mb/s, 12 for the stretch row at 800 Mb/s, 8 for the handover rows, 10 for the mismatch rows and one nominal run at ss_cold and 0.35 V), 4 cmsweep runs, 360 offset samples, 12 startup runs, 36 stability runs (12 at vid = 0 and 24 at ±200 mV), 4 model runs and one device_area run. Rows that share a bench, a corner and a point share its run. The planted faults add 3 link runs at tt and 4 model runs.
 
-The CI run of commit 13d1782 on a clean clone took 21 minutes and 51 seconds of wall time on 8 cores, while design runs of three ngspice jobs shared the machine. Its spec rows took 1065 s and the two planted faults 180 s, and the whole `.ci/run` used 115 CPU minutes. The CI run of commit 8192390 took 23 minutes and 26 seconds on a busier machine. No run on an otherwise idle machine was made.
+The CI run of commit 13d1782 on a clean clone took 21 minutes and 51 seconds of wall time on 8 cores, while design runs of three ngspice jobs shared the machine. Its spec rows took 1065 s and the two planted faults 180 s, and the whole `.ci/run` used 115 CPU minutes. The CI run of commit 8192390 took 23 minutes and 26 seconds on a busier machine. The CI run of commit a4ba45b, with the same figures and the same verdict, took 18 minutes and 32 seconds (spec rows 872 s, faults 169 s, 117 CPU minutes), with only a one-minute `link` run beside it for part of the time.
 
 ## Design notes
 

@@ -122,7 +122,7 @@ Each leaf cell is an xschem schematic under `cells/`, drawn with its wiring: rai
 | rx_term | Two `res_generic_po` of 50 Ω to a centre tap, decoupled to VSS by a MIM capacitor | about 1,000 µm², estimated (900 µm² of MIM) |
 | rx_bias | NMOS mirror of IBIAS with a low-voltage cascode, an RC-filtered gate node that EN low isolates, a wake pulse that bypasses the filter after EN rises, and the gate voltages VBN, VBP, VCN and VCP. A diode takes IBIAS to VSS while EN is low. READY rises when EN is high and the wake pulse has ended. With EN high the pin sits at 1.07 to 1.16 V | about 2,000 µm², estimated (1,250 µm² of devices, mostly the filter and timer MIMs) |
 | rx_preamp | nfet_01v8_lvt pair on a 240 µA tail and pfet_01v8_lvt pair (256 µm by 0.35 µm, well on its source) on a 300 µA tail, folded into 800 µA folding sources and one cascoded load of 2.4 kΩ poly resistors. The midpoint of the loads drives the fold sinks as common-mode feedback, and 34 fF MIM capacitors across the loads keep that loop's margin. The cascode gates VCN and VCP come from replicas of the cascodes | 5,744 µm², drawn |
-| rx_stage2 | Self-biased complementary differential stage of lvt devices, single-ended output S2, about 110 µA at tt. A 70 kΩ poly resistor from S2 back to the self-bias node keeps that node from running to a rail within a bit, which evens the edges over the common mode | 2,719 µm², drawn |
+| rx_stage2 | Self-biased complementary differential stage of lvt devices, single-ended output S2. A 70 kΩ poly resistor from S2 back to the self-bias node keeps that node from running to a rail within a bit, which evens the edges over the common mode | 2,719 µm², drawn |
 | rx_outbuf | NAND gate with READY and an inverter, both on VDDL, that drive the flip-flop | about 20 µm², estimated as two standard-cell gates |
 | rx_rail | Poly resistor of about 500 Ω and an NMOS gate capacitor of about 48 pF that filter VDD into VDDL, about the same 25 ns as before at a fifth of the area | about 5,000 µm², estimated (4,841 µm² of devices, held by the row `rail_area`) |
 

@@ -7,9 +7,10 @@ E {}
 T {rx_rail} 60 20 0 0 0.5 0.5 {}
 T {about 500 ohm, 18 mV drop at the
 stage and gate current of ss_cold} 110 170 0 0 0.2 0.2 {}
-T {about 48 pF of gate in 4800 um2, tau 25 ns
-against the 20 ns ripple period, which
-passes a sixth of the ripple to VDDL} 570 400 0 0 0.2 0.2 {}
+T {about 48 pF of gate in 4800 um2,
+tau 25 ns against the 20 ns ripple
+period, passes a sixth of the
+ripple to VDDL} 560 400 0 0 0.2 0.2 {}
 N 60 120 760 120 {lab=VDD}
 N 300 120 300 160 {lab=VDD}
 N 300 220 300 280 {lab=VDDL}

@@ -3,7 +3,9 @@
 * Two 50 ohm sources drive one 10 cm line each into the macro pins. The source
 * amplitude is set from an operating point of this run so that the DC pin VID
 * is vid_mv exactly. VDD carries a 100 mV 50 MHz trapezoid with 1 ns edges,
-* centred on vdd and fed through 1 ohm. A 32-bit preamble measures the mean
+* centred on vdd and fed through 1 ohm. A supply's ripple runs free against the
+* data, so ripple_delay_ns shifts it against the pattern; at 0 its first rising
+* edge starts with the run. A 32-bit preamble measures the mean
 * delay and places the flip-flop clock at the bit centre plus that delay; then
 * one whole PRBS7 period is written to link.dat for tools/rxmeasure.py.
 * The flip-flop, EN, IBIAS and the sources have supplies of their own.
@@ -13,7 +15,7 @@
 .param ui={1e-6/rate_mbps} tr=150p t0=2n
 .param amp=0.4
 .param tclk=10n
-.param ripple=0.1 tripple=20n tedge=1n
+.param ripple=0.1 tripple=20n tedge=1n ripple_delay_ns=0
 
 .include $ROOT/benches/prbs7_link.inc
 .include $ROOT/benches/line10cm.sp
@@ -28,7 +30,7 @@ XLP txp RXP 0 line10cm
 XLN txn RXN 0 line10cm
 
 * macro supply: trapezoid ripple centred on vdd, 1 ohm, sensed at the pin
-VSUP vsup 0 PULSE({vdd-ripple/2} {vdd+ripple/2} 0 {tedge} {tedge} {tripple/2-tedge} {tripple})
+VSUP vsup 0 PULSE({vdd-ripple/2} {vdd+ripple/2} {ripple_delay_ns*1n} {tedge} {tedge} {tripple/2-tedge} {tripple})
 RSUP vsup vsr 1
 VSENSE vsr VDDP 0
 

@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := rx_term rx_bias rx_preamp rx_stage2 rx_outbuf rx_rail
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUT_CELLS := rx_stage2 rx_preamp
-LINK_RUN := tt_rate_mbps_600.0_vcm_0.85_vid_mv_200.0
+LINK_RUN := tt_rate_mbps_600.0_ripple_delay_ns_0.0_vcm_0.85_vid_mv_200.0
 
 .PHONY: all netlists svg schematic-images layout merged layout-images test unit model-test signoff link crossings design-runs eyes datasheet-plots clean
 
@@ -84,7 +84,7 @@ test: netlists layout merged unit model-test signoff
 # signoff sim exits with 1 when a row misses, which must not stop the plot;
 # the plot script itself fails on a run that wrote no waveforms
 link: netlists layout merged
-	signoff sim signoff/lvds_rx.toml link --corner tt --samples 0 --at vcm=0.85 --at rate_mbps=600 --at vid_mv=200 --out build/link \
+	signoff sim signoff/lvds_rx.toml link --corner tt --samples 0 --at vcm=0.85 --at rate_mbps=600 --at vid_mv=200 --at ripple_delay_ns=0 --out build/link \
 	  || echo "link: signoff sim exited with $$?, see its row lines above"
 	python3 tools/plot_link.py build/link/spec/link/$(LINK_RUN) doc/link_tt.png --title "link, tt, vcm 0.85 V, extracted core"
 
@@ -99,7 +99,7 @@ crossings: $(CROSS_CORNERS:%=build/crossings/%/done) build/crossings/ss_cold_tro
 
 build/crossings/%/done: netlists
 	@mkdir -p $(@D)
-	signoff sim $(CROSSINGS) link --corner $* --samples 0 --schematic $(CROSS_POINTS) --at rate_mbps=600 --at vid_mv=200 --out $(@D)/link > $(@D)/link.txt 2>&1 \
+	signoff sim $(CROSSINGS) link --corner $* --samples 0 --schematic $(CROSS_POINTS) --at rate_mbps=600 --at vid_mv=200 --at ripple_delay_ns=0 --out $(@D)/link > $(@D)/link.txt 2>&1 \
 	  || echo "crossings: link exited with $$?" >> $(@D)/link.txt
 	signoff sim $(CROSSINGS) startup --corner $* --samples 0 --schematic $(CROSS_POINTS) --out $(@D)/startup > $(@D)/startup.txt 2>&1 \
 	  || echo "crossings: startup exited with $$?" >> $(@D)/startup.txt

@@ -183,6 +183,10 @@ echo "rail_tau $&rail_tau_ns"
 # need gmin stepping (every one at tt and ff_cold). The points kept give the
 # same crossings as the full sweeps. The 20 mV sweep starts a step below
 # -100 mV since a crossing in the first step of a sweep is not measured.
+# A sample whose output does not cross between -100 and +100 mV is swept
+# again over 600 mV on the same grid, so that a broken receiver still gets its
+# table. The ends of the sweep are compared first because a failed meas ends
+# the run with an error.
 OFFSET = """\
 * model offset: input offset at the link common modes{sample}
 {head}
@@ -199,36 +203,50 @@ COUT OUT 0 20f
 set num_threads=1
 foreach vcm {modes}
   alter VCMS dc = $vcm
+  set edge = 100m
   dc VDIF -120m 100m 20m
   let half = v(vddp)[0] / 2
-  meas dc span find v(vd) when v(out)=$&half cross=1
-  let low = -120m + 20m * floor((span + 120m) / 20m) - 4m
-  let high = low + 28m
-  if low < -100m
-    let low = -100m
+  let count = length(v(out))
+  let sides = (v(out)[1] - half) * (v(out)[count - 1] - half)
+  if sides > 0
+    set edge = 600m
+    dc VDIF -620m 600m 20m
+    let half = v(vddp)[0] / 2
+    let count = length(v(out))
+    let sides = (v(out)[1] - half) * (v(out)[count - 1] - half)
   end
-  if high > 100m
-    let high = 100m
+  if sides > 0
+    echo "offset $vcm none"
+  else
+    meas dc span find v(vd) when v(out)=$&half cross=1
+    let low = -120m + 20m * floor((span + 120m) / 20m) - 4m
+    let high = low + 28m
+    if low < -$edge
+      let low = -$edge
+    end
+    if high > $edge
+      let high = $edge
+    end
+    dc VDIF $&low $&high 4m
+    let half = v(vddp)[0] / 2
+    meas dc coarse find v(vd) when v(out)=$&half cross=1
+    let step_low = -100m + 4m * floor((coarse + 100m) / 4m)
+    let index_low = floor((step_low - 0.8m - coarse + 4m) / 0.4m)
+    let index_high = ceil((step_low + 4.8m - coarse + 4m) / 0.4m)
+    if index_low < 0
+      let index_low = 0
+    end
+    if index_high > 20
+      let index_high = 20
+    end
+    let low = coarse - 4m + index_low * 0.4m
+    let high = coarse - 4m + index_high * 0.4m
+    dc VDIF $&low $&high 0.4m
+    let half = v(vddp)[0] / 2
+    meas dc fine find v(vd) when v(out)=$&half cross=1
+    let offset_mv = fine * 1000
+    echo "offset $vcm $&offset_mv"
   end
-  dc VDIF $&low $&high 4m
-  let half = v(vddp)[0] / 2
-  meas dc coarse find v(vd) when v(out)=$&half cross=1
-  let step_low = -100m + 4m * floor((coarse + 100m) / 4m)
-  let index_low = floor((step_low - 0.8m - coarse + 4m) / 0.4m)
-  let index_high = ceil((step_low + 4.8m - coarse + 4m) / 0.4m)
-  if index_low < 0
-    let index_low = 0
-  end
-  if index_high > 20
-    let index_high = 20
-  end
-  let low = coarse - 4m + index_low * 0.4m
-  let high = coarse - 4m + index_high * 0.4m
-  dc VDIF $&low $&high 0.4m
-  let half = v(vddp)[0] / 2
-  meas dc fine find v(vd) when v(out)=$&half cross=1
-  let offset_mv = fine * 1000
-  echo "offset $vcm $&offset_mv"
 end
 .endc
 .end

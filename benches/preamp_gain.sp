@@ -19,8 +19,8 @@ IREF 0 IBIAS 20u
 VEN EN 0 {vdd}
 
 * rx_preamp biased by rx_bias and loaded by rx_stage2 on its rail
-xbias IBIAS EN VBN VBP VCN VCP READY VDDP 0 rx_bias
-xpre INP INN PP PN VBN VBP VCN VCP VDDP 0 rx_preamp
+xbias IBIAS EN VBN VBP VCN VCP VSW READY VDDP 0 rx_bias
+xpre INP INN PP PN VBN VBP VCN VCP VSW VDDP 0 rx_preamp
 xrail VDDP VDDL 0 rx_rail
 xstage2 PP PN S2 EN VDDL 0 rx_stage2
 

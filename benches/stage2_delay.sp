@@ -22,8 +22,8 @@ VEN EN 0 {vdd}
 
 * the core as in the macro, rx_outbuf driving the flip-flop's D pin
 xterm RXP RXN 0 rx_term
-xbias IBIAS EN VBN VBP VCN VCP READY VDDP 0 rx_bias
-xpre RXP RXN PP PN VBN VBP VCN VCP VDDP 0 rx_preamp
+xbias IBIAS EN VBN VBP VCN VCP VSW READY VDDP 0 rx_bias
+xpre RXP RXN PP PN VBN VBP VCN VCP VSW VDDP 0 rx_preamp
 xrail VDDP VDDL 0 rx_rail
 xstage2 PP PN S2 EN VDDL 0 rx_stage2
 xbuf S2 READY OUT VDDL 0 rx_outbuf

@@ -10,6 +10,7 @@ T {cascode replicas} 1380 90 0 0 0.4 0.4 {}
 T {enable switches} 1980 90 0 0 0.4 0.4 {}
 T {wake timer} 2620 90 0 0 0.4 0.4 {}
 T {READY gate} 3420 90 0 0 0.4 0.4 {}
+T {switch key} 4480 90 0 0 0.4 0.4 {}
 T {takes IBIAS while EN is low,
 one reference unit keeps
 the pin a diode drop up} 210 520 0 0 0.2 0.2 {}
@@ -92,8 +93,8 @@ T {ready NOR} 3770 880 0 0 0.2 0.2 {}
 T {ready NOR} 3990 880 0 0 0.2 0.2 {}
 T {drops READY as soon
 as ENB rises} 4210 880 0 0 0.2 0.2 {}
-N 40 160 4360 160 {lab=VDD}
-N 40 1000 4360 1000 {lab=VSS}
+N 40 160 4960 160 {lab=VDD}
+N 40 1000 4960 1000 {lab=VSS}
 N 40 300 200 300 {lab=IBIAS}
 N 200 300 560 300 {lab=IBIAS}
 N 200 300 200 400 {lab=IBIAS}
@@ -248,6 +249,7 @@ N 3760 720 3860 720 {lab=READY}
 N 3860 720 3980 720 {lab=READY}
 N 3980 720 4200 720 {lab=READY}
 N 4200 720 4360 720 {lab=READY}
+C {devices/lab_pin.sym} 4360 720 0 1 {name=l46 lab=READY}
 N 3760 720 3760 810 {lab=READY}
 N 3980 720 3980 810 {lab=READY}
 N 4200 720 4200 810 {lab=READY}
@@ -256,11 +258,12 @@ N 3980 870 3980 1000 {lab=VSS}
 N 4200 870 4200 1000 {lab=VSS}
 C {devices/iopin.sym} 40 300 0 1 {name=p0 lab=IBIAS}
 C {devices/ipin.sym} 40 420 0 0 {name=p1 lab=EN}
-C {devices/opin.sym} 4360 400 0 0 {name=p2 lab=VBN}
-C {devices/opin.sym} 4360 460 0 0 {name=p3 lab=VBP}
-C {devices/opin.sym} 4360 520 0 0 {name=p4 lab=VCN}
-C {devices/opin.sym} 4360 580 0 0 {name=p5 lab=VCP}
-C {devices/opin.sym} 4360 720 0 0 {name=p6 lab=READY}
+C {devices/opin.sym} 4960 400 0 0 {name=p2 lab=VBN}
+C {devices/opin.sym} 4960 460 0 0 {name=p3 lab=VBP}
+C {devices/opin.sym} 4960 520 0 0 {name=p4 lab=VCN}
+C {devices/opin.sym} 4960 580 0 0 {name=p5 lab=VCP}
+C {devices/opin.sym} 4960 640 0 0 {name=p9 lab=VSW}
+C {devices/opin.sym} 4960 720 0 0 {name=p6 lab=READY}
 C {devices/iopin.sym} 40 160 0 1 {name=p7 lab=VDD}
 C {devices/iopin.sym} 40 1000 0 1 {name=p8 lab=VSS}
 C {sky130_fd_pr/nfet3_01v8.sym} 180 480 0 0 {name=MD1 W=10 L=1 nf=2 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
@@ -349,3 +352,31 @@ C {devices/lab_pin.sym} 4120 840 0 0 {name=l42 lab=ENB}
 C {devices/lab_pin.sym} 510 500 0 0 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 640 680 0 1 {name=l44 lab=NIN}
 C {devices/lab_wire.sym} 560 760 0 0 {name=l45 lab=NR}
+C {sky130_fd_pr/res_high_po.sym} 4600 280 0 0 {name=RSW W=0.69 L=110 mult=1 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 4550 280 0 0 {name=l47 lab=VSS}
+C {devices/lab_wire.sym} 4600 450 0 0 {name=l48 lab=VSW}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4760 620 0 0 {name=CSW W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 4580 680 0 0 {name=MSK W=5 L=1 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4540 680 0 0 {name=l49 lab=VBN}
+C {devices/lab_wire.sym} 4600 760 0 0 {name=l50 lab=NSK}
+C {sky130_fd_pr/nfet3_01v8.sym} 4580 840 0 0 {name=MSE W=1 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4540 840 0 0 {name=l51 lab=EN}
+T {about 52 kohm at tt, VSW sits
+the key current times RSW, 0.44
+to 0.53 V, below VDD} 4620 200 0 0 0.2 0.2 {}
+T {half a unit, about 9 uA} 4620 710 0 0 0.2 0.2 {}
+T {opens the key
+when EN is low} 4620 870 0 0 0.2 0.2 {}
+T {about 1 pF to VSS, so VSW
+holds against the ripple} 4780 560 0 0 0.2 0.2 {}
+N 4600 160 4600 250 {lab=VDD}
+N 4580 280 4550 280 {lab=VSS}
+N 4600 310 4600 560 {lab=VSW}
+N 4600 560 4600 650 {lab=VSW}
+N 4600 560 4760 560 {lab=VSW}
+N 4760 560 4760 590 {lab=VSW}
+N 4760 650 4760 1000 {lab=VSS}
+N 4540 680 4560 680 {lab=VBN}
+N 4600 710 4600 810 {lab=NSK}
+N 4540 840 4560 840 {lab=EN}
+N 4600 870 4600 1000 {lab=VSS}

@@ -12,6 +12,7 @@ C {devices/ipin.sym} -740 540 0 0 {name=p4 lab=VBN}
 C {devices/ipin.sym} -740 -500 0 0 {name=p5 lab=VBP}
 C {devices/ipin.sym} -740 240 0 0 {name=p6 lab=VCN}
 C {devices/ipin.sym} -740 -300 0 0 {name=p7 lab=VCP}
+C {devices/ipin.sym} -740 -400 0 0 {name=p10 lab=VSW}
 C {devices/iopin.sym} -700 -600 0 1 {name=p8 lab=VDD}
 C {devices/iopin.sym} -700 600 0 1 {name=p9 lab=VSS}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} -260 430 0 0 {name=MN1 W=32 L=0.35 nf=8 mult=1 body=VSS model=nfet_01v8_lvt spiceprefix=X}
@@ -69,6 +70,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -60 0 0 {name=CF1 W=4 L=4 MF=1 model=cap_m
 T {CF1: 34 fF across RL1, a zero that
 cancels the CMS pole of the CM loop} 640 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 880 60 2 1 {name=CF2 W=4 L=4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 -200 0 1 {name=MSW W=64 L=0.35 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 400 -200 0 1 {name=l21 lab=VSW}
+C {devices/lab_pin.sym} 360 -260 0 0 {name=l22 lab=PT}
+C {devices/lab_pin.sym} 360 -140 0 0 {name=l23 lab=VSS}
+T {MSW: current switch, well on PT. Past
+VSW plus its Vsg it takes the p tail,
+so the tail never starves into the pair
+and VSW, not the ripple, ends its range} 420 -170 0 0 0.2 0.2 {}
 N -700 -600 1000 -600 {lab=VDD}
 N -520 -600 -520 -530 {lab=VDD}
 N 0 -600 0 -530 {lab=VDD}
@@ -134,3 +143,9 @@ C {devices/lab_wire.sym} 820 0 0 0 {name=l20 lab=CMS}
 N 610 0 680 0 {lab=CMS}
 N 610 0 610 480 {lab=CMS}
 N 560 480 610 480 {lab=CMS}
+N 360 -230 360 -245 {lab=PT}
+N 360 -245 360 -260 {lab=PT}
+N 360 -200 330 -200 {lab=PT}
+N 330 -200 330 -245 {lab=PT}
+N 330 -245 360 -245 {lab=PT}
+N 360 -170 360 -140 {lab=VSS}

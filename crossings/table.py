@@ -64,7 +64,7 @@ def main(folder):
     print("| Corner | Bench | Point | Figures |")
     print("|---|---|---|---|")
     for corner, bench, point, values, figures in read_runs(folder):
-        point = point.replace("rate_mbps=600.0 ", "").replace(" vid_mv=200.0", "")
+        point = point.replace("rate_mbps=600.0 ", "").replace("ripple_delay_ns=0.0 ", "").replace(" vid_mv=200.0", "")
         shown = [f"{name} {values[name]}" for name in SHOWN.get(bench, []) if name in values]
         missing = [name for name in SHOWN.get(bench, []) if name not in values]
         if missing:

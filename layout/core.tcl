@@ -934,6 +934,7 @@ set preamp_devices {
     MP2     pfet_01v8_lvt  FN2   INN  PT     PT    256  0.35  64      ppair
     MTN     nfet_01v8      NT    VBN  VSS    VSS   120  1     12      ntail
     MTP     pfet_01v8_lvt  PT    VBP  VDD    VDD   180  0.5   15      ptail
+    MSW     pfet_01v8_lvt  VSS   VSW  PT     PT    64   0.35  16      switch
     MPS1    pfet_01v8_lvt  FP1   VBP  VDD    VDD   480  0.5   40      psource
     MPS2    pfet_01v8_lvt  FP2   VBP  VDD    VDD   480  0.5   40      psource
     MPC1    pfet_01v8_lvt  PN    VCP  FP1    VDD   40   0.35  8       pcas1
@@ -960,6 +961,7 @@ set preamp_groups {
     ppair   1       2
     ntail   0       1
     ptail   0       1
+    switch  0       1
     psource 1       2
     pcas1   0       1
     pcas2   0       1
@@ -968,23 +970,24 @@ set preamp_groups {
     nsink   1       1
 }
 
-# floorplan; the p pair has its own well on PT, and the cascodes, loads and
-# feed-forward capacitors sit on either side of it, which keeps PP and PN short
+# floorplan; the p pair and the switch have their own well on PT, and the
+# cascodes, loads and feed-forward capacitors sit on either side of it, which
+# keeps PP and PN short
 set preamp_blocks {
     {nwell VDD {{psource} tap {ptail} {pcas1 pcas2}}}
-    {nwell PT  {{ppair}}}
+    {nwell PT  {{ppair} {switch}}}
     {psub  VSS {{ncas1 ncas2} {{load2} {load1 {} h}} {{feed2 -12.0} {feed1 12.0 h}} tap
                 {npair} {ntail} tap {nsink}}}
 }
 
 # PP and PN, FP and FN keep 1.4 um from their neighbours
 set preamp_trunks {
-    VCP 0.0  VCN 0.0  INP -0.7  INN 0.7  FP1 -2.1  FP2 2.1  PN -3.5  PP 3.5
+    VCP 0.0  VCN 0.0  VSW 0.0  INP -0.7  INN 0.7  FP1 -2.1  FP2 2.1  PN -3.5  PP 3.5
     FN1 -4.9  FN2 4.9  NT -5.6  NT 5.6  PT -5.6  PT 5.6  VBP -6.3  VBP 6.3
     VBN -6.3  VBN 6.3  CMS -7.0  CMS 7.0  VDD -7.7  VDD 7.7  VSS -7.7  VSS 7.7
 }
 
-set preamp_ports {INP INN PP PN VBN VBP VCN VCP VDD VSS}
+set preamp_ports {INP INN PP PN VBN VBP VCN VCP VSW VDD VSS}
 set preamp_labels {CMS}
 
 # Build both cells

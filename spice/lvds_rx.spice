@@ -2,8 +2,8 @@
 
 .subckt lvds_rx RXP RXN IBIAS EN OUT VDD VSS
 xterm RXP RXN VSS rx_term
-xbias IBIAS EN VBN VBP VCN VCP READY VDD VSS rx_bias
-xpre RXP RXN PP PN VBN VBP VCN VCP VDD VSS rx_preamp
+xbias IBIAS EN VBN VBP VCN VCP VSW READY VDD VSS rx_bias
+xpre RXP RXN PP PN VBN VBP VCN VCP VSW VDD VSS rx_preamp
 xrail VDD VDDL VSS rx_rail
 xstage2 PP PN S2 EN VDDL VSS rx_stage2
 xbuf S2 READY OUT VDDL VSS rx_outbuf
@@ -19,4 +19,5 @@ cwire_vbn VBN VSS 20f
 cwire_vbp VBP VSS 20f
 cwire_vcn VCN VSS 20f
 cwire_vcp VCP VSS 20f
+cwire_vsw VSW VSS 20f
 .ends lvds_rx

@@ -68,6 +68,7 @@ def offset_head(vstub_mv, vslope):
 
 @pytest.mark.parametrize("vstub_mv, vslope", [
     (3.7, 0.0), (-3.7, 0.0), (37.3, -0.01), (-61.9, 0.02), (-93.5, 0.0), (97.2, 0.0), (-0.2, 0.0),
+    (130.4, 0.0), (-156.1, 0.0), (-97.0, 0.01),
 ])
 def test_offset_known_answer(bench, tmp_path, vstub_mv, vslope):
     print(f"model bench: offset search, {vstub_mv} mV and {vslope * 1e3:g} mV per volt of vcm")
@@ -77,10 +78,11 @@ def test_offset_known_answer(bench, tmp_path, vstub_mv, vslope):
     assert found == pytest.approx(expected, abs=0.01)
 
 
-def test_offset_outside_the_sweep_fails(bench, tmp_path):
-    print("model bench: offset of 130 mV, outside the sweep")
-    with pytest.raises((bench.BenchError, bench.rxmeasure.MeasureError)):
-        bench.measure_offsets(tmp_path, "offset", offset_head(130, 0.0))
+@pytest.mark.parametrize("vstub_mv", [640.0, -650.0])
+def test_offset_outside_the_wide_sweep_fails(bench, tmp_path, vstub_mv):
+    print(f"model bench: offset of {vstub_mv} mV, outside the wide sweep")
+    with pytest.raises((bench.BenchError, bench.rxmeasure.MeasureError), match="not a number"):
+        bench.measure_offsets(tmp_path, "offset", offset_head(vstub_mv, 0.0))
 
 
 def test_offset_stuck_output_fails(bench, tmp_path):

@@ -13,6 +13,8 @@ ROWS = (
     ("delay", "Propagation delay, mean of rise and fall, larger", "200 mV at the pins, 10 cm line, ripple", "ps", 0),
     ("pulse_width_distortion", "Pulse-width distortion", "same", "ps", 0),
     ("jitter", "Output jitter, peak to peak, PRBS7", "same, 100 mV 50 MHz ripple", "ps", 0),
+    ("jitter_ripple_phase", "Output jitter, peak to peak, worst over the ripple's phase",
+     "same, ripple delayed 0 to 17.5 ns, ss_cold and ss_hot", "ps", 0),
     ("delay_cm_variation", "Delay variation over the common-mode range", "21 common modes, 0.25 to 1.45 V", "ps", 0),
     ("receive", "Bit errors, PRBS7 at 600 Mb/s", "0.25, 0.85, 1.45 V", "bits", 0),
     ("receive_800", "Bit errors, PRBS7 at 800 Mb/s and 100 mV", "0.25, 0.85, 1.45 V", "bits", 0),

@@ -6,12 +6,12 @@
 
 * load the bias with the preamplifier at a fixed input common mode
 .subckt bias_frontend IBIAS EN VDD VBN VBP VCN VCP
-xbias IBIAS EN VBN VBP VCN VCP READY VDD 0 rx_bias
+xbias IBIAS EN VBN VBP VCN VCP VSW READY VDD 0 rx_bias
 VCM cm 0 0.85
 RSP cm RXP 50
 RSN cm RXN 50
 xterm RXP RXN 0 rx_term
-xpre RXP RXN PP PN VBN VBP VCN VCP VDD 0 rx_preamp
+xpre RXP RXN PP PN VBN VBP VCN VCP VSW VDD 0 rx_preamp
 
 * add the wire estimates of the top level
 cwire_vbn VBN 0 20f

@@ -17,7 +17,7 @@ RSP cm RXP 50
 RSN cm RXN 50
 
 xterm RXP RXN 0 rx_term
-xbias IBIAS EN VBN VBP VCN VCP READY VDD 0 rx_bias
-xpre RXP RXN PP PN VBN VBP VCN VCP VDD 0 rx_preamp
+xbias IBIAS EN VBN VBP VCN VCP VSW READY VDD 0 rx_bias
+xpre RXP RXN PP PN VBN VBP VCN VCP VSW VDD 0 rx_preamp
 xrail VDD VDDL 0 rx_rail
 xstage2 PP PN S2 EN VDDL 0 rx_stage2

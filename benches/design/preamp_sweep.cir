@@ -17,8 +17,8 @@ EINP RXP vcm vid 0 0.5
 EINN RXN vcm vid 0 -0.5
 
 xterm RXP RXN 0 rx_term
-xbias IBIAS EN VBN VBP VCN VCP READY VDD 0 rx_bias
-xpre RXP RXN PP PN VBN VBP VCN VCP VDD 0 rx_preamp
+xbias IBIAS EN VBN VBP VCN VCP VSW READY VDD 0 rx_bias
+xpre RXP RXN PP PN VBN VBP VCN VCP VSW VDD 0 rx_preamp
 xstage2 PP PN S2 EN VDD 0 rx_stage2
 
 .save v(vcm) v(vid) v(pp) v(pn)

@@ -1,13 +1,14 @@
 * stand-in blocks with known answers for the preamp_gain and stage2_delay benches
 
 * bias and rail: fixed levels, no load on the pins
-.subckt rx_bias IBIAS EN VBN VBP VCN VCP READY VDD VSS
+.subckt rx_bias IBIAS EN VBN VBP VCN VCP VSW READY VDD VSS
 EREADY READY VSS EN VSS 1
 RIB IBIAS VSS 10k
 VBN VBN VSS 0.7
 VBP VBP VSS 1.0
 VCN VCN VSS 0.9
 VCP VCP VSS 0.8
+VSW VSW VSS 1.2
 .ends rx_bias
 
 .subckt rx_rail VDD VDDL VSS
@@ -19,7 +20,7 @@ RT RXP RXN 100
 .ends rx_term
 
 * preamplifier: gain 5 + 3 (vcm - 0.85)^2, least 5 at 0.85 V, times gsign
-.subckt rx_preamp INP INN PP PN VBN VBP VCN VCP VDD VSS
+.subckt rx_preamp INP INN PP PN VBN VBP VCN VCP VSW VDD VSS
 BPP PP VSS V={0.8 + gsign * (5 + 3 * ((v(INP) + v(INN)) / 2 - 0.85)**2) * (v(INP) - v(INN)) / 2}
 BPN PN VSS V={0.8 - gsign * (5 + 3 * ((v(INP) + v(INN)) / 2 - 0.85)**2) * (v(INP) - v(INN)) / 2}
 .ends rx_preamp

@@ -1,7 +1,7 @@
 * loop break test cells
 * Part of each sink sits on CMS and part on VBN. The lower-case M line, the
 * continuation line and the wire capacitor on CMS must all be handled.
-.subckt rx_preamp INP INN PP PN VBN VBP VCN VCP VDD VSS
+.subckt rx_preamp INP INN PP PN VBN VBP VCN VCP VSW VDD VSS
 XSINK1 FN1 CMS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=20 nf=4
 + ad=1 as=1 pd=4 ps=4
 XSPLIT1 FN1 VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=8

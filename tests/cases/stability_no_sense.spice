@@ -1,6 +1,6 @@
 * loop break test cells without the sense net
 * The sinks sit on CMSENSE, which must not be taken for CMS.
-.subckt rx_preamp INP INN PP PN VBN VBP VCN VCP VDD VSS
+.subckt rx_preamp INP INN PP PN VBN VBP VCN VCP VSW VDD VSS
 XSINK1 FN1 CMSENSE VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=60 nf=12
 XSINK2 FN2 CMSENSE VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=60 nf=12
 XRL1 CMSENSE PP VSS sky130_fd_pr__res_high_po w=1 l=10

@@ -171,7 +171,7 @@ build/model/%/model_table.txt build/model/%/line_step.txt: | netlists layout
 
 # datasheet plots from a finished sign-off run
 SIGNOFF_RUN ?= build/signoff/lvds_rx/spec
-EYE_CORNER ?= ss_hot_vcm_1.45
+EYE_CORNER ?= ss_hot_ripple_delay_ns_2.5_vcm_1.45
 datasheet-plots:
 	@mkdir -p build doc/images
 	python3 tools/plot_datasheet.py delay $(SIGNOFF_RUN) doc/images/delay_cm.png

@@ -293,8 +293,9 @@ mismatch, on the extracted core and on the schematic.
        nf (for the finger counts of rx_stage2, see X5).
      - none
      - None needed.
-     - LVS of ``signoff run signoff/lvds_rx_core.toml``: 18 devices of
-       rx_preamp and 7 of rx_stage2 match, with their sizes.
+     - LVS of ``signoff run signoff/lvds_rx_core.toml``: 19 devices of
+       rx_preamp (18 before the current switch) and 8 of rx_stage2 match,
+       with their sizes.
    * - X2
      - PP and PN carry 21.3 and 21.2 fF inside rx_preamp, and the inputs of
        rx_stage2 add 9.2 fF to PP and 8.3 fF to PN, so with the 8 fF wire
@@ -383,8 +384,9 @@ core.
      - Item ``preamp_run_length`` in ``signoff/pending``.
        ``benches/design/run_length.py`` times the PP − PN crossing after runs
        of one to seven bits at ss_hot and 1.45 V without ripple: the present
-       preamplifier's crossing moves by 48.8 ps (rises) and 56.0 ps (falls)
-       on its merged extraction and by 33.8 and 38.1 ps on the schematic.
+       preamplifier's crossing moves by 45.2 ps (rises) and 53.0 ps (falls)
+       on its merged extraction and by 30.6 and 35.7 ps on the schematic
+       (48.8 and 56.0 ps, 33.8 and 38.1 ps before the current switch).
        ``link`` at that point with PP, PN and S2 probed by
        ``benches/design/stage2_link.py``: 97 ps of spread at the PP − PN
        crossing and 143.7 ps at OUT (extracted, commit 71ff538).
@@ -494,8 +496,8 @@ core.
        small fast sinks on PP and PN, gave 64.2 to 72.1° at ff_cold and
        ±200 mV on the schematic at a 340 µA fold, and 68.8° or more at every
        point extracted, but it is not in this release. The present
-       preamplifier reads 51.6° at ff_cold and vid 0 (47.5° before rx_stage2
-       was refitted), and 56.8° or more at ±200 mV.
+       preamplifier reads 51.2° at ff_cold and vid 0 (47.5° before rx_stage2
+       was refitted), and 56.6° or more at ±200 mV.
      - Row ``stability_margin``, pending; row ``stability_differential``,
        met.
    * - J5
@@ -503,7 +505,14 @@ core.
        and 0.35 V, because each mV of offset adds about 7 ps of pulse-width
        distortion.
      - major
-     - None yet. The nominal run reads 97.4 ps and the ten samples 90.6 to
-       144.9 ps on the extracted core of commit 71ff538.
-     - Rows ``jitter_nominal_low_cm`` and ``jitter_mismatch_margin``,
-       pending; the row ``jitter_mismatch`` at 150 ps is met.
+     - None yet. The nominal run reads 100.4 ps and the ten samples 89.9
+       to 177.4 ps on the extracted core of this release, whose samples are
+       drawn afresh.
+     - Rows ``jitter_nominal_low_cm``, ``jitter_mismatch_margin`` and
+       ``jitter_mismatch``, pending.
+   * - J6
+     - The ripple runs free against the data. Delayed 2.5 to 12.5 ns,
+       it gave 151 to 160 ps at ss_hot and 1.45 V.
+     - major
+     - Current switch MSW takes the starved p tail.
+     - Row ``jitter_ripple_phase``: at most 116.7 ps.

@@ -10,6 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+from stage2_link import link_figures
+
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 PROBES = "v(xdut.pp) v(xdut.pn)"
@@ -92,15 +94,9 @@ def run_one(job):
         done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         return case, phase, None, f"ngspice exited with {done.returncode}, see {folder}/run.log"
-    measure = subprocess.run(["python3", "tools/rxmeasure.py", "link", folder], cwd=ROOT,
-                             capture_output=True, text=True)
-    figures = {}
-    for line in measure.stdout.splitlines():
-        fields = line.split("=")
-        if len(fields) == 2:
-            figures[fields[0].strip()] = fields[1].strip()
-    if measure.returncode != 0 or "jitter_pp_ps" not in figures:
-        return case, phase, None, f"rxmeasure failed: {measure.stderr.strip()[-200:]}"
+    figures, code, errors = link_figures(folder)
+    if code != 0 or "jitter_pp_ps" not in figures:
+        return case, phase, None, f"rxmeasure failed: {errors.strip()[-200:]}"
     try:
         figures["pp_pn_spread_ps"] = f"{crossing_spread(folder):.1f}"
     except (OSError, ValueError, KeyError, IndexError) as error:

@@ -113,10 +113,8 @@ def stage_figures(folder):
     }
 
 
-def run_one(job):
-    corner, vcm, deck, folder = job
-    with open(os.path.join(folder, "run.log"), "w") as handle:
-        subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+# Figures that tools/rxmeasure.py prints for a link run folder, and its exit code
+def link_figures(folder):
     measure = subprocess.run(["python3", "tools/rxmeasure.py", "link", folder], cwd=ROOT,
                              capture_output=True, text=True)
     figures = {}
@@ -124,6 +122,14 @@ def run_one(job):
         fields = line.split("=")
         if len(fields) == 2:
             figures[fields[0].strip()] = fields[1].strip()
+    return figures, measure.returncode, measure.stderr
+
+
+def run_one(job):
+    corner, vcm, deck, folder = job
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    figures = link_figures(folder)[0]
     try:
         figures.update({key: f"{value:.3f}" for key, value in stage_figures(folder).items()})
     except (OSError, ValueError, KeyError, IndexError) as error:

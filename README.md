@@ -31,49 +31,54 @@ The subcircuit is `.subckt lvds_rx RXP RXN IBIAS EN OUT VDD VSS` in `spice/lvds_
 
 ## Results
 
-The figures below are on the specification's four corners: tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C), ss_hot (1.62 V, 105 °C) and ff_cold (1.98 V, −40 °C). They are from the whole `signoff run signoff/lvds_rx.toml` of the CI run of commit 13d1782 on a clean clone, which simulates the drawn rx_preamp and rx_stage2 from their merged extraction (`make merged`) and the other blocks from their schematics. The model column is from the `model` bench of the same run, which compares the model with the extracted core. The schematic of this release was not run through the whole grid. `link` and `offset` run at input common modes of 0.25, 0.85 and 1.45 V, and `link` always carries the 100 mV supply ripple.
+The figures below are on the specification's four corners: tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C), ss_hot (1.62 V, 105 °C) and ff_cold (1.98 V, −40 °C). They are from the whole `signoff run signoff/lvds_rx.toml` of the CI run of commit 1ab8c7a on a clean clone, which simulates the drawn rx_preamp and rx_stage2 from their merged extraction (`make merged`) and the other blocks from their schematics. The model column is from the `model` bench of the same run, which compares the model with the extracted core. The schematic of this release was not run through the whole grid. `link` and `offset` run at input common modes of 0.25, 0.85 and 1.45 V.
+
+`link` always carries the supply ripple, a 50 MHz trapezoid of 100 mV with 1 ns edges on VDD through 1 Ω. A supply's ripple runs free against the data, so every phase of it against the pattern is an operating condition. `link` starts the ripple with the pattern unless `ripple_delay_ns` delays it, and the project row `jitter_ripple_phase` runs it at eight delays, 0 to 17.5 ns in 2.5 ns steps, at ss_cold and ss_hot. The jitter at those corners is given as the worst over the eight phases. At tt and ff_cold it is taken at the phase of the locked rows only.
 
 | Row | Limit | Extracted core | Worst point | Model | Status |
 | --- | --- | --- | --- | --- | --- |
 | receive_typical, PRBS7 at 600 Mb/s and 200 mV, tt | 0 bits | 0 bits | every common mode | | met |
 | receive, the same at every corner | 0 bits | 0 bits | every corner and common mode | | met |
-| delay | ≤ 1200 ps | 924 ps | ss_hot, 1.45 V | 952 ps (ss_hot, table) | met |
-| delay_cm_variation, 21 common modes | ≤ 300 ps | 90 ps | ss_hot | | met |
+| delay | ≤ 1200 ps | 966 ps | ss_hot, 1.45 V | 978 ps (ss_hot, table) | met |
+| delay_cm_variation, 21 common modes | ≤ 300 ps | 137 ps | ss_hot | | met |
 | pulse_width_distortion | ≤ 150 ps | 35 ps | ss_cold, 1.45 V | | met |
-| jitter, with ripple | ≤ 150 ps | 144 ps | ss_hot, 1.45 V | | met |
-| offset_sigma, 30 mismatch samples | ≤ 7 mV | 4.47 mV | ss_cold, 1.45 V | | met |
-| power at tt | ≤ 5.5 mW | 3.52 mW | 0.25 V | | met |
+| jitter, with ripple, phase of the locked rows | ≤ 150 ps | 115 ps | ss_hot, 1.45 V | | met |
+| jitter_ripple_phase, eight phases of the ripple at ss_cold and ss_hot (project row) | ≤ 150 ps | 117 ps | ss_hot, 1.45 V, ripple 2.5 ns late | | met |
+| offset_sigma, 30 mismatch samples | ≤ 7 mV | 5.49 mV | ss_hot, 1.45 V | | met |
+| power at tt | ≤ 5.5 mW | 3.54 mW | 0.25 V | | met |
 | startup, worst of the four cases | ≤ 1000 ns | 365 ns | ss_hot, 1.45 V | | met |
-| stability, least loop margin | ≥ 45° | 51.6° | ff_cold, 1.45 V | | met |
-| model_delay, model against the extracted core | ≤ 60 ps | | | 25.7 ps (ff_cold) | met |
+| stability, least loop margin | ≥ 45° | 51.2° | ff_cold, 0.85 V | | met |
+| model_delay, model against the extracted core | ≤ 60 ps | | | 25.5 ps (ff_cold) | met |
 | receive_800, 800 Mb/s and 100 mV (stretch) | 0 bits | 0 bits | every corner and common mode | | met |
-| jitter_stretch (stretch) | ≤ 80 ps | 144 ps | ss_hot, 1.45 V | | missed, gates nothing |
+| jitter_stretch (stretch) | ≤ 80 ps | 115 ps | ss_hot, 1.45 V | | missed, gates nothing |
 | jitter_handover, ss_cold from 0.60 to 1.15 V (project row) | ≤ 150 ps | 113 ps | ss_cold, 1.15 V | | met |
-| jitter_mismatch, 10 samples at ss_cold and 0.35 V (project row) | ≤ 150 ps | 145 ps | sample 3 | | met |
+| jitter_mismatch, 10 samples at ss_cold and 0.35 V (project row) | ≤ 150 ps | 177 ps | sample 5 (2 of 10 over) | | pending |
 | ibias_disabled_margin, VDD less IBIAS with EN low (project row) | ≥ 500 mV | 845 mV | ss_cold | | met |
 | idd_disabled, supply current with EN low (project row) | ≤ 2 µA | 0.23 µA | ss_hot, 0.25 V | | met |
-| first_edge_delay, after 500 ns of static input (project row) | ≤ 1200 ps | 761 ps | ss_hot, 1.45 V | | met |
-| model_tpd, the model's largest table delay (project row) | ≤ 1200 ps | | | 952 ps (ss_hot) | met |
+| first_edge_delay, after 500 ns of static input (project row) | ≤ 1200 ps | 818 ps | ss_hot, 1.45 V | | met |
+| model_tpd, the model's largest table delay (project row) | ≤ 1200 ps | | | 978 ps (ss_hot) | met |
 | rail_area, device area of rx_rail (project row) | ≤ 5000 µm² | 4841 µm² | | | met |
 
 The project's jitter-margin targets hold the receiver inside the specification's limits. Each is a row of `signoff/lvds_rx.toml`, and those still missed stand in `signoff/pending`.
 
 | Target row | Target | Extracted core | Worst point | Status |
 | --- | --- | --- | --- | --- |
-| jitter_margin, the 12 link points | ≤ 120 ps | 144 ps | ss_hot, 1.45 V (at most 98 ps elsewhere) | pending |
+| jitter_margin, the 12 link points | ≤ 120 ps | 115 ps | ss_hot, 1.45 V | met |
 | jitter_handover_margin, ss_cold from 0.60 to 1.15 V | ≤ 120 ps | 113 ps | ss_cold, 1.15 V | met |
-| jitter_mismatch_margin, 10 samples at ss_cold and 0.35 V | ≤ 130 ps | 145 ps | sample 3 (2 of 10 over) | pending |
-| jitter_nominal_low_cm, ss_cold and 0.35 V | ≤ 85 ps | 97 ps | | pending |
-| delay_margin | ≤ 800 ps | 924 ps | ss_hot, 1.45 V (6 of 12 over) | pending |
+| jitter_mismatch_margin, 10 samples at ss_cold and 0.35 V | ≤ 130 ps | 177 ps | sample 5 (3 of 10 over) | pending |
+| jitter_nominal_low_cm, ss_cold and 0.35 V | ≤ 85 ps | 100 ps | | pending |
+| delay_margin | ≤ 800 ps | 966 ps | ss_hot, 1.45 V (6 of 12 over) | pending |
 | pwd_margin | ≤ 40 ps | 35 ps | ss_cold, 1.45 V | met |
-| offset_margin, 30 samples | ≤ 3.5 mV | 4.47 mV | ss_cold, 1.45 V (4 of 12 over) | pending |
-| power_margin at tt | ≤ 2.5 mW | 3.52 mW | 0.25 V | pending |
-| stability_margin, vid = 0 | ≥ 55° | 51.6° | ff_cold (3 of 12 under) | pending |
-| stability_differential, vid = ±200 mV | ≥ 55° | 56.8° | ff_cold, 0.25 V, +200 mV | met |
+| offset_margin, 30 samples | ≤ 3.5 mV | 5.49 mV | ss_hot, 1.45 V (7 of 12 over) | pending |
+| power_margin at tt | ≤ 2.5 mW | 3.54 mW | 0.25 V | pending |
+| stability_margin, vid = 0 | ≥ 55° | 51.2° | ff_cold (3 of 12 under) | pending |
+| stability_differential, vid = ±200 mV | ≥ 55° | 56.6° | ff_cold, 0.25 V, +200 mV | met |
 
-The block rows of the core configuration (`signoff run signoff/lvds_rx_core.toml`, extracted, at tt, ss_cold and ff_cold, same CI run) give a least preamplifier gain of 4.53 to 4.78 (at least 4, met), a delay of rx_stage2 of 103 to 278 ps (at most 150 ps, missed at tt and ss_cold) and a difference of its rising and falling delays of 4 to 58 ps (at most 15 ps, missed), both listed in `signoff/pending`. rx_stage2's rise is set to trail its fall by about the skew of rx_outbuf, so that OUT keeps at most 35 ps of pulse-width distortion.
+The redrawn core of this release writes its devices in another order, so every mismatch sample is drawn afresh, and the samples cannot be compared one by one with those of the last release. In the new draw, sample 5 carries −13.4 mV of offset at ss_cold and 0.25 V, 6.1 mV of it from one fold sink, and misses `jitter_mismatch` with 177 ps at 0.35 V. The same sample gives the same figure with the current switch of this release held off (failure note "Jitter at other phases of the supply ripple"), so that row stands in `signoff/pending` with the fold devices' offset.
 
-The CI run of commit 13d1782 on a clean clone with an empty HOME took 21 minutes and 51 seconds of wall time on 8 cores, with design runs of three ngspice jobs on the machine for all of it, and ended SIGNOFF FAIL only because the differential stability row of `signoff/pending` was met and had to be removed. The CI run of commit 8192390, which removes it, ended SIGNOFF OPEN with every open item in `signoff/pending`, gave the same figures (one supply current differs in the sixth digit), and took 23 minutes and 26 seconds while design runs of four to seven more ngspice jobs shared the machine for most of it.
+The block rows of the core configuration (`signoff run signoff/lvds_rx_core.toml`, extracted, at tt, ss_cold and ff_cold, same CI run) give a least preamplifier gain of 4.53 to 4.78 (at least 4, met), a delay of rx_stage2 of 103 to 278 ps (at most 150 ps, missed at tt and ss_cold) and a difference of its rising and falling delays of 5 to 58 ps (at most 15 ps, missed), both listed in `signoff/pending`. rx_stage2's rise is set to trail its fall by about the skew of rx_outbuf, so that OUT keeps at most 35 ps of pulse-width distortion.
+
+The CI run of commit 1ab8c7a on a clean clone with an empty HOME ended SIGNOFF OPEN for both configurations, with every open item in `signoff/pending`.
 
 ## Running the receiver
 
@@ -105,10 +110,9 @@ The present verdict is SIGNOFF OPEN. Every item that fails stands in `signoff/pe
 
 | Item | Reason |
 |---|---|
-| jitter_margin | the jitter reaches 143.7 ps at ss_hot and 1.45 V against the 120 ps target, set by the PP − PN crossings of the preamplifier |
-| jitter_mismatch_margin, jitter_nominal_low_cm | ten mismatch samples at ss_cold and 0.35 V reach 144.9 ps against 130 ps, and the nominal run 97.4 ps against 85 ps |
-| delay_margin | the delay reaches 924 ps at ss_hot against the 800 ps target |
-| offset_margin, power_margin, stability_margin | the present preamplifier gives about 5 mV of offset sigma, 3.5 mW at tt and 51.6° of common-mode loop margin against 3.5 mV, 2.5 mW and 55° |
+| jitter_mismatch, jitter_mismatch_margin, jitter_nominal_low_cm | ten mismatch samples at ss_cold and 0.35 V reach 177.4 ps against 150 ps and the 130 ps target, set by the fold devices' offset, and the nominal run 100.4 ps against 85 ps |
+| delay_margin | the delay reaches 966 ps at ss_hot against the 800 ps target |
+| offset_margin, power_margin, stability_margin | the present preamplifier gives up to 5.5 mV of offset sigma, 3.54 mW at tt and 51.2° of common-mode loop margin against 3.5 mV, 2.5 mW and 55° |
 | lvds_rx_core:spec:stage2_delay, stage2_skew | the extracted rx_stage2 is slower than the plan's 150 ps, and its rise is set to trail its fall by about the skew of rx_outbuf |
 | preamp_run_length, preamp_cascode_window, preamp_gain_ss_hot | the preamplifier's run-length memory, its cascode window at ss_hot and its gain at ss_hot, each with a redesign on record that missed other rows |
 | crossing_* | five misses at the corner crossings, among them the self-bias loop of rx_stage2 at vid 0 (see Corner crossings) |
@@ -120,8 +124,8 @@ Each leaf cell is an xschem schematic under `cells/`, drawn with its wiring: rai
 | Cell | Function | Area |
 |---|---|---|
 | rx_term | Two `res_generic_po` of 50 Ω to a centre tap, decoupled to VSS by a MIM capacitor | about 1,000 µm², estimated (900 µm² of MIM) |
-| rx_bias | NMOS mirror of IBIAS with a low-voltage cascode, an RC-filtered gate node that EN low isolates, a wake pulse that bypasses the filter after EN rises, and the gate voltages VBN, VBP, VCN and VCP. A diode takes IBIAS to VSS while EN is low. READY rises when EN is high and the wake pulse has ended. With EN high the pin sits at 1.07 to 1.16 V | about 2,000 µm², estimated (1,250 µm² of devices, mostly the filter and timer MIMs) |
-| rx_preamp | nfet_01v8_lvt pair on a 240 µA tail and pfet_01v8_lvt pair (256 µm by 0.35 µm, well on its source) on a 300 µA tail, folded into 800 µA folding sources and one cascoded load of 2.4 kΩ poly resistors. The midpoint of the loads drives the fold sinks as common-mode feedback, and 34 fF MIM capacitors across the loads keep that loop's margin. The cascode gates VCN and VCP come from replicas of the cascodes | 5,744 µm², drawn |
+| rx_bias | NMOS mirror of IBIAS with a low-voltage cascode, an RC-filtered gate node that EN low isolates, a wake pulse that bypasses the filter after EN rises, and the gate voltages VBN, VBP, VCN and VCP. The key VSW of the current switch sits a 9 µA sink's drop across a 52 kΩ poly resistor under VDD at DC, held against the ripple by 1 pF to VSS. A diode takes IBIAS to VSS while EN is low. READY rises when EN is high and the wake pulse has ended. With EN high the pin sits at 1.07 to 1.16 V | about 2,600 µm², estimated (1,810 µm² of devices, mostly the filter, timer and key MIMs) |
+| rx_preamp | nfet_01v8_lvt pair on a 240 µA tail and pfet_01v8_lvt pair (256 µm by 0.35 µm, well on its source) on a 300 µA tail, folded into 800 µA folding sources and one cascoded load of 2.4 kΩ poly resistors. The midpoint of the loads drives the fold sinks as common-mode feedback, and 34 fF MIM capacitors across the loads keep that loop's margin. The cascode gates VCN and VCP come from replicas of the cascodes. The current switch MSW (64 µm by 0.35 µm, in the p pair's well) takes the p tail to VSS once PT rises past VSW plus its Vsg, so that a starved tail at the top of the common mode never feeds the pair a current that follows the supply | 6,017 µm², drawn |
 | rx_stage2 | Self-biased complementary differential stage of lvt devices, single-ended output S2. A 70 kΩ poly resistor from S2 back to the self-bias node keeps that node from running to a rail within a bit, which evens the edges over the common mode | 2,719 µm², drawn |
 | rx_outbuf | NAND gate with READY and an inverter, both on VDDL, that drive the flip-flop | about 20 µm², estimated as two standard-cell gates |
 | rx_rail | Poly resistor of about 500 Ω and an NMOS gate capacitor of about 48 pF that filter VDD into VDDL, about the same 25 ns as before at a fifth of the area | about 5,000 µm², estimated (4,841 µm² of devices, held by the row `rail_area`) |
@@ -141,7 +145,7 @@ The layout follows these rules:
 - Each placement group is one row of fingers. The input pairs (MN1/MN2, MP1/MP2), the folding sources (MPS1/MPS2) and the fold sinks (MNS1/MNS2) are common-centroid groups of two-finger units, ordered as a palindrome (ABBA ABBA). The halves of rx_stage2 (MNA/MNB, MPA/MPB) are interdigitated the same way.
 - A group too long for one row (MP1/MP2, MPS1/MPS2) fills two rows, the second the mirror of the first, so that each device is point-symmetric about the centre of the array.
 - The common-centroid groups and the p halves of rx_stage2 end in a dummy finger at both ends. A dummy's gate and diffusion are tied to the stripe next to it, which is the rail for the folding sources and sinks and the tail node for the pairs, so that LVS drops it as a shorted device. The n halves of rx_stage2 have none, because their outer stripes are VB.
-- The n devices sit inside a p+ ring on VSS, and the p devices inside an n-well ring on VDD. MP1/MP2 have their own n-well and ring on PT. Tap strips across the wide blocks keep every diffusion within the latch-up distance of a tap.
+- The n devices sit inside a p+ ring on VSS, and the p devices inside an n-well ring on VDD. MP1/MP2 and the current switch MSW have their own n-well and ring on PT. Tap strips across the wide blocks keep every diffusion within the latch-up distance of a tap.
 - Source and drain straps run on m2 along each row and gate tracks on m2 above and below it. Vertical m3 trunks join the rows. The matched nets (INP/INN, FP1/FP2, FN1/FN2, PP/PN) have mirrored trunks and rows, and their extracted wiring differs by less than 4%.
 - Every port is labelled on m3 in the top cell, in the order of the schematic subcircuit. CMS (rx_preamp) and VB (rx_stage2) carry plain labels, so that the extracted netlist keeps those names.
 
@@ -154,7 +158,7 @@ The table is from `signoff run signoff/lvds_rx_core.toml` of this release.
 | Cell | Area | Wiring capacitance | DRC | LVS |
 |---|---|---|---|---|
 | rx_stage2 | 2719 µm² | 84 fF | no violation | 8 devices and 6 ports match |
-| rx_preamp | 5744 µm² | 897 fF | no violation | 18 devices and 10 ports match |
+| rx_preamp | 6017 µm² | 953 fF | no violation | 19 devices and 11 ports match |
 
 The pictures below are made by `make layout-images` (`tools/plot_layout.py`, KLayout's Python module).
 
@@ -164,7 +168,7 @@ The pictures below are made by `make layout-images` (`tools/plot_layout.py`, KLa
 
 | Bench | What it does | Figures |
 |---|---|---|
-| `benches/link.sp` | PRBS7 from two 50 Ω sources with 150 ps edges over the 10 cm line, 100 mV 50 MHz ripple on VDD through 1 Ω, flip-flop load. A 32-bit preamble places the flip-flop clock, then one full period of 127 bits is measured | bit_errors, tpd_ps, pwd_ps, jitter_pp_ps, power_mw, vid_pin_mv |
+| `benches/link.sp` | PRBS7 from two 50 Ω sources with 150 ps edges over the 10 cm line, flip-flop load. VDD carries a 50 MHz trapezoid of 100 mV with 1 ns edges through 1 Ω, which runs free against the pattern: it starts with the pattern, or `ripple_delay_ns` later. A 32-bit preamble places the flip-flop clock, then one full period of 127 bits is measured | bit_errors, tpd_ps, pwd_ps, jitter_pp_ps, power_mw, vid_pin_mv |
 | `benches/cmsweep.sp` | The same source, line and load with a clean supply and a 16-bit pattern at 21 common modes: 0.25, 0.45 and 0.55 to 1.45 V in 50 mV steps | tpd_spread_ps, errors at each point |
 | `benches/offset.sp` | DC sweep of the differential input, 0.5 mV steps over ±100 mV and then 10 µV steps over ±1 mV around the crossing | vos_mv |
 | `benches/startup.sp` | 50 Mb/s toggle of 200 mV from two 50 Ω sources with 150 ps edges, flip-flop load, 20 µA into IBIAS rising with its own supply, EN from a 200 Ω driver with 1 ns edges. Four cases each end 1.2 µs after their trigger: a 1 µs supply ramp with EN high, EN low for 200 ns, a ramp with EN low and EN raised 1 µs later, and 500 ns of static input at +100 mV before the data resume | wake_ns, the wake of each case, first_edge_ps, ibias_off_v, ibias_off_margin_mv, ibias_on_v, idd_off_ua, vbn_off_mv, vid_pin_mv |
@@ -178,12 +182,13 @@ The line model `benches/line10cm.sp` (200 pF/m, 500 nH/m, 10 cm, skin loss reach
 
 The wake time of a startup case runs from the end of the supply ramp, from EN crossing half of VDD, or from the first data edge after the idle input, to the first output edge after which every input edge up to the end of the case gets exactly one output edge of its own direction within 1.2 ns, with no other output edge between them. At least 20 such edges must follow, or the case and `wake_ns` print no figure. `wake_ns` is the largest wake time of the four cases. The readings with EN low are means over the last 200 ns before EN rises in the third case, and `ibias_on_v` is the mean over its last 200 ns. `tests/test_startup.py` checks the measurement on synthetic waveforms and runs the deck on the stand-in receiver `tests/cases/startup_stub.sp`.
 
-The CPU time of one run of each bench at ss_cold, on one thread of this machine (an 8-core x86-64 host), against the plan's table. The times were measured on the merged extraction of the drawn core at commit c1cf462, and the model's after the offset search of commit ec362c2, which gives the same figures. Each is from `signoff sim signoff/lvds_rx.toml BENCH --corner ss_cold --samples 0 -j 1 --at vcm=0.85` (offset with `--samples 2`, cmsweep and model without `--at`), or from `signoff sim signoff/lvds_rx_core.toml BENCH --corner ss_cold --samples 0 -j 1` for the block benches. At most one other of these runs, and the design runs of other work, shared the machine. A run's time is the span of its files in the run folder, or the user and system time of the command for a command bench.
+The CPU time of one run of each bench at ss_cold, on one thread of this machine (an 8-core x86-64 host), against the plan's table. The times were measured on the merged extraction of the drawn core at commit c1cf462, the model's after the offset search of commit ec362c2, which gives the same figures, and the delayed ripple's on the core of commit 1ab8c7a while six model eye runs shared the machine. Each is from `signoff sim signoff/lvds_rx.toml BENCH --corner ss_cold --samples 0 -j 1 --at vcm=0.85` (offset with `--samples 2`, cmsweep and model without `--at`), or from `signoff sim signoff/lvds_rx_core.toml BENCH --corner ss_cold --samples 0 -j 1` for the block benches. At most one other of these runs, and the design runs of other work, shared the machine. A run's time is the span of its files in the run folder, or the user and system time of the command for a command bench.
 
 | Bench | CPU at ss_cold | Plan at tt |
 |---|---|---|
 | link, 600 Mb/s and 200 mV | 55 s | ≤ 180 s |
 | link, 800 Mb/s and 100 mV (stretch row) | 40 s | ≤ 180 s |
+| link, ripple 5 ns late (row jitter_ripple_phase) | 64 s | ≤ 180 s |
 | cmsweep | 114 s | ≤ 300 s |
 | offset, one mismatch sample | 3.5 s | ≤ 5 s |
 | startup | 53 s | ≤ 300 s |
@@ -194,9 +199,9 @@ The CPU time of one run of each bench at ss_cold, on one thread of this machine 
 
 Two benches depend strongly on the corner. An offset sample takes 6.5 s at tt, 3.0 s at ss_hot and 13.4 s at ff_cold, because at tt and ff_cold ngspice needs gmin stepping at nearly every point of the DC sweep, so the samples at tt and ff_cold are over the plan's 5 s. The model bench takes 158 s at tt, 150 s at ss_hot and 182 s at ff_cold (failure note: Model bench offset sweeps slow at tt and ff_cold). A link run at 600 Mb/s takes 51 to 58 s at the other corners, and one at 800 Mb/s 40 to 45 s. cmsweep and startup take the same at ff_cold as at ss_cold to within 2 s.
 
-A whole `signoff run signoff/lvds_rx.toml` is 43 link runs (12 for the rows at 600 Mb/s, 12 for the stretch row at 800 Mb/s, 8 for the handover rows, 10 for the mismatch rows and one nominal run at ss_cold and 0.35 V), 4 cmsweep runs, 360 offset samples, 12 startup runs, 36 stability runs (12 at vid = 0 and 24 at ±200 mV), 4 model runs and one device_area run. Rows that share a bench, a corner and a point share its run. The planted faults add 3 link runs at tt and 4 model runs.
+A whole `signoff run signoff/lvds_rx.toml` is 91 link runs (12 for the rows at 600 Mb/s, 12 for the stretch row at 800 Mb/s, 48 for the eight phases of the ripple at ss_cold and ss_hot, 8 for the handover rows, 10 for the mismatch rows and one nominal run at ss_cold and 0.35 V), 4 cmsweep runs, 360 offset samples, 12 startup runs, 36 stability runs (12 at vid = 0 and 24 at ±200 mV), 4 model runs and one device_area run. Rows that share a bench, a corner and a point share its run. The phase row's runs at 0 ns repeat the 600 Mb/s points of ss_cold and ss_hot, because a row that sets `ripple_delay_ns` makes points of its own. The planted faults add 3 link runs at tt and 4 model runs.
 
-The CI run of commit 13d1782 on a clean clone took 21 minutes and 51 seconds of wall time on 8 cores, while design runs of three ngspice jobs shared the machine. Its spec rows took 1065 s and the two planted faults 180 s, and the whole `.ci/run` used 115 CPU minutes. The CI run of commit 8192390 took 23 minutes and 26 seconds on a busier machine. The CI run of commit a4ba45b, with the same figures and the same verdict, took 18 minutes and 32 seconds (spec rows 872 s, faults 169 s, 117 CPU minutes), with only a one-minute `link` run beside it for part of the time.
+The CI run of commit 1ab8c7a on a clean clone took 26 minutes and 21 seconds of wall time on 8 cores with nothing else on the machine. Its spec rows took 1318 s and the two planted faults 191 s, and the whole `.ci/run` used 189 CPU minutes, of which the 48 runs of the phase row take about 50.
 
 ## Design notes
 
@@ -207,6 +212,7 @@ The folder `doc/` holds the design documents:
 - Corner crossings: each block's shortest bench at the crossings of the specification's ranges (`make crossings`), misses included.
 - rx_bias wake: the wake pulse of rx_bias and its design run.
 - A short note for each design failure, with its cause and fix, under `doc/failures/`.
+- The failure note "Jitter at other phases of the supply ripple", with the design run `benches/design/ripple_split.py`, which reruns a written `link` deck at chosen delays of the ripple, with the ripple off or kept off rx_preamp and rx_bias or off rx_rail, and measures the jitter and the spread of the PP − PN crossings.
 - The redesigned preamplifier that this release does not carry, in the failure note "Redesigned preamplifier with the refitted second stage" and as a patch beside it (`doc/failures/preamp_redesign_attempt.patch`), with the design runs `benches/design/run_length.py` (the PP − PN crossing after runs of one to seven bits) and `benches/design/cascode_window.py` (Vds − Vdsat of every preamplifier device at ±200 mV), which also measure the present preamplifier.
 
 ## Integration

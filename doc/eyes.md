@@ -10,14 +10,14 @@ make eyes EYE_TABLES=build/eye_tables EYE_BITS=100000 EYE_VCM=0.85
 
 | corner | pattern | supply (V) | bits | eye opening (ps) | jitter pp (ps) | bit errors | mean delay (ps) | latency (ps) | unmatched edges |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | PRBS7 | 1.80 | 100000 | 1563.0 | 103.7 | 0 | 610.8 | 1681.1 | 0 |
-| tt | PRBS15 | 1.80 | 100000 | 1558.6 | 108.1 | 0 | 610.9 | 1681.1 | 0 |
-| ss_cold | PRBS7 | 1.62 | 100000 | 1549.7 | 117.0 | 0 | 787.4 | 1857.5 | 0 |
-| ss_cold | PRBS15 | 1.62 | 100000 | 1534.0 | 132.7 | 0 | 787.4 | 1857.5 | 0 |
-| ss_hot | PRBS7 | 1.62 | 100000 | 1467.8 | 198.9 | 0 | 818.2 | 1891.3 | 0 |
-| ss_hot | PRBS15 | 1.62 | 100000 | 1464.7 | 202.0 | 0 | 818.1 | 1891.2 | 0 |
-| ff_cold | PRBS7 | 1.98 | 100000 | 1599.8 | 66.9 | 0 | 462.3 | 1530.1 | 0 |
-| ff_cold | PRBS15 | 1.98 | 100000 | 1594.0 | 72.7 | 0 | 462.3 | 1530.1 | 0 |
+| tt | PRBS7 | 1.80 | 100000 | 1560.9 | 105.7 | 0 | 613.6 | 1683.8 | 0 |
+| tt | PRBS15 | 1.80 | 100000 | 1557.2 | 109.4 | 0 | 613.6 | 1683.8 | 0 |
+| ss_cold | PRBS7 | 1.62 | 100000 | 1544.4 | 122.2 | 0 | 790.2 | 1860.4 | 0 |
+| ss_cold | PRBS15 | 1.62 | 100000 | 1538.9 | 127.8 | 0 | 790.2 | 1860.4 | 0 |
+| ss_hot | PRBS7 | 1.62 | 100000 | 1471.7 | 195.0 | 0 | 821.4 | 1894.5 | 0 |
+| ss_hot | PRBS15 | 1.62 | 100000 | 1465.1 | 201.6 | 0 | 821.3 | 1894.4 | 0 |
+| ff_cold | PRBS7 | 1.98 | 100000 | 1598.8 | 67.8 | 0 | 464.7 | 1532.6 | 0 |
+| ff_cold | PRBS15 | 1.98 | 100000 | 1592.5 | 74.2 | 0 | 464.7 | 1532.6 | 0 |
 
 The jitter is the peak-to-peak spread of every OUT edge time against the ideal bit clock of the source, and the eye opening is one UI less that spread. The mean delay runs from the zero crossing of the pin differential to the OUT edge. The latency runs from the source's bit boundary to the OUT edge and so includes the line. A sampler placed at the bit centre plus the latency counts the bit errors, and a bit that falls after the end of the run counts as an error. An unmatched edge is an OUT edge on no transmitted edge of its direction, or a transmitted edge without exactly one OUT edge.
 

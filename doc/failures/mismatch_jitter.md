@@ -24,3 +24,5 @@ The sinks cannot gain area without slowing the common-mode loop of the present p
 ## Later result
 
 With the refitted rx_stage2 of commit 71ff538 the same ten samples read 90.6 to 144.9 ps on the extracted core (`signoff sim signoff/lvds_rx.toml link --corner ss_cold --at vcm=0.35 --samples 10`), the nominal run 97.4 ps, and the row `jitter_mismatch` is met. The offset itself is unchanged, so the row `jitter_mismatch_margin` (130 ps) and the nominal target of 85 ps at this point stay open.
+
+The core drawn with the current switch (commit 1ab8c7a) writes its devices in another order, so its ten samples are drawn afresh. They read 89.9 to 177.4 ps on the extracted core, and sample 5, with −13.4 mV of offset, 6.1 mV of it from the fold sink MNS1, misses the row `jitter_mismatch` again (failure note: Jitter at other phases of the supply ripple).

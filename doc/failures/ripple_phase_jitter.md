@@ -40,10 +40,10 @@ Each trial is the 5 ns deck above with its netlist edited. The first four change
 
 ## Fix
 
-rx_preamp carries the current switch MSW (pfet_01v8_lvt, 64 / 0.35 µm, 16 fingers, in the p pair's well on PT). Its gate VSW comes from a new branch of rx_bias: RSW (res_high_po, 0.69 by 110 µm, 52 kΩ at tt) from VDD, a sink MSK of half a bias unit (about 9 µA) on VBN with MSE in series on EN, and CSW (cap_mim_m3_1, 22 by 22 µm, about 1 pF) from VSW to VSS. VSW sits the key current times RSW under VDD at DC, 0.44 V at ff_cold to 0.53 V at ss_hot, and the capacitor holds it against the ripple, so the point where the switch takes the tail depends on the pins and not on the ripple. At ss_hot and 1.45 V the switch takes 174 µA of the 183 µA tail, MTP stays in its current, and the p pair is off. At tt it takes half of the tail at 1.45 V and under 3 µA below 1.15 V. At ss_cold it takes at most 26 µA, what the starved tail still gives at 1.45 V, and 6 µA at 1.05 V, and at ff_cold at most 6 µA, so the handover at ss_cold is unchanged. With EN low the key carries no current and VSW rests at VDD. The switch's row is drawn in the p pair's well, and DRC and LVS are clean.
+rx_preamp carries the current switch MSW (pfet_01v8_lvt, 64 / 0.35 µm, 16 fingers, in the p pair's well on PT). Its gate VSW comes from a new branch of rx_bias: RSW (res_high_po, 0.69 by 110 µm, 52 kΩ at tt) from VDD, a sink MSK of half a bias unit (about 9 µA) on VBN with MSE in series on EN, and CSW (cap_mim_m3_1, 22 by 22 µm, about 1 pF) from VSW to VSS. VSW sits the key current times RSW under VDD at DC, 0.44 V at ff_cold to 0.53 V at ss_hot, and the capacitor holds it against the ripple, so the point where the switch takes the tail depends on the pins and not on the ripple. At ss_hot and 1.45 V the switch takes 174 µA of the 183 µA tail and the p pair is off, whatever the ripple does to MTP. At tt it takes half of the tail at 1.45 V and under 3 µA below 1.15 V. At ss_cold it takes at most 26 µA, what the starved tail still gives at 1.45 V, and 6 µA at 1.05 V, and at ff_cold at most 6 µA, so the handover at ss_cold is unchanged. With EN low the key carries no current and VSW rests at VDD. The switch's row is drawn in the p pair's well, and DRC and LVS are clean.
 
 ## Result
 
-`signoff run signoff/lvds_rx.toml` on the extracted core of this release gives the row 96.3 to 116.7 ps at ss_hot and 1.45 V over the eight phases, and at most 102.4 ps at the other five points. The 12 locked link points read 68.5 to 115.4 ps, so the project's 120 ps target is met there as well. At ss_hot and 1.45 V the delay grows from 924 to 966 ps, the pulse-width distortion from 6 to 17 ps and the power from 2.76 to 2.98 mW, because the tail's current now flows through the switch. The delay variation over the common mode at ss_hot grows from 90 to 137 ps.
+`signoff run signoff/lvds_rx.toml` of the CI run of commit 1ab8c7a (extracted core) gives the row 96.3 to 116.7 ps at ss_hot and 1.45 V over the eight phases, and at most 102.4 ps at the other five points. The 12 locked link points read 68.5 to 115.4 ps, so the project's 120 ps target is met there as well. At ss_hot and 1.45 V the delay grows from 924 to 966 ps, the pulse-width distortion from 6 to 17 ps and the power from 2.76 to 2.98 mW, because the tail's current now flows through the switch. The delay variation over the common mode at ss_hot grows from 90 to 137 ps, and the preamplifier's gain at ss_hot and 1.45 V falls from 4.55 to 3.80 on the schematic (`make build/design/preamp_sweep_ss_hot.log`), under the plan's budget of 4 as its least gain at 0.25 V already was.
 
 The new layout changes the order in which Magic writes the devices, so every mismatch sample of this release is drawn afresh, and the samples' figures cannot be set against those of the last release. The effect of the switch was therefore measured on the same samples, by rerunning copies of the sign-off run's `offset` and `link` folders with the gate of MSW tied to VDD in their netlist. At ss_hot and 1.45 V, where it takes the p pair out, the switch raises the offset sigma of the 30 samples from 4.65 to 5.49 mV. At ss_cold and 0.25 V it leaves the offset of each of the 30 samples unchanged. With the new draw the ten-sample row `jitter_mismatch` misses. Its sample 5 carries −13.4 mV of offset at ss_cold, 6.1 mV of it from a Vt shift of 3.2 sigma in the fold sink MNS1 (each device's Vt shift set back to its value without mismatch in turn), and gives 177.4 ps at 0.35 V, also with the switch held off. That miss belongs to the fold devices' mismatch and stands in `signoff/pending`.

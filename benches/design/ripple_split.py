@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from stage2_link import link_figures
+from stage2_link import crossings, edge_spread, link_figures
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
@@ -77,15 +77,10 @@ def crossing_spread(folder):
     ui = float(par["ui"])
     start = float(par["t_start"]) + float(par["channel_delay"])
     stop = start + 127 * ui
-    diff = pp - pn
-    index = np.nonzero((diff[:-1] < 0) != (diff[1:] < 0))[0]
-    index = index[(time[index] >= start) & (time[index] <= stop)]
-    if len(index) < 20:
-        raise ValueError(f"{folder}: only {len(index)} PP - PN crossings")
-    frac = -diff[index] / (diff[index + 1] - diff[index])
-    times = time[index] + frac * (time[index + 1] - time[index])
-    phase = np.mod(times - start, ui)
-    return 1e12 * float(np.ptp(phase))
+    times = crossings(time, pp - pn, 0.0, start, stop)[0]
+    if len(times) < 20:
+        raise ValueError(f"{folder}: only {len(times)} PP - PN crossings")
+    return edge_spread(times, start, ui)
 
 
 def run_one(job):

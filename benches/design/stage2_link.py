@@ -60,6 +60,24 @@ def read_table(path):
     return rows[:, 0], rows[:, 1:]
 
 
+# Times at which values cross level between lo and hi, and whether each rises
+def crossings(time, values, level, lo, hi):
+    sign = values - level
+    index = np.nonzero((sign[:-1] < 0) != (sign[1:] < 0))[0]
+    index = index[(time[index] >= lo) & (time[index] <= hi)]
+    frac = (level - values[index]) / (values[index + 1] - values[index])
+    times = time[index] + frac * (time[index + 1] - time[index])
+    rising = values[index + 1] > values[index]
+    return times, rising
+
+
+# Peak-to-peak spread in ps of edge times against a bit clock that starts at start
+def edge_spread(times, start, ui):
+    phase = np.mod(times - start, ui)
+    phase = np.where(phase > 0.5 * ui, phase - ui, phase)
+    return 1e12 * float(np.ptp(phase))
+
+
 # Mean common mode of PP and PN, and S2 rise and fall delays after each PP - PN crossing
 def stage_figures(folder):
     time, columns = read_table(os.path.join(folder, "probe.dat"))
@@ -71,18 +89,8 @@ def stage_figures(folder):
     cm = 0.5 * (pp + pn)
     diff = pp - pn
     half = 0.5 * np.mean(vddl[window])
-
-    def crossings(values, level, lo, hi):
-        sign = values - level
-        index = np.nonzero((sign[:-1] < 0) != (sign[1:] < 0))[0]
-        index = index[(time[index] >= lo) & (time[index] <= hi)]
-        frac = (level - values[index]) / (values[index + 1] - values[index])
-        times = time[index] + frac * (time[index + 1] - time[index])
-        rising = values[index + 1] > values[index]
-        return times, rising
-
-    t_in, up_in = crossings(diff, 0.0, start, stop)
-    t_s2, up_s2 = crossings(s2, half, start, stop + 2e-9)
+    t_in, up_in = crossings(time, diff, 0.0, start, stop)
+    t_s2, up_s2 = crossings(time, s2, half, start, stop + 2e-9)
     rise, fall = [], []
     for t, up in zip(t_in, up_in):
         later = np.nonzero((t_s2 > t) & (up_s2 == up))[0]
@@ -92,9 +100,7 @@ def stage_figures(folder):
     ui = float(par["ui"])
 
     def spread(times):
-        phase = np.mod(times - start, ui)
-        phase = np.where(phase > 0.5 * ui, phase - ui, phase)
-        return 1e12 * float(np.ptp(phase))
+        return edge_spread(times, start, ui)
 
     in_rise = t_in[up_in]
     in_fall = t_in[~up_in]
